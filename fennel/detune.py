@@ -1,0 +1,27 @@
+"""Trim at 2.42 GHz, then lock with the seventh harmonic 5 MHz above and below the free-running frequency."""
+
+import sys
+
+from . import lock, locking, spicerun, trim
+
+OFFSET = 5e6
+
+
+def main():
+    try:
+        setup = spicerun.from_environment()
+        result = trim.trim(setup, trim.lo_frequency())
+        trim.report(result)
+        runs = {side: locking.locked_run(setup, f"detune_{side}", result.code, result.f_free + sign * OFFSET)
+                for side, sign in (("above", 1), ("below", -1))}
+    except lock.ERRORS as error:
+        print(f"detune: {error}", file=sys.stderr)
+        return 1
+    for side, run in runs.items():
+        for line in run.lines(f"{side}_"):
+            print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

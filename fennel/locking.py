@@ -1,0 +1,58 @@
+"""Locked transients of the whole macro and what is measured on them."""
+
+from dataclasses import dataclass
+
+from . import measure, rawfile, spicerun
+
+T_ENABLE = 5e-9
+RECORD = 400e-9
+SPUR_PERIODS = 32
+OUTPUTS = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"]
+VECTORS = OUTPUTS + ["i(vsupply)"]
+
+
+@dataclass
+class LockedRun:
+    lock: measure.LockResult
+    spur: measure.SpurResult
+    idd: float
+    swing: float    # smallest peak-to-peak of the four LO outputs
+
+    def lines(self, prefix=""):
+        """The figures as 'name = value' lines; no lock time is printed for a run that did not lock."""
+        found = [f"{prefix}locked = {int(self.lock.locked)}",
+                 f"{prefix}drift_deg = {self.lock.drift_deg:.3f}",
+                 f"{prefix}phase_spread_deg = {self.lock.spread_deg:.3f}"]
+        if self.lock.locked:
+            found.append(f"{prefix}lock_ns = {self.lock.lock_time * 1e9:.2f}")
+        return found
+
+
+def locked_run(setup, name, code, f_lo, temp=None, record=RECORD):
+    """Injection on from the start, enable at 5 ns, and the lock, spur, current and swing figures."""
+    plot = spicerun.transient(setup, name, {"f_lo": f_lo, "t_en": T_ENABLE, "inj": 1, "code": code},
+                              record, VECTORS, temp=temp)
+    return measure_lock(plot, f_lo)
+
+
+def measure_lock(plot, f_lo):
+    time = plot["time"]
+    f_ref = f_lo / 7
+    i_out = plot["v(lo_ip)"] - plot["v(lo_in)"]
+    q_out = plot["v(lo_qp)"] - plot["v(lo_qn)"]
+    lock = measure.lock(time, i_out, f_ref, T_ENABLE)
+
+    # The last whole reference periods of the record, well after the latest allowed lock
+    start = time[-1] - SPUR_PERIODS / f_ref - 10e-12
+    spurs = {"I": measure.spur_dbc(time, i_out, f_ref, f_lo, start, SPUR_PERIODS),
+             "Q": measure.spur_dbc(time, q_out, f_ref, f_lo, start, SPUR_PERIODS)}
+    _, spur = measure.worst({key: value.worst_dbc for key, value in spurs.items()})
+    worst_spur = next(value for value in spurs.values() if value.worst_dbc == spur)
+
+    stop = start + SPUR_PERIODS / f_ref
+    idd = measure.average(time, -plot["i(vsupply)"], start, stop)
+    inside = (time >= start) & (time <= stop)
+    swings = {name: float(plot[name][inside].max() - plot[name][inside].min()) for name in OUTPUTS}
+    _, swing = measure.worst(swings, higher_is_worse=False)
+    return LockedRun(lock, worst_spur, idd, swing)
+

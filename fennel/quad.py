@@ -1,0 +1,54 @@
+"""Quadrature error of the free-running macro at the code whose .ac resonance lies nearest 2.42 GHz."""
+
+import re
+import sys
+
+from . import lock, measure, spicerun
+
+F_LO = 2.42e9
+T_ENABLE = 5e-9
+RECORD = 40e-9
+WINDOW = (25e-9, 40e-9)
+RESONANCE = spicerun.ROOT / "bench" / "resonance.spice"
+CODE_LINE = re.compile(r"(?m)^f_code\s*=\s*(\S+)")
+
+
+def resonances(setup):
+    """The tank's .ac resonance at every code, in code order."""
+    params = {"f_lo": F_LO, "t_en": T_ENABLE, "inj": 0, "code": 0}
+    deck = spicerun.write_deck(setup, "resonance", params, [f'.include "{RESONANCE}"'])
+    found = [float(value) for value in CODE_LINE.findall(spicerun.run(setup, deck))]
+    if len(found) != 64:
+        raise spicerun.SimulationError(f"the .ac sweep gave {len(found)} resonances, 64 were expected")
+    return found
+
+
+def nearest_code(frequencies, target=F_LO):
+    return min(range(len(frequencies)), key=lambda code: abs(frequencies[code] - target))
+
+
+def main():
+    try:
+        setup = spicerun.from_environment()
+        frequencies = resonances(setup)
+        code = nearest_code(frequencies)
+        plot = spicerun.transient(setup, f"quad_c{code:02d}", {"f_lo": F_LO, "t_en": T_ENABLE, "inj": 0, "code": code},
+                                  RECORD, ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"])
+        time = plot["time"]
+        i_out = plot["v(lo_ip)"] - plot["v(lo_in)"]
+        q_out = plot["v(lo_qp)"] - plot["v(lo_qn)"]
+        lead = measure.phase_lead(time, i_out, q_out, *WINDOW)
+        f_free = measure.frequency(time, i_out, *WINDOW)
+    except lock.ERRORS as error:
+        print(f"quad: {error}", file=sys.stderr)
+        return 1
+    print(f"code = {code}")
+    print(f"f_ac_ghz = {frequencies[code] / 1e9:.5f}")
+    print(f"f_free_ghz = {f_free / 1e9:.5f}")
+    print(f"q_lead_deg = {lead:.3f}")
+    print(f"error_deg = {lead - 90:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
