@@ -5,21 +5,44 @@ Fennel-lock free-running frequency and start-up by transient at codes 0 and 63, 
 .param code = 0
 .include fixture.spice
 
+* BIAS SETTLING
+* A second bias cell on its own supply, stepped from 0 in 1 ns, loaded by its consumers' gates
+vstep vdd_step 0 pwl(0 0 1n {vdd})
+istep vdd_step ibias_step 50u
+xbias_step vdd_step 0 ibias_step ntail_step ninj_step nbuf_step ndelay_step bias
+xload_tail 0 ntail_step 0 0 sky130_fd_pr__nfet_01v8 W=400 L=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
+xload_inj 0 ninj_step 0 0 sky130_fd_pr__nfet_01v8 W=180 L=0.5 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
+xload_buf 0 nbuf_step 0 0 sky130_fd_pr__nfet_01v8 W=400 L=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
+xload_delay 0 ndelay_step 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 .control
 set num_threads=1
-save v(xdut.tank_p) v(xdut.tank_n)
+save v(xdut.tank_p) v(xdut.tank_n) v(ntail_step) v(ninj_step) v(nbuf_step) v(ndelay_step)
 
 * CODE 0
-tran 2p 150n 0 10p
+tran 1p 150n 0 2p
 let tank = v(xdut.tank_p) - v(xdut.tank_n)
 meas tran amp0 max tank from=130n to=150n
 meas tran edge0_a when tank=0 rise=1 from=125n
 meas tran edge0_b when tank=0 rise=41 from=125n
 let level0 = 0.9*amp0
 meas tran reach0 when tank=level0 rise=1
+meas tran ntail_end find v(ntail_step) at=145n
+meas tran ninj_end find v(ninj_step) at=145n
+meas tran nbuf_end find v(nbuf_step) at=145n
+meas tran ndelay_end find v(ndelay_step) at=145n
+let ntail_error = abs(v(ntail_step)/ntail_end - 1)
+let ninj_error = abs(v(ninj_step)/ninj_end - 1)
+let nbuf_error = abs(v(nbuf_step)/nbuf_end - 1)
+let ndelay_error = abs(v(ndelay_step)/ndelay_end - 1)
+meas tran ntail_settle when ntail_error=0.01 cross=last
+meas tran ninj_settle when ninj_error=0.01 cross=last
+meas tran nbuf_settle when nbuf_error=0.01 cross=last
+meas tran ndelay_settle when ndelay_error=0.01 cross=last
 setplot const
 let fmax_ghz = 40/(tran1.edge0_b - tran1.edge0_a)/1e9
 let start0_ns = (tran1.reach0 - 5n)/1n
+let bias_settle_ns = max(max(tran1.ntail_settle, tran1.ninj_settle), max(tran1.nbuf_settle, tran1.ndelay_settle))/1n
 
 * CODE 63
 alter vtrim5 dc = @vsupply[dc]
@@ -28,7 +51,7 @@ alter vtrim3 dc = @vsupply[dc]
 alter vtrim2 dc = @vsupply[dc]
 alter vtrim1 dc = @vsupply[dc]
 alter vtrim0 dc = @vsupply[dc]
-tran 2p 150n 0 10p
+tran 1p 150n 0 2p
 let tank = v(xdut.tank_p) - v(xdut.tank_n)
 meas tran amp63 max tank from=130n to=150n
 meas tran edge63_a when tank=0 rise=1 from=125n
@@ -40,6 +63,6 @@ let fmin_ghz = 40/(tran2.edge63_b - tran2.edge63_a)/1e9
 let start63_ns = (tran2.reach63 - 5n)/1n
 
 let start_ns = max(start0_ns, start63_ns)
-print fmax_ghz fmin_ghz start0_ns start63_ns start_ns
+print fmax_ghz fmin_ghz start0_ns start63_ns start_ns bias_settle_ns
 .endc
 .end

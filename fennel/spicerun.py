@@ -76,7 +76,7 @@ def by_hand(folder):
     return Setup(header, netlist, folder, TYPICAL["name"], TYPICAL["vdd"], TYPICAL["temp"], environment)
 
 
-def transient(setup, name, params, stop, vectors, temp=None, max_step=4e-12, minutes=20):
+def transient(setup, name, params, stop, vectors, temp=None, max_step=2e-12, minutes=30):
     """Run the whole macro in its fixture and return the saved vectors as a RawPlot."""
     raw = f"{name}.raw"
     control = [".control", "set num_threads=1", "save " + " ".join(vectors),

@@ -8,10 +8,10 @@ T {CROSS-COUPLED PAIR} -340 -420 0 0 0.4 0.4 {}
 T {lvt for gm at a 1 V source node; 2 mA gives about 4x the 3.3 mS that the 608 ohm tank needs} -340 -380 0 0 0.2 0.2 {}
 T {TAIL} -340 -20 0 0 0.4 0.4 {}
 T {en switch: 40 um keeps it under 0.1 V at 2 mA} -120 40 0 0 0.2 0.2 {}
-T {long-channel mirror of ntail, 2 mA at 5 uA/um} -120 160 0 0 0.2 0.2 {}
+T {long-channel mirror: 67 units of the 30 uA ntail reference, 2 mA} -120 160 0 0 0.2 0.2 {}
 T {INJECTOR} 400 -420 0 0 0.4 0.4 {}
 T {switch: full vdd gate drive, sized so the source sets the current} 560 -330 0 0 0.2 0.2 {}
-T {source: 1.8 mA peak from ninj at 10 uA/um} 560 -180 0 0 0.2 0.2 {}
+T {source: 180 units of the 10 uA ninj reference, 1.8 mA peak} 560 -180 0 0 0.2 0.2 {}
 T {dummy switch held off, so tank_n sees the injector's drain load} 560 -40 0 0 0.2 0.2 {}
 T {FIXED TANK CAPACITANCE} 400 100 0 0 0.4 0.4 {}
 T {thick-oxide gate: rated above the vdd + 0.4 V tank peak, and its area does not move with the MIM corners} 400 140 0 0 0.2 0.2 {}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} -180 10 0 1 {name=l9 lab=source}
 C {devices/lab_pin.sym} -220 40 0 0 {name=l10 lab=en}
 C {devices/lab_pin.sym} -180 70 0 1 {name=l11 lab=tail}
 C {devices/lab_pin.sym} -180 40 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -200 160 0 0 {name=M4 W=400 L=1 nf=40 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -200 160 0 0 {name=M4 W=6 L=1 nf=1 mult=67 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 500 -330 0 1 {name=l17 lab=tank_p}
 C {devices/lab_pin.sym} 460 -300 0 0 {name=l18 lab=pulse}
 C {devices/lab_pin.sym} 500 -270 0 1 {name=l19 lab=inject}
 C {devices/lab_pin.sym} 500 -300 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -160 0 0 {name=M6 W=180 L=0.5 nf=18 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 480 -160 0 0 {name=M6 W=1 L=0.5 nf=1 mult=180 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
