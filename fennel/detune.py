@@ -20,6 +20,7 @@ def main():
     for side, run in runs.items():
         for line in run.lines(f"{side}_"):
             print(line)
+    print(spicerun.cpu_line())
     return 0
 
 

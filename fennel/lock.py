@@ -38,6 +38,7 @@ def main(argv=None):
     if not run.lock.locked:
         print(f"lock: not locked at {f_lo / 1e9:.4f} GHz with code {code} "
               f"(phase drift {run.lock.drift_deg:.2f} deg over the last 200 ns)", file=sys.stderr)
+    print(spicerun.cpu_line())
     return 0
 
 

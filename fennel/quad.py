@@ -47,6 +47,7 @@ def main():
     print(f"f_free_ghz = {f_free / 1e9:.5f}")
     print(f"q_lead_deg = {lead:.3f}")
     print(f"error_deg = {lead - 90:.3f}")
+    print(spicerun.cpu_line())
     return 0
 
 

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -119,3 +120,9 @@ def run(setup, deck, minutes=20):
         raise SimulationError(f"ngspice failed on {deck} (exit {done.returncode}): "
                               + ("; ".join(bad[:3]) or "see " + str(log)))
     return done.stdout
+
+
+def cpu_line():
+    """CPU time of every simulation this process has run, for the record of bench times."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}"

@@ -26,6 +26,7 @@ def main():
     if all(run.lock.locked for run in runs.values()):
         _, worst = measure.worst({temp: run.lock.lock_time for temp, run in runs.items()})
         print(f"lock_ns = {worst * 1e9:.2f}")
+    print(spicerun.cpu_line())
     return 0
 
 

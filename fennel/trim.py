@@ -9,7 +9,7 @@ from pathlib import Path
 from . import measure, rawfile, spicerun
 
 T_ENABLE = 5e-9
-RECORD = 70e-9
+RECORD = 100e-9
 WINDOW = 20e-9
 BITS = 6
 TANK = ["v(xdut.tank_p)", "v(xdut.tank_n)"]
