@@ -11,7 +11,7 @@ T {en switch: 40 um keeps it under 0.1 V at 2 mA} -120 40 0 0 0.2 0.2 {}
 T {long-channel mirror: 67 units of the 30 uA ntail reference, 2 mA} -120 160 0 0 0.2 0.2 {}
 T {INJECTOR} 400 -420 0 0 0.4 0.4 {}
 T {switch: full vdd gate drive, sized so the source sets the current} 560 -330 0 0 0.2 0.2 {}
-T {source: 180 units of the 10 uA ninj reference, 1.8 mA peak} 560 -180 0 0 0.2 0.2 {}
+T {source: 140 units of the 10 uA ninj reference, 1.4 mA peak, for about 7 to 12 MHz of lock range} 560 -180 0 0 0.2 0.2 {}
 T {dummy switch held off, so tank_n sees the injector's drain load} 560 -40 0 0 0.2 0.2 {}
 T {FIXED TANK CAPACITANCE} 400 100 0 0 0.4 0.4 {}
 T {thick-oxide gate: rated above the vdd + 0.4 V tank peak, and its area does not move with the MIM corners} 400 140 0 0 0.2 0.2 {}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 500 -330 0 1 {name=l17 lab=tank_p}
 C {devices/lab_pin.sym} 460 -300 0 0 {name=l18 lab=pulse}
 C {devices/lab_pin.sym} 500 -270 0 1 {name=l19 lab=inject}
 C {devices/lab_pin.sym} 500 -300 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -160 0 0 {name=M6 W=1 L=0.5 nf=1 mult=180 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 480 -160 0 0 {name=M6 W=1 L=0.5 nf=1 mult=140 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
