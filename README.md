@@ -14,7 +14,44 @@ The pulse slimmer makes one pulse of about T/14 per reference period, which peak
 
 ## Results
 
-{RESULTS}
+All figures below come from the schematic (the leaf cells as xschem netlists, with junction areas and the estimated wire loads of `spice/fennel_lock.spice`). No block is drawn yet, so the rows that the specification takes on the extracted core are judged on the schematic for now. They are from the CI run of commit 33e7253 (`.ci/run` on a clean clone, 8 cores), which ended in SIGNOFF OPEN after 1525 s of wall time.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| pulse_width (T) | 0.05 to 0.10 | 0.0672 | 0.0761 | 0.0712 | met |
+| tune_top (GHz) | at least 2.52 | 2.560 | 2.548 | 2.570 | met |
+| tune_bottom (GHz) | at most 2.33 | 2.261 | 2.195 | 2.323 | met |
+| tune_step (MHz) | at most 8 | 5.70 | 6.98 | 4.56 | met |
+| tune_monotonic (MHz) | at least 0 | 3.97 | 4.52 | 3.40 | met |
+| tune_tran_top (GHz) | at least 2.52 | 2.569 | 2.558 | 2.580 | met |
+| tune_tran_bottom (GHz) | at most 2.33 | 2.265 | 2.200 | 2.327 | met |
+| startup (ns) | at most 100 | 10.3 | 10.7 | 12.5 | met |
+| quad_error (deg), mean ±3σ of 30 samples | -5 to 5 | -2.40 to 0.35 | -2.48 to 0.51 | -2.33 to 0.54 | met |
+| lock_2g42 (ns) | at most 200 | 0.53 | 8.53 | 17.4 | met |
+| lock_2g36 (ns) | at most 200, tt only | 0.67 | | | met |
+| lock_2g484 (ns) | at most 200, tt only | 11.3 | | | met |
+| detune_above (ns) | at most 200 | 2.6 | 1.9 | 18.6 | met |
+| detune_below (ns) | at most 200 | 13.8 | 13.9 | 19.5 | met |
+| spur_ref (dBc) | at most -26 | -30.5 | -32.2 | -27.8 | met |
+| supply_current (mA) | at most 7.5, tt only | 6.11 | | | met |
+| model_agreement (%) | -20 to 20, tt only | | | | pending: no model yet |
+| model_lock_range (MHz) | at least 5 | | | | pending: no model yet |
+| temp_hold (ns), stretch | at most 200, tt only | 10.1 | | | met |
+| phase_noise_1m (dB), stretch | at most 3 | | | | not measured: no model yet |
+| trim_yield (%), stretch | printed | | | | not measured: no model yet |
+
+The lock times are short because injection is on from the start of each run: when en rises the tank is already driven at the injected phase, and the I output's phase lies within ±10 degrees of its final value from its first cycles. The same run printed these figures that the plan budgets but the specification does not hold, all from the schematic:
+
+| Figure | Plan's budget | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| trim code at 2.42 GHz | | 28 | 21 | 37 |
+| trim residual (MHz) | at most 3.9 | -0.29 | 0.40 | 1.83 |
+| LO swing, smallest of the four outputs (V peak-to-peak) | at least 1 at ff_hot | 0.74 | 0.82 | 0.50 |
+| supply current (mA) | 6.4 at tt | 6.11 | 5.58 | 6.51 |
+| bias settling after a 1 ns supply step (ns) | at most 10 at ss_cold | 94 | 56 | 105 |
+| quadrature error, mean of 30 samples (deg) | at most 1 | -1.03 | -0.98 | -0.90 |
+
+The planted fault (the slimmer's delay capacitor doubled) was caught by pulse_width in the same run.
 
 ## Set-up
 
@@ -26,7 +63,7 @@ make lock      # trim and a locked transient at tt: code, lock time, spur, suppl
 make test      # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make lock` netlists the schematics into `build/xschem`, runs the production trim at 2.42 GHz (`python3 -m fennel.trim` does the trim alone) and a 400 ns locked transient, and takes about 6 minutes of one core. `make sim BENCH=tune CORNER=ss_cold` runs one bench at one corner through signoff.
+`make lock` netlists the schematics into `build/xschem`, runs the production trim at 2.42 GHz (`python3 -m fennel.trim` does the trim alone) and a 400 ns locked transient, and takes about 8 minutes of one core. `make sim BENCH=tune CORNER=ss_cold` runs one bench at one corner through signoff.
 
 ## Pins
 
@@ -56,7 +93,19 @@ make test      # pytest, then signoff run on every configuration in signoff/
 
 Each command bench writes its own decks around the header and netlist that signoff hands it, runs one ngspice process at a time with one thread, and prints its CPU time as `cpu_s`.
 
-{BENCHES}
+CPU times are from the CI run of commit 33e7253 (the `cpu_s` lines of the command benches, summed over corners and samples), except those of the three decks, which come from `signoff sim` of the same commit at the three corners.
+
+| Bench | Kind | Rows | Runs | CPU time |
+|---|---|---|---|---|
+| pulse | deck, whole macro | pulse_width | 25 ns transient | 20 s |
+| tune | deck, whole macro | tune_top, tune_bottom, tune_step, tune_monotonic | .ac at all 64 codes | 24 s |
+| tune_tran | deck, whole macro, injection off | tune_tran_top, tune_tran_bottom, startup | two 150 ns transients, and a supply step of a second bias cell | 8.1 min |
+| quad | command, whole macro free-running at the code nearest 2.42 GHz by .ac | quad_error | .ac sweep and a 40 ns transient, 30 samples at each corner | 43 min |
+| lock | command | lock_2g42, lock_2g36, lock_2g484, spur_ref, supply_current | trim (6 to 8 runs of 100 ns), then a 400 ns locked transient | 41 min |
+| detune | command | detune_above, detune_below | trim, then locks at f_free ± 5 MHz | 33 min |
+| temp_hold | command | temp_hold (stretch) | trim at 27 C, locks at 0 and 85 C | 10 min |
+
+The whole run used about 137 CPU-minutes in 25 minutes of wall time. Every transient that is measured for frequency or phase runs with a 2 ps largest step (see `doc/notes/timestep_phase_error.md`).
 
 ## Open items
 
