@@ -1,5 +1,7 @@
 # Slow amplitude settling after enable
 
-The first trim runs failed with "the amplitude settles at 58 ns, too late". The tank amplitude overshot to 0.85 V and decayed to 0.58 V with a time constant near 12 ns. When en closes the tail switch, the 400 um tail mirror leaves triode for saturation, and the change in its channel charge kicked ntail up by 100 mV. A 20 uA reference diode then needed about 15 ns to pull the 3.4 pF of tail gate back.
+The first trim runs failed with "the amplitude settles at 58 ns, too late". The tank amplitude overshot to 0.85 V and decayed to 0.58 V with a time constant near 12 ns. When en closes the tail switch, the 400 um tail mirror leaves triode for saturation, and the change in its channel charge kicks ntail up by 75 to 100 mV. The ntail reference diode then needs C/gm, several ns per e-fold, to pull the tail gate back.
 
-Fix: the ntail branch carries 100 uA in a diode five times wider. Its gm is five times higher, so the kick is gone within a few ns and the amplitude settles within 1% by about 20 ns after enable.
+A five times stronger ntail branch (100 uA) settled the amplitude within 20 ns in a trial with an ideal bias, but it does not fit the 0.15 mA bias budget, so the bias cell's ntail branch carries 30 uA. With it the amplitude settles within 1% about 45 ns after enable at tt and 53.5 ns at ff_hot, where the trim failed again with its 70 ns record.
+
+Fix for now: the trim's record is 100 ns, which leaves the 20 ns frequency window after settling at every corner. The kick itself stays. Keeping the tail mirror out of triode while en is low, or a lower-impedance ntail branch within the budget, would remove it.
