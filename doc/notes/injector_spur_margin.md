@@ -3,3 +3,5 @@
 With the injector source at 180 units (1.8 mA peak), the first whole-corner lock runs met spur_ref with -28.9 dBc at tt and -30.7 dBc at ss_cold, but only -26.16 dBc at ff_hot against the -26 dBc limit. The injected current is bias-defined, but the tank's loaded Q and the slimmer's pulse are higher at ff_hot, so the lock range there is the largest of the three corners (about 15 MHz by the plan's spur rule), and the spur follows it.
 
 Fix: 140 units (1.4 mA peak). The spur then reads -27.8 (ff_hot), -30.5 (tt) and -32.2 dBc (ss_cold), and the 5 MHz detuning rows still lock at every corner, the slowest in 19.5 ns at ff_hot. The margin at ff_hot is still under the plan's -30 dBc budget.
+
+All figures here are from the schematic: the 1.8 mA figures from the first whole `signoff run` (commit 5583dd5) and `signoff sim` of lock and detune at ff_hot, the 1.4 mA figures from `signoff sim` of lock and detune at the three corners (the tree of commit 33e7253), which the CI run of that commit repeated.

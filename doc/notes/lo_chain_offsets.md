@@ -16,3 +16,5 @@ Fix: the tank buffer's outputs go through 0.35 pF and sit at vcm on 20 kOhm, whi
 | ff_mm, 1.98 V, 105 C | 12 | 88.29, 0.34 deg | 88.44, 0.10 deg |
 
 The polyphase alone contributes 0.13 degrees sigma.
+
+All figures here are from the schematic, in `bench/unit/lo_chain.sp` run by hand.

@@ -18,3 +18,5 @@ The same applies to the consumers of the bias outputs. The L = 0.5 references ar
 | LO buffer tail (nbuf), 1.35 mA planned | W = 135, L = 0.5, nf = 27 | 1.65 mA | 1.80 mA | 1.53 mA |
 
 The remaining 4% below plan with the unit comes from the drain voltage (0.6 V against about 0.83 V on the reference diode).
+
+All figures here are from the schematic, in by-hand decks of the mirrors with their drains at 0.6 V.

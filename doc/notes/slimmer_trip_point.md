@@ -18,3 +18,5 @@ Widths now read by `bench/unit/slimmer.sp` (ss and ff transistor sections):
 | ff, 1.98 V, 105 C | 207 ps | 0.071 | 344 ps, 0.119 |
 
 Eight mismatch samples of the same deck (ss_mm and ff_mm sections) gave 202 to 231 ps at ss and 195 to 208 ps at ff.
+
+All figures here are from the schematic, in `bench/unit/slimmer.sp` run by hand.
