@@ -10,10 +10,10 @@ Fennel-lock free-running frequency and start-up by transient at codes 0 and 63, 
 vstep vdd_step 0 pwl(0 0 1n {vdd})
 istep vdd_step ibias_step 50u
 xbias_step vdd_step 0 ibias_step ntail_step ninj_step nbuf_step ndelay_step bias
-xload_tail 0 ntail_step 0 0 sky130_fd_pr__nfet_01v8 W=400 L=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
-xload_inj 0 ninj_step 0 0 sky130_fd_pr__nfet_01v8 W=180 L=0.5 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
-xload_buf 0 nbuf_step 0 0 sky130_fd_pr__nfet_01v8 W=400 L=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
-xload_delay 0 ndelay_step 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_tail 0 ntail_step 0 0 sky130_fd_pr__nfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=67
+xload_inj 0 ninj_step 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=140
+xload_buf 0 nbuf_step 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=400
+xload_delay 0 ndelay_step 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12
 
 .control
 set num_threads=1

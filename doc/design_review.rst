@@ -45,7 +45,7 @@ The plan was reviewed before any circuit was drawn. Each finding below was worke
    * - R7
      - A 3.5 mA injector gives 15 to 19 MHz of lock range and about -24.4 dBc of reference spur.
      - likely misses spur_ref
-     - A bias-defined injector for 7 to 10 MHz of one-sided lock range. The plan's 1.8 mA peak left the spur at -26.2 dBc at ff_hot, so the source carries 1.4 mA.
+     - A bias-defined injector for 7 to 10 MHz of one-sided lock range. The plan's 1.8 mA peak left the spur at -26.2 dBc at ff_hot (schematic, ``signoff sim`` of lock at commit 1e9cadb), so the source carries 1.4 mA.
      - ``lock`` (spur_ref) and ``detune`` at every corner; model_lock_range once the model is built
    * - R8
      - A 300 ohm polyphase loads the tank buffer to 88 mV per side, and 1.2 mA into 800 ohm cannot give 1 V peak-to-peak per side.

@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {CROSS-COUPLED PAIR} -340 -420 0 0 0.4 0.4 {}
-T {lvt for gm at a 1 V source node; 2 mA gives about 4x the 3.3 mS that the 608 ohm tank needs} -340 -380 0 0 0.2 0.2 {}
+T {lvt for gm at a 0.7 to 1.2 V source node: about 9 mS each at 1 mA, 2.7 times the 3.3 mS that the 608 ohm tank needs} -340 -380 0 0 0.2 0.2 {}
 T {TAIL} -340 -20 0 0 0.4 0.4 {}
-T {en switch: 40 um keeps it under 0.1 V at 2 mA} -120 40 0 0 0.2 0.2 {}
+T {en switch: 40 um drops 0.18 to 0.28 V at 2 mA, which leaves the tail mirror at least 0.5 V at ss_cold} -120 40 0 0 0.2 0.2 {}
 T {long-channel mirror: 67 units of the 30 uA ntail reference, 2 mA} -120 160 0 0 0.2 0.2 {}
 T {INJECTOR} 400 -420 0 0 0.4 0.4 {}
 T {switch: full vdd gate drive, sized so the source sets the current} 560 -330 0 0 0.2 0.2 {}
-T {source: 140 units of the 10 uA ninj reference, 1.4 mA peak, for about 7 to 12 MHz of lock range} 560 -180 0 0 0.2 0.2 {}
+T {source: 140 units of the 10 uA ninj reference, 1.4 mA peak; the plan's 1.8 mA left the reference spur at -26.2 dBc at ff_hot} 560 -180 0 0 0.2 0.2 {}
 T {dummy switch held off, so tank_n sees the injector's drain load} 560 -40 0 0 0.2 0.2 {}
 T {FIXED TANK CAPACITANCE} 400 100 0 0 0.4 0.4 {}
 T {thick-oxide gate: rated above the vdd + 0.4 V tank peak, and its area does not move with the MIM corners} 400 140 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {BINARY-WEIGHTED MIM BANK} -300 -500 0 0 0.4 0.4 {}
 T {unit: 2.19 um square MIM, 11 fF on each side, for about 8.5 fF per node and code} -300 -460 0 0 0.2 0.2 {}
-T {switch unit: 3 um at L = 0.15 keeps each branch's Q above 50 at ss_cold} -300 -430 0 0 0.2 0.2 {}
+T {switch unit: 3 um at L = 0.15, about 260 ohm on, so each branch's Q is about 45 against its 5.5 fF at every corner} -300 -430 0 0 0.2 0.2 {}
 T {switch nodes: minimum pull-downs hold them at vss when on. A pull-up strong enough to bias them off would load the tank, and a long one couples them to its gate, so off nodes rest at vss on their junctions} -300 -400 0 0 0.2 0.2 {}
 T {every device of a bit, pulls included, scales by mult, so each code step is exactly one unit} -300 -370 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}

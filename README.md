@@ -63,7 +63,7 @@ make lock      # trim and a locked transient at tt: code, lock time, spur, suppl
 make test      # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make lock` netlists the schematics into `build/xschem`, runs the production trim at 2.42 GHz (`python3 -m fennel.trim` does the trim alone) and a 400 ns locked transient, and takes about 8 minutes of one core. `make sim BENCH=tune CORNER=ss_cold` runs one bench at one corner through signoff.
+`make lock` netlists the schematics into `build/xschem`, runs the production trim at 2.42 GHz (`python3 -m fennel.trim` does the trim alone) and a 400 ns locked transient, and took 8 minutes of one core in a fresh clone of commit 1e9cadb with an empty HOME. `make sim BENCH=tune CORNER=ss_cold` runs one bench at one corner through signoff.
 
 ## Pins
 
