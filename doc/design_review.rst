@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below was worked by hand as a concrete case, and the plan was changed before the first schematic. No limit of the specification was eased. The last column names the bench, test or run of this project that now covers the case.
+The plan was reviewed before any circuit was drawn. Each finding below is a concrete case worked from the plan and the kit's model files without simulation, and the plan was changed before the first schematic. No limit of the specification was eased. The last column names the bench, test or run of this project that now covers the case.
 
 .. list-table::
    :header-rows: 1

@@ -48,7 +48,7 @@ The lock times are short because injection is on from the start of each run: whe
 | trim residual (MHz) | at most 3.9 | -0.29 | 0.40 | 1.83 |
 | LO swing, smallest of the four outputs (V peak-to-peak) | at least 1 at ff_hot | 0.74 | 0.82 | 0.50 |
 | supply current (mA) | 6.4 at tt | 6.11 | 5.58 | 6.51 |
-| bias settling after a 1 ns supply step (ns) | at most 10 at ss_cold | 94 | 56 | 105 |
+| bias settling after a 1 ns supply step (ns), from `signoff sim` of tune_tran at commit c5e1dfc, whose consumer loads match the unit mirrors | at most 10 at ss_cold | 94 | 55 | 105 |
 | quadrature error, mean of 30 samples (deg) | at most 1 | -1.03 | -0.98 | -0.90 |
 
 The planted fault (the slimmer's delay capacitor doubled) was caught by pulse_width in the same run.
@@ -83,7 +83,7 @@ make test      # pytest, then signoff run on every configuration in signoff/
 |---|---|
 | `xschem/` | the seven leaf cells as schematics: bias, pulse_slimmer, ilo_core, trim_bank, tank_buffer, polyphase, lo_buffer |
 | `spice/` | the top level `fennel_lock.spice` with estimated wire loads, and the lumped `tank_inductor.spice` |
-| `bench/` | the deck benches (pulse, tune, tune_tran), the fixture and .ac sweep they share with the command benches, and block decks in `bench/unit/` that are run by hand |
+| `bench/` | the deck benches (pulse, tune, tune_tran), the fixture and .ac sweep they share with the command benches, and block decks in `bench/unit/` that run directly in ngspice, outside CI |
 | `fennel/` | the production trim, the measurements, and the command benches quad, lock, detune and temp_hold |
 | `tests/` | pytest for `fennel/`, and the planted fault in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration and the pending list |

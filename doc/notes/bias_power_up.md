@@ -17,4 +17,4 @@ The 10 ns budget is still missed. Near the end each output settles with its own 
 
 The corners here are the ss and ff transistor sections at 1.62 V, -40 C and 1.98 V, 105 C, with the consumer gates of the architecture as loads.
 
-All figures here are from the schematic, in by-hand runs of the bias cell with its consumers' gates.
+All figures here are from the schematic, in ngspice runs, outside signoff, of the bias cell with its consumers' gates.

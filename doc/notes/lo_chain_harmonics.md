@@ -6,4 +6,4 @@ The RC-CR stage holds 90 degrees for the fundamental only. The low-pass I branch
 
 Fix: a 24 fF coupling capacitor into about 33 fF of gate passes 40% of the tank swing, which keeps the pair out of hard limiting. The outputs still reach 0.26 V per side at tt with 4.7% third harmonic, and the systematic error is -1.6 to -2.6 degrees over the corners with a pure sine on the tank nodes. The tank's own harmonics add to this in the macro.
 
-All figures here are from the schematic, in `bench/unit/lo_chain.sp` run by hand.
+All figures here are from the schematic, in `bench/unit/lo_chain.sp` run directly in ngspice, outside signoff.

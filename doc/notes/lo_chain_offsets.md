@@ -17,4 +17,4 @@ Fix: the tank buffer's outputs go through 0.35 pF and sit at vcm on 20 kOhm, whi
 
 The polyphase alone contributes 0.13 degrees sigma.
 
-All figures here are from the schematic, in `bench/unit/lo_chain.sp` run by hand.
+All figures here are from the schematic, in `bench/unit/lo_chain.sp` run directly in ngspice, outside signoff.

@@ -19,4 +19,4 @@ The gates see too little signal. The polyphase output is 3 dB below its input at
 
 What was done: cross-coupled 6 fF MIM capacitors neutralize most of the pair's Miller capacitance, which cut the load on ip and qp from 57 to 40 fF per side at tt. More LO drive needs more current in the tank buffer or a gain stage ahead of each LO pair, and neither fits the current budget.
 
-All figures here are from the schematic, in `bench/unit/lo_chain.sp` run by hand. In the whole macro, the lock bench of the CI run of commit 33e7253 read 0.74 V (tt), 0.82 V (ss_cold) and 0.50 V (ff_hot) as the smallest of the four outputs.
+All figures here are from the schematic, in `bench/unit/lo_chain.sp` run directly in ngspice, outside signoff. In the whole macro, the lock bench of the CI run of commit 33e7253 read 0.74 V (tt), 0.82 V (ss_cold) and 0.50 V (ff_hot) as the smallest of the four outputs.

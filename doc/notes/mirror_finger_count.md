@@ -19,4 +19,4 @@ The same applies to the consumers of the bias outputs. The L = 0.5 references ar
 
 The remaining 4% below plan with the unit comes from the drain voltage (0.6 V against about 0.83 V on the reference diode).
 
-All figures here are from the schematic, in by-hand decks of the mirrors with their drains at 0.6 V.
+All figures here are from the schematic, in ngspice decks, outside signoff, of the mirrors with their drains at 0.6 V.

@@ -19,4 +19,4 @@ Widths now read by `bench/unit/slimmer.sp` (ss and ff transistor sections):
 
 Eight mismatch samples of the same deck (ss_mm and ff_mm sections) gave 202 to 231 ps at ss and 195 to 208 ps at ff.
 
-All figures here are from the schematic, in `bench/unit/slimmer.sp` run by hand.
+All figures here are from the schematic, in `bench/unit/slimmer.sp` run directly in ngspice, outside signoff.

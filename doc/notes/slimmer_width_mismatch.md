@@ -4,4 +4,4 @@ The slimmer's sink copies the ndelay reference, and the width goes as one over t
 
 Fix: the pin diode and the legs became L = 2 units (W = 2), the PMOS diodes and mirrors L = 1 units (W = 5), and ndelay carries 20 uA in two reference units. The sink spread dropped to about 8%, and with mult devices correctly weighted in the mismatch term the width now spans 202 to 231 ps at ss and 195 to 208 ps at ff over eight samples.
 
-All figures here are from the schematic, in `bench/unit/slimmer.sp` run by hand.
+All figures here are from the schematic, in `bench/unit/slimmer.sp` run directly in ngspice, outside signoff.

@@ -4,4 +4,4 @@ The first .ac run of the core put code 0 near 3.0 GHz with far too little reacta
 
 Fix: `l_n` is written from the centre outward, so the differential mode sees 2 x 1.333 nH x (1 + 0.5) = 4 nH and the common mode 1.33 nH, as in a centre-tapped spiral.
 
-All figures here are from the schematic: a by-hand .ac deck of ilo_core, trim_bank and the inductor at tt.
+All figures here are from the schematic: an .ac deck, outside signoff, of ilo_core, trim_bank and the inductor at tt.

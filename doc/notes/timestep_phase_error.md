@@ -6,4 +6,4 @@ With the largest time step cut from 4 ps to 2 ps, the phase sat at 150.0 degrees
 
 Fix: every transient of the macro that is measured for frequency or phase runs with a 2 ps largest step. A 400 ns lock run takes about 1.6 times as long.
 
-All figures here are from the schematic: the lock deck that `signoff sim` wrote at tt and 2.484 GHz (commit 5583dd5), run again by hand with each change.
+All figures here are from the schematic: the lock deck that `signoff sim` wrote at tt and 2.484 GHz (commit 5583dd5), run again directly in ngspice with each change.
