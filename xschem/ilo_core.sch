@@ -14,7 +14,7 @@ T {switch: full vdd gate drive, sized so the source sets the current} 560 -330 0
 T {source: 140 units of the 10 uA ninj reference, 1.4 mA peak; the plan's 1.8 mA left the reference spur at -26.2 dBc at ff_hot} 560 -180 0 0 0.2 0.2 {}
 T {dummy switch held off, so tank_n sees the injector's drain load} 560 -40 0 0 0.2 0.2 {}
 T {FIXED TANK CAPACITANCE} 400 100 0 0 0.4 0.4 {}
-T {thick-oxide gate: rated above the vdd + 0.4 V tank peak, and its area does not move with the MIM corners} 400 140 0 0 0.2 0.2 {}
+T {thick-oxide gate, 30 x 18.9 um per node: code 0 near 2.555 GHz at tt; rated above the vdd + 0.4 V tank peak, and its area does not move with the MIM corners} 400 140 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -600 -360 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -600 -320 0 0 {name=p3 lab=tank_p}
