@@ -1,16 +1,20 @@
 CELLS := bias pulse_slimmer ilo_core trim_bank tank_buffer polyphase lo_buffer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := ilo_core trim_bank
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= lock
 CORNER ?= tt
 
-.PHONY: all netlists sim lock test clean
+.PHONY: all netlists layout sim lock test clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # Several xschem runs started within one second can drop a netlist unless undo stays in memory.
 build/xschem/%.spice: xschem/%.sch
@@ -18,13 +22,19 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
+# Each script draws one cell and writes CELL.gds into the folder it runs in.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log" >&2; exit 1; }
+
 sim: netlists
 	signoff sim signoff/fennel_lock.toml $(BENCH) --corner $(CORNER)
 
 lock: netlists
 	$(PYTHON) -m fennel.lock
 
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
