@@ -14,7 +14,7 @@ xinductor tank_p tank_n vdd tank_inductor
 
 * LO PATH
 xbuffer vdd vss tank_p tank_n buffer_p buffer_n vcm en nbuf tank_buffer
-xpolyphase buffer_p buffer_n vcm i_p i_n q_p q_n polyphase
+xpolyphase vss buffer_p buffer_n vcm i_p i_n q_p q_n polyphase
 xlo_i vdd vss i_p i_n lo_ip lo_in en nbuf lo_buffer
 xlo_q vdd vss q_p q_n lo_qp lo_qn en nbuf lo_buffer
 

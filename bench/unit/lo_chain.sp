@@ -34,7 +34,7 @@ rtank_n tank_source_n tank_n 25
 
 * CHAIN
 xtank_buffer vdd_tank_buffer vss tank_p tank_n buf_p buf_n vcm en nbuf tank_buffer
-xpolyphase buf_p buf_n vcm ip in qp qn polyphase
+xpolyphase vss buf_p buf_n vcm ip in qp qn polyphase
 xlo_i vdd_lo_i vss ip in lo_ip lo_in en nbuf lo_buffer
 xlo_q vdd_lo_q vss qp qn lo_qp lo_qn en nbuf lo_buffer
 
