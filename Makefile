@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= lock
 CORNER ?= tt
 
-.PHONY: all netlists layout sim lock test clean
+.PHONY: all netlists layout sim lock relock test clean
 
 all: netlists layout
 
@@ -33,6 +33,9 @@ sim: netlists
 
 lock: netlists
 	$(PYTHON) -m fennel.lock
+
+relock: netlists
+	$(PYTHON) -m fennel.relock
 
 test: netlists layout
 	$(PYTHON) -m pytest -q tests

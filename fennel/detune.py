@@ -2,7 +2,7 @@
 
 import sys
 
-from . import lock, locking, spicerun, trim
+from . import lock, locking, measure, spicerun, trim
 
 OFFSET = 5e6
 
@@ -20,6 +20,12 @@ def main():
     for side, run in runs.items():
         for line in run.lines(f"{side}_"):
             print(line)
+    if all(run.lock.locked for run in runs.values()):
+        try:
+            found = measure.adler_lock_range(OFFSET, runs["above"].lock.phase_deg, runs["below"].lock.phase_deg)
+            print(f"adler_range_mhz = {found / 1e6:.2f}")
+        except measure.MeasureError as error:
+            print(f"detune: no Adler range from the locked phases: {error}", file=sys.stderr)
     print(spicerun.cpu_line())
     return 0
 

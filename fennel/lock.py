@@ -35,6 +35,7 @@ def main(argv=None):
     print(f"spur_high_dbc = {run.spur.upper_dbc:.2f}")
     print(f"idd_ma = {run.idd * 1e3:.3f}")
     print(f"lo_swing_v = {run.swing:.3f}")
+    print(f"tank_peak_v = {run.tank_peak:.3f}")
     if not run.lock.locked:
         print(f"lock: not locked at {f_lo / 1e9:.4f} GHz with code {code} "
               f"(phase drift {run.lock.drift_deg:.2f} deg over the last 200 ns)", file=sys.stderr)

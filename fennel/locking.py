@@ -8,7 +8,8 @@ T_ENABLE = 5e-9
 RECORD = 400e-9
 SPUR_PERIODS = 32
 OUTPUTS = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"]
-VECTORS = OUTPUTS + ["i(vsupply)"]
+TANK = ["v(xdut.tank_p)", "v(xdut.tank_n)"]
+VECTORS = OUTPUTS + TANK + ["i(vsupply)"]
 
 
 @dataclass
@@ -17,6 +18,7 @@ class LockedRun:
     spur: measure.SpurResult
     idd: float
     swing: float    # smallest peak-to-peak of the four LO outputs
+    tank_peak: float    # highest voltage on either tank node after enable
 
     def lines(self, prefix=""):
         """The figures as 'name = value' lines; no lock time is printed for a run that did not lock."""
@@ -54,5 +56,9 @@ def measure_lock(plot, f_lo):
     inside = (time >= start) & (time <= stop)
     swings = {name: float(plot[name][inside].max() - plot[name][inside].min()) for name in OUTPUTS}
     _, swing = measure.worst(swings, higher_is_worse=False)
-    return LockedRun(lock, worst_spur, idd, swing)
+
+    # The injector and the fixed capacitors see the tank's peak across their oxide.
+    enabled = time >= T_ENABLE
+    _, tank_peak = measure.worst({name: float(plot[name][enabled].max()) for name in TANK})
+    return LockedRun(lock, worst_spur, idd, swing, tank_peak)
 

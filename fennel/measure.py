@@ -196,16 +196,19 @@ class LockResult:
     spread_deg: float          # peak deviation from the hold mean in the fit window
     phase_deg: float           # hold mean, wrapped to [-180, 180)
     band_time: float | None    # enable to lock by the phase band alone
+    amplitude_time: float | None    # enable to lock by the period-averaged amplitude alone
     cycles_per_crossing: float
 
 
 def lock(t, v_i, f_ref, t_enable, harmonic=7, t_ref0=0.0, hold_window=50e-9,
-         fit_window=200e-9, phase_band_deg=10.0, drift_max_deg=1.0, margin=20e-9):
-    """Lock of the I output to a harmonic of the reference, from its rising crossings."""
+         fit_window=200e-9, phase_band_deg=10.0, drift_max_deg=1.0, margin=20e-9,
+         amplitude_band=0.10):
+    """Lock of the I output to a harmonic of the reference, from its rising crossings and cycle peaks."""
     t, v = _record(t, v_i, "v_i")
     _finite_positive(f_ref, "f_ref")
     for value, name in ((hold_window, "hold_window"), (fit_window, "fit_window"),
-                        (phase_band_deg, "phase_band_deg"), (drift_max_deg, "drift_max_deg")):
+                        (phase_band_deg, "phase_band_deg"), (drift_max_deg, "drift_max_deg"),
+                        (amplitude_band, "amplitude_band")):
         _finite_positive(value, name)
     if not (isinstance(harmonic, (int, np.integer)) and harmonic >= 1):
         raise MeasureError(f"harmonic must be a positive integer, not {harmonic!r}")
@@ -252,16 +255,70 @@ def lock(t, v_i, f_ref, t_enable, harmonic=7, t_ref0=0.0, hold_window=50e-9,
     # A whole sub-harmonic also gives a steady phase, so the crossings must come once a cycle.
     per_crossing = float((fit_times[-1] - fit_times[0]) / (fit_times.size - 1) / harmonic_period)
 
-    locked = band_time is not None and abs(drift) < drift_max_deg and abs(per_crossing - 1) < 0.1
+    # Amplitude rule
+    amplitude_time = _amplitude_time(t, v, crossings, f_ref, t_ref0, t_enable, hold_window,
+                                     amplitude_band)
+
+    locked = (band_time is not None and amplitude_time is not None and abs(drift) < drift_max_deg
+              and abs(per_crossing - 1) < 0.1)
     return LockResult(
         locked=locked,
-        lock_time=float(band_time) if locked else None,
+        lock_time=float(max(band_time, amplitude_time)) if locked else None,
         drift_deg=drift,
         spread_deg=spread,
         phase_deg=float((mean + 180.0) % 360.0 - 180.0),
         band_time=None if band_time is None else float(band_time),
+        amplitude_time=None if amplitude_time is None else float(amplitude_time),
         cycles_per_crossing=per_crossing,
     )
+
+
+def _amplitude_time(t, v, crossings, f_ref, t_ref0, t_enable, hold_window, band):
+    """Enable to the first reference period after which every period's mean cycle peak stays in band.
+
+    The injection pulse modulates the cycle peaks within each reference period, so the peaks are
+    averaged over whole reference periods before the band is applied.
+    """
+    first_sample = np.searchsorted(t, crossings)
+    peaks = np.maximum.reduceat(np.abs(v), first_sample)[:-1]
+    starts = crossings[:-1]
+    period_index = np.floor((starts - t_ref0) * f_ref).astype(int)
+
+    # Whole reference periods only: the first after enable and the last may be cut short.
+    periods = np.unique(period_index)[1:-1]
+    if periods.size < 2:
+        raise MeasureError(f"{periods.size} whole reference periods after enable, at least 2 are needed")
+    means = np.array([peaks[period_index == k].mean() for k in periods])
+    period_starts = t_ref0 + periods / f_ref
+
+    held = period_starts >= t[-1] - hold_window
+    if not np.any(held):
+        raise MeasureError("no whole reference period in the hold window")
+    final = float(means[held].mean())
+    if final <= 0:
+        raise MeasureError("the I output has no amplitude in the hold window")
+    outside = np.nonzero(np.abs(means - final) > band * final)[0]
+    first = int(outside[-1]) + 1 if outside.size else 0
+    if first >= periods.size:
+        return None
+    return max(period_starts[first], t_enable) - t_enable
+
+
+def adler_lock_range(detuning, phase_above_deg, phase_below_deg):
+    """One-sided lock range from the locked phases with the harmonic detuning above and below.
+
+    Adler's equation holds the locked phase at asin(df / f_L), so the two phases lie
+    2 asin(detuning / f_L) apart, the run below the free-running frequency lagging.
+    """
+    _finite_positive(detuning, "detuning")
+    for value, name in ((phase_above_deg, "phase_above_deg"), (phase_below_deg, "phase_below_deg")):
+        if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value)):
+            raise MeasureError(f"{name} must be a finite angle, not {value!r}")
+    split = (phase_below_deg - phase_above_deg + 180.0) % 360.0 - 180.0
+    if not 0 < split < 180:
+        raise MeasureError(f"the locked phases are {split:.2f} deg apart, Adler's equation "
+                           f"needs the run below to lag by 0 to 180 deg")
+    return detuning / math.sin(math.radians(split / 2))
 
 
 # SPURS

@@ -77,10 +77,10 @@ def by_hand(folder):
     return Setup(header, netlist, folder, TYPICAL["name"], TYPICAL["vdd"], TYPICAL["temp"], environment)
 
 
-def transient(setup, name, params, stop, vectors, temp=None, max_step=2e-12, minutes=30):
+def transient(setup, name, params, stop, vectors, temp=None, max_step=2e-12, minutes=30, alter=()):
     """Run the whole macro in its fixture and return the saved vectors as a RawPlot."""
     raw = f"{name}.raw"
-    control = [".control", "set num_threads=1", "save " + " ".join(vectors),
+    control = [".control", "set num_threads=1", *alter, "save " + " ".join(vectors),
                f"tran 1p {stop:.6g} 0 {max_step:.6g}", f"write {raw} " + " ".join(vectors), ".endc"]
     deck = write_deck(setup, name, params, control, temp)
     (deck.parent / raw).unlink(missing_ok=True)

@@ -252,6 +252,27 @@ def test_adler_inside_range_reads_locked():
     assert result.phase_deg == pytest.approx(-math.degrees(math.asin(5 / 8)), abs=0.1)
 
 
+@pytest.mark.parametrize("lock_range", [6e6, 8e6, 12e6])
+def test_adler_range_from_the_phase_split(lock_range):
+    above = measure.lock(*adler_output(detuning=5e6, lock_range=lock_range), F_REF, 0.0)
+    below = measure.lock(*adler_output(detuning=-5e6, lock_range=lock_range), F_REF, 0.0)
+    assert above.locked and below.locked
+    found = measure.adler_lock_range(5e6, above.phase_deg, below.phase_deg)
+    assert found == pytest.approx(lock_range, rel=0.01)
+
+
+def test_adler_range_rejects_swapped_or_garbled_phases():
+    assert measure.adler_lock_range(5e6, -38.7, 38.7) == pytest.approx(8e6, rel=1e-3)
+    with pytest.raises(MeasureError, match="lag"):
+        measure.adler_lock_range(5e6, 38.7, -38.7)
+    with pytest.raises(MeasureError, match="lag"):
+        measure.adler_lock_range(5e6, 10.0, 10.0)
+    with pytest.raises(MeasureError, match="finite"):
+        measure.adler_lock_range(5e6, float("nan"), 10.0)
+    with pytest.raises(MeasureError, match="detuning"):
+        measure.adler_lock_range(0.0, -38.7, 38.7)
+
+
 def test_detuned_output_reads_unlocked():
     t = ragged_time(400e-9, 3e-12)
     v = np.sin(2 * np.pi * (F_LO + 50e3) * t)
@@ -269,6 +290,50 @@ def test_half_rate_output_reads_unlocked():
     assert abs(result.drift_deg) < 0.1
     assert result.cycles_per_crossing == pytest.approx(2.0, rel=1e-6)
     assert not result.locked
+
+
+def test_amplitude_settling_after_the_phase_moves_the_lock_time():
+    # Phase in place from enable, amplitude within 10% of final only after tau * ln(5) = 64.4 ns.
+    tau = 40e-9
+    t = ragged_time(400e-9, 3e-12)
+    v = (1 - 0.5 * np.exp(-t / tau)) * i_output(t, 20.0)
+    result = measure.lock(t, v, F_REF, 0.0)
+    assert result.band_time == pytest.approx(0.0, abs=0.5e-9)
+    assert result.locked
+    assert result.amplitude_time == pytest.approx(tau * math.log(5), abs=1 / F_REF)
+    assert result.lock_time == result.amplitude_time
+
+
+def test_amplitude_falling_after_the_phase_moves_the_lock_time():
+    tau = 40e-9
+    t = ragged_time(400e-9, 3e-12)
+    v = (1 + 0.5 * np.exp(-t / tau)) * i_output(t, 20.0)
+    result = measure.lock(t, v, F_REF, 0.0)
+    assert result.locked
+    assert result.lock_time == pytest.approx(tau * math.log(5), abs=1 / F_REF)
+
+
+def test_injection_ripple_within_each_reference_period_reads_locked():
+    t = ragged_time(400e-9, 3e-12)
+    v = (1 + 0.12 * np.sin(2 * np.pi * F_REF * t)) * i_output(t, 20.0)
+
+    # Cycle by cycle the peaks leave a 10% band, so only the average over each reference period holds.
+    _, peaks = measure.cycle_amplitudes(t, v, 0.0)
+    assert np.max(np.abs(peaks[7:] / np.mean(peaks[7:]) - 1)) > 0.11
+
+    result = measure.lock(t, v, F_REF, 0.0)
+    assert result.locked
+    assert result.lock_time < 1.5 / F_REF
+
+
+def test_amplitude_that_drops_in_the_hold_window_reads_unlocked():
+    t = ragged_time(400e-9, 3e-12)
+    v = np.where(t < 385e-9, 1.0, 0.6) * i_output(t, 20.0)
+    result = measure.lock(t, v, F_REF, 0.0)
+    assert result.band_time is not None
+    assert result.amplitude_time is None
+    assert not result.locked
+    assert result.lock_time is None
 
 
 def test_lock_rejects_short_or_empty_records():
