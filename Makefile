@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= lock
 CORNER ?= tt
 
-.PHONY: all netlists layout sim lock relock test clean
+.PHONY: all netlists layout plots sim lock relock test clean
 
 all: netlists layout
 
@@ -27,6 +27,11 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log" >&2; exit 1; }
+
+# Layout pictures for the docs, committed with this generator
+plots: layout
+	$(PYTHON) doc/render_layout.py build/layout/ilo_core.gds doc/ilo_core.png
+	$(PYTHON) doc/render_layout.py build/layout/trim_bank.gds doc/trim_bank.png
 
 sim: netlists
 	signoff sim signoff/fennel_lock.toml $(BENCH) --corner $(CORNER)

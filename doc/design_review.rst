@@ -62,3 +62,73 @@ The plan was reviewed before any circuit was drawn. Each finding below is a conc
      - would fail model_agreement
      - The model compares the injector's seventh-harmonic current with (4/π) times the tail current.
      - model_agreement, once the model is built (listed in signoff/pending)
+
+Review of the first cut
+-----------------------
+
+The first cut (every leaf cell as a schematic, every row met at tt, ss_cold and ff_hot) was reviewed from its netlists, its bench logs and a few small decks, and the changed plan once more by one reviewer with short hand decks. Each finding below is covered by a bench, test or run of this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The fixed tank capacitor was one 30 × 18.9 µm thick-oxide device per node. The kit's MOS models are quasi-static, so its channel resistance is never simulated. With the channel as 20 series segments it reads 0.69 pF with a Q of 5.4 instead of 1.63 pF with a Q of 41, and in silicon the tank would not start. The tank buffer's vcm bypass has the same flaw by hand.
+     - blocks every row in silicon
+     - FIXED_CAP_FIX
+     - ``bench/unit/fixed_cap.sp`` (single device against the segmented channel, and C over the tank swing at ss_cold), then ``tune`` at every corner
+   * - F2
+     - The injector and its dummy were 1.8 V devices with the gate at vss under a tank node that peaks near vdd plus half the differential amplitude, about 2.27 V at ff_hot.
+     - reliability
+     - INJECTOR_FIX
+     - ``lock`` prints tank_peak_v at every corner
+   * - F3
+     - Both plates of an off bank switch floated, because their pull-downs only pulled while the switch was on.
+     - margin, silicon
+     - BANK_FIX
+     - ``tune`` (monotonic, step) at every corner, bank_monotonic on the drawn bank, and the bank's conductance at code 0 printed by ``tune``
+   * - F4
+     - The polyphase's resistor bodies sat on vcm because the cell had no vss pin, so a drawn polyphase could not match in LVS.
+     - blocks drawing the polyphase
+     - A vss pin, with every resistor body on it.
+     - ``tune`` and ``quad`` at every corner
+   * - F5
+     - With injection on before enable the tank starts in phase, and the lock time read 0.53 ns at tt before the LO amplitude had grown. Nothing measured injection meeting a running oscillator.
+     - the row reads optimistic
+     - Lock also needs the I output's amplitude, averaged over each reference period, within 10% of its mean over the last 50 ns. ``make relock`` switches inj_en onto the running oscillator with the reference delayed by k/8 of an LO period.
+     - ``tests/test_measure.py`` (amplitude settling after the phase, ±12% ripple per cycle), ``make relock`` (recorded in the README)
+   * - F7
+     - The one-sided lock range was above 7 to 10 MHz. At ff_hot the first cut still locked with the tank 13.5 MHz above and 9.8 MHz below the harmonic, and the spur grew with the residual to -25.8 dBc two codes off the trim's choice.
+     - margin on spur_ref
+     - INJECTION_FIX
+     - ``lock`` and ``detune`` at every corner (detune prints the Adler range from the two locked phases), and the off-code locks recorded in the README
+   * - G1
+     - Off plates pulled up by minimum PMOS put 1.77 mS across the tank, more than the inductor's 1.64 mS, and the tank did not start at code 0.
+     - blocks startup and tune_top
+     - Resistive pull-ups of about 300 kΩ per unit, scaled by each bit's weight.
+     - ``tune`` prints the bank's conductance at code 0, ``tune_tran`` (startup) at every corner
+   * - G2
+     - Locked at ff_hot the cycle amplitude swings +9.5% and -6.2% within every reference period, so a 10% rule on single cycles could print no lock time for a locked oscillator.
+     - likely misses lock_2g42
+     - The amplitude is averaged over each reference period before the 10% rule.
+     - ``tests/test_measure.py`` (±12% ripple per cycle reads locked)
+   * - G3
+     - Off plates at vdd reach 2.24 V at ff_hot while the switch gates sit at 0 V.
+     - reliability
+     - Off plates sit on a rail between 0.5 V and vdd - 0.4 V.
+     - ``tune_tran`` prints the largest gate-to-drain voltage of the bank's 1.8 V devices
+   * - G4
+     - Eight inj_en instants within one reference period start the same oscillator within a few degrees, so a re-lock figure taken that way repeats one case.
+     - re-lock figure passes falsely
+     - A fixed inj_en instant and seed, the reference delayed by k/8 of an LO period, at least 400 ns after inj_en, and a run with no lock time counted as unlocked.
+     - ``make relock``, recorded in the README
+   * - G5
+     - A core start-up bench with capacitors for the bank and a voltage on ntail would carry none of the bank's loss and no bias cell.
+     - block row passes falsely
+     - core_startup holds the bank's netlist at codes 0 and 63, the bias cell from its 50 µA pin, the tank buffer as load and the seeded noise kick.
+     - core_startup at every corner (``signoff/ilo_core.toml``)
