@@ -100,17 +100,10 @@ C {devices/lab_pin.sym} 3000 -30 0 0 {name=l36 sig_type=std_logic lab=drain_n}
 C {devices/lab_pin.sym} 3000 30 0 0 {name=l37 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {20 kOhm: drain common mode onto vcm} 2980 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 250 0 0 {name=M5 W=20 L=3.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2720 220 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2680 250 0 0 {name=l40 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 2720 280 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2720 250 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {vcm bypass, about 0.6 pF} 2680 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 250 0 0 {name=C5 W=16.5 L=16.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 220 0 0 {name=l40 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 2700 280 0 0 {name=l41 sig_type=std_logic lab=vss}
+T {vcm bypass, MIM of 0.55 pF: the first cut's nfet_01v8 of L = 3.5 um read 0.33 pF with a Q of 1.4 at 2.42 GHz once its channel was segmented} 2680 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 0 0 0 {name=C3 W=13.1 L=13.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 -30 0 0 {name=l43 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 3600 30 0 0 {name=l44 sig_type=std_logic lab=drain_p}
