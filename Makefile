@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= lock
 CORNER ?= tt
 
-.PHONY: all netlists layout plots sim lock relock test clean
+.PHONY: all netlists layout plots sim lock relock offcode test clean
 
 all: netlists layout
 
@@ -41,6 +41,16 @@ lock: netlists
 
 relock: netlists
 	$(PYTHON) -m fennel.relock
+
+# Off-code locks at ff_hot and ss_cold through a scratch configuration, outside CI
+OFFCODE := build/offcode/offcode.toml
+offcode: netlists layout
+	@mkdir -p build/offcode
+	sed '/^# PLANTED FAULTS/,$$d' signoff/fennel_lock.toml > $(OFFCODE)
+	printf '\n[[bench]]\nname = "offcode"\ncommand = "python3 -m fennel.offcode"\ncell = [%s]\nminutes = 90\n' \
+		'$(foreach cell,$(CELLS),"$(cell)",)' | sed 's/,]/]/' >> $(OFFCODE)
+	signoff sim $(OFFCODE) offcode --corner ff_hot --samples 0
+	signoff sim $(OFFCODE) offcode --corner ss_cold --samples 0
 
 test: netlists layout
 	$(PYTHON) -m pytest -q tests

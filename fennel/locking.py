@@ -24,7 +24,8 @@ class LockedRun:
         """The figures as 'name = value' lines; no lock time is printed for a run that did not lock."""
         found = [f"{prefix}locked = {int(self.lock.locked)}",
                  f"{prefix}drift_deg = {self.lock.drift_deg:.3f}",
-                 f"{prefix}phase_spread_deg = {self.lock.spread_deg:.3f}"]
+                 f"{prefix}phase_spread_deg = {self.lock.spread_deg:.3f}",
+                 f"{prefix}phase_deg = {self.lock.phase_deg:.3f}"]
         if self.lock.locked:
             found.append(f"{prefix}lock_ns = {self.lock.lock_time * 1e9:.2f}")
         return found

@@ -305,19 +305,20 @@ def _amplitude_time(t, v, crossings, f_ref, t_ref0, t_enable, hold_window, band)
 
 
 def adler_lock_range(detuning, phase_above_deg, phase_below_deg):
-    """One-sided lock range from the locked phases with the harmonic detuning above and below.
+    """One-sided lock range from the locked phases with the harmonic detuned above and below.
 
     Adler's equation holds the locked phase at asin(df / f_L), so the two phases lie
-    2 asin(detuning / f_L) apart, the run below the free-running frequency lagging.
+    2 asin(detuning / f_L) apart. With the harmonic above the free-running frequency the
+    oscillator is pulled up and its crossings lag the harmonic.
     """
     _finite_positive(detuning, "detuning")
     for value, name in ((phase_above_deg, "phase_above_deg"), (phase_below_deg, "phase_below_deg")):
         if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value)):
             raise MeasureError(f"{name} must be a finite angle, not {value!r}")
-    split = (phase_below_deg - phase_above_deg + 180.0) % 360.0 - 180.0
+    split = (phase_above_deg - phase_below_deg + 180.0) % 360.0 - 180.0
     if not 0 < split < 180:
         raise MeasureError(f"the locked phases are {split:.2f} deg apart, Adler's equation "
-                           f"needs the run below to lag by 0 to 180 deg")
+                           f"needs the run above to lag by 0 to 180 deg")
     return detuning / math.sin(math.radians(split / 2))
 
 

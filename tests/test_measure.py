@@ -254,17 +254,20 @@ def test_adler_inside_range_reads_locked():
 
 @pytest.mark.parametrize("lock_range", [6e6, 8e6, 12e6])
 def test_adler_range_from_the_phase_split(lock_range):
-    above = measure.lock(*adler_output(detuning=5e6, lock_range=lock_range), F_REF, 0.0)
-    below = measure.lock(*adler_output(detuning=-5e6, lock_range=lock_range), F_REF, 0.0)
+    # adler_output's detuning is the free-running frequency less the harmonic.
+    above = measure.lock(*adler_output(detuning=-5e6, lock_range=lock_range), F_REF, 0.0)
+    below = measure.lock(*adler_output(detuning=5e6, lock_range=lock_range), F_REF, 0.0)
     assert above.locked and below.locked
+    assert above.phase_deg > below.phase_deg
     found = measure.adler_lock_range(5e6, above.phase_deg, below.phase_deg)
     assert found == pytest.approx(lock_range, rel=0.01)
 
 
 def test_adler_range_rejects_swapped_or_garbled_phases():
-    assert measure.adler_lock_range(5e6, -38.7, 38.7) == pytest.approx(8e6, rel=1e-3)
+    assert measure.adler_lock_range(5e6, 38.7, -38.7) == pytest.approx(8e6, rel=1e-3)
+    assert measure.adler_lock_range(5e6, 200.0, 170.0) == pytest.approx(5e6 / math.sin(math.radians(15)))
     with pytest.raises(MeasureError, match="lag"):
-        measure.adler_lock_range(5e6, 38.7, -38.7)
+        measure.adler_lock_range(5e6, -38.7, 38.7)
     with pytest.raises(MeasureError, match="lag"):
         measure.adler_lock_range(5e6, 10.0, 10.0)
     with pytest.raises(MeasureError, match="finite"):

@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 1380 -600 0 0 {name=l32 lab=inj_pgate}
 C {devices/lab_pin.sym} 1420 -630 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 1420 -600 0 1 {name=l34 lab=vdd}
 T {5 uA at 1 uA/um for headroom at ss_cold} 1470 -645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -600 0 0 {name=Mpmirror_inj W=5 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -600 0 0 {name=Mpmirror_inj W=4.5 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 1820 -570 0 1 {name=l35 lab=ninj}
 C {devices/lab_pin.sym} 1780 -600 0 0 {name=l36 lab=inj_pgate}
 C {devices/lab_pin.sym} 1820 -630 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1820 -600 0 1 {name=l38 lab=vdd}
-T {2 units of the PMOS diode, 10 uA} 1870 -645 0 0 0.2 0.2 {}
+T {2 units of 4.5 um against the 5 um diode, 9 uA: 10 uA gave a one-sided lock range of 9.9 MHz at ff_hot by the detuned phases} 1870 -645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=Mref_inj W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 1820 -330 0 1 {name=l39 lab=ninj}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l40 lab=ninj}
 C {devices/lab_pin.sym} 1820 -270 0 1 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 1820 -300 0 1 {name=l42 lab=vss}
-T {10 uA at 10 uA/um, L=0.5 as the injector source} 1870 -345 0 0 0.2 0.2 {}
+T {9 uA at 9 uA/um, L=0.5 as the injector source} 1870 -345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=Mbypass_inj W=10 L=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
