@@ -18,6 +18,9 @@ xload_delay 0 ndelay_step 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=
 .control
 set num_threads=1
 save v(xdut.tank_p) v(xdut.tank_n) v(ntail_step) v(ninj_step) v(nbuf_step) v(ndelay_step)
+save v(vdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.xbank.vbias)
+save v(xdut.xbank.a5) v(xdut.xbank.a4) v(xdut.xbank.a3) v(xdut.xbank.a2) v(xdut.xbank.a1) v(xdut.xbank.a0)
+save v(xdut.xbank.b5) v(xdut.xbank.b4) v(xdut.xbank.b3) v(xdut.xbank.b2) v(xdut.xbank.b1) v(xdut.xbank.b0)
 
 * CODE 0
 tran 1p 150n 0 2p
@@ -39,6 +42,17 @@ meas tran ntail_settle when ntail_error=0.01 cross=last
 meas tran ninj_settle when ninj_error=0.01 cross=last
 meas tran nbuf_settle when nbuf_error=0.01 cross=last
 meas tran ndelay_settle when ndelay_error=0.01 cross=last
+
+* Every 1.8 V device of the bank has its gate on a trim pin or on vdd, and its drain and source on a
+* switch node, vss or vbias, so the largest gate-to-drain or gate-to-source voltage is the largest of
+* |trim_k - a_k|, |trim_k - b_k|, the trim pins themselves and vdd - vbias, over the whole run.
+* Codes 0 and 63 cover every bit off and every bit on; mixed codes are not run here.
+let vg_max0 = vecmax(abs(v(vdd) - v(xdut.xbank.vbias)))
+foreach bit 5 4 3 2 1 0
+  let vg_max0 = max(vg_max0, vecmax(abs(v(trim$bit))))
+  let vg_max0 = max(vg_max0, vecmax(abs(v(trim$bit) - v(xdut.xbank.a$bit))))
+  let vg_max0 = max(vg_max0, vecmax(abs(v(trim$bit) - v(xdut.xbank.b$bit))))
+end
 setplot const
 let fmax_ghz = 40/(tran1.edge0_b - tran1.edge0_a)/1e9
 let start0_ns = (tran1.reach0 - 5n)/1n
@@ -58,11 +72,18 @@ meas tran edge63_a when tank=0 rise=1 from=125n
 meas tran edge63_b when tank=0 rise=41 from=125n
 let level63 = 0.9*amp63
 meas tran reach63 when tank=level63 rise=1
+let vg_max63 = vecmax(abs(v(vdd) - v(xdut.xbank.vbias)))
+foreach bit 5 4 3 2 1 0
+  let vg_max63 = max(vg_max63, vecmax(abs(v(trim$bit))))
+  let vg_max63 = max(vg_max63, vecmax(abs(v(trim$bit) - v(xdut.xbank.a$bit))))
+  let vg_max63 = max(vg_max63, vecmax(abs(v(trim$bit) - v(xdut.xbank.b$bit))))
+end
 setplot const
 let fmin_ghz = 40/(tran2.edge63_b - tran2.edge63_a)/1e9
 let start63_ns = (tran2.reach63 - 5n)/1n
 
 let start_ns = max(start0_ns, start63_ns)
-print fmax_ghz fmin_ghz start0_ns start63_ns start_ns bias_settle_ns
+let bank_vgd_max_v = max(tran1.vg_max0, tran2.vg_max63)
+print fmax_ghz fmin_ghz start0_ns start63_ns start_ns bias_settle_ns bank_vgd_max_v
 .endc
 .end
