@@ -1,0 +1,67 @@
+Oscillator core start-up from enable at trim codes 0 and 63, injection off
+.include ../spice/tank_inductor.spice
+.param t_en = 5n
+
+* SUPPLY, BIAS PIN AND ENABLE
+vsupply vdd 0 {vdd}
+ibias_pin vdd ibias 50u
+ven en 0 dc {vdd} pwl(0 0 {t_en} 0 {t_en + 50p} {vdd})
+vtrim5 trim5 0 0
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* TANK
+* The slimmer holds pulse at vss while inj_en is low, so the injector gate sits at vss here.
+xbias vdd 0 ibias ntail ninj nbuf ndelay bias
+xcore vdd 0 tank_p tank_n 0 en ntail ninj ilo_core
+xbank vdd 0 tank_p tank_n trim5 trim4 trim3 trim2 trim1 trim0 trim_bank
+xinductor tank_p tank_n vdd tank_inductor
+xbuffer vdd 0 tank_p tank_n buffer_p buffer_n vcm en nbuf tank_buffer
+
+* WIRE LOADS OUTSIDE THE CORE
+c_wire_tank_p tank_p 0 20f
+c_wire_tank_n tank_n 0 20f
+c_wire_buffer_p buffer_p 0 10f
+c_wire_buffer_n buffer_n 0 10f
+
+* TANK NOISE
+* Seeded stand-in for the tank's thermal noise, as in the macro's fixture: 0.8 uA rms in 20 ps samples.
+ikick tank_p tank_n dc 0 trrandom(2 20p 0 0.8u 0)
+
+.control
+set num_threads=1
+save v(tank_p) v(tank_n)
+
+* CODE 0
+tran 1p 100n 0 2p
+let tank = v(tank_p) - v(tank_n)
+meas tran amp0 max tank from=80n to=100n
+let level0 = 0.9*amp0
+meas tran reach0 when tank=level0 rise=1
+setplot const
+let start0_ns = (tran1.reach0 - 5n)/1n
+
+* CODE 63
+alter vtrim5 dc = @vsupply[dc]
+alter vtrim4 dc = @vsupply[dc]
+alter vtrim3 dc = @vsupply[dc]
+alter vtrim2 dc = @vsupply[dc]
+alter vtrim1 dc = @vsupply[dc]
+alter vtrim0 dc = @vsupply[dc]
+tran 1p 100n 0 2p
+let tank = v(tank_p) - v(tank_n)
+meas tran amp63 max tank from=80n to=100n
+let level63 = 0.9*amp63
+meas tran reach63 when tank=level63 rise=1
+setplot const
+let start63_ns = (tran2.reach63 - 5n)/1n
+
+let start_ns = max(start0_ns, start63_ns)
+let amp0_v = tran1.amp0
+let amp63_v = tran2.amp63
+print start0_ns start63_ns start_ns amp0_v amp63_v
+.endc
+.end
