@@ -1,142 +1,171 @@
 set injector_units 140
+set injector_rows 4
 
 drc off
 snap internal
 cellname rename (UNNAMED) ilo_core
 load ilo_core
 
-# GENERATOR GEOMETRY
-# Finger pitch, half stripe height and gate pad row of each kit device as the generator draws it,
-# in internal units of 5 nm, from the device centre.
-proc geometry {model w l} {
-    set half [expr {int(round($w * 100))}]
-    if {$model eq "sky130_fd_pr__nfet_g5v0d10v5"} {
-        set pitch [expr {int(round($l * 200)) + 58}]
-    } elseif {$l < 0.26} {
-        set pitch [expr {int(round($l * 200)) + 66}]
-    } else {
-        set pitch [expr {int(round($l * 200)) + 58}]
-    }
-    return [list $pitch $half [expr {$half + 32}] [expr {$half + 78}]]
-}
+# All coordinates below are in internal units of 5 nm.
+proc um {value} { return [expr {int(round($value * 200))}] }
 
-proc paint_box {layer x1 y1 x2 y2} {
+proc rect {layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
     paint $layer
 }
 
-proc via1_at {x y} { paint_box via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}] }
-proc via2_at {x y} { paint_box via2 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}] }
-
-# DEVICES AND THEIR STRAPS
-# Every device is centred at (x, y) in um. Stripes alternate between net a (the outer ones) and net b,
-# each strapped on metal2 and carried to its trunk. Gate pads are joined on metal1 and carried on metal2.
-set trunks [dict create]
-set side left
-proc trunk {net} { global trunks side; return [dict get $trunks $side $net] }
-
-proc device {name model w l nf x y gate net_a net_b} {
-    global side
-    if {$x > 0} { set side right } else { set side left }
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::$model $name w $w l $l nf $nf m 1 guard 1
-    select cell $name
-    set bbox [box values]
-    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-    set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
-    set cx [expr {int(round($x * 200))}]
-    set cy [expr {int(round($y * 200))}]
-    set dx [expr {$cx - ([lindex $bbox 0] + [lindex $bbox 2]) / 2}]
-    set dy [expr {$cy - ([lindex $bbox 1] + [lindex $bbox 3]) / 2}]
-    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
-    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
-    select clear
-    lassign [geometry $model $w $l] pitch half pad_low pad_high
-    set first [expr {$cx - $nf * $pitch / 2}]
-    set last [expr {$cx + $nf * $pitch / 2}]
-    set ya [expr {$cy + $half / 2}]
-    set yb [expr {$cy - $half / 2}]
-
-    for {set k 0} {$k <= $nf} {incr k} {
-        set sx [expr {$first + $k * $pitch}]
-        if {$k % 2 == 0} { via1_at $sx $ya } else { via1_at $sx $yb }
-    }
-    strap $net_a $first $last $ya
-    strap $net_b [expr {$first + $pitch}] [expr {$last - $pitch}] $yb
-
-    paint_box metal1 [expr {$first + 33}] [expr {$cy + $pad_low}] [expr {$last - 33}] [expr {$cy + $pad_high}]
-    paint_box metal1 [expr {$first + 33}] [expr {$cy - $pad_high}] [expr {$last - 33}] [expr {$cy - $pad_low}]
-    set gx [expr {$first - 23 - 40 - 23}]
-    paint_box metal1 [expr {$gx - 23}] [expr {$cy - $pad_high}] [expr {$first + 33}] [expr {$cy - $pad_low}]
-    paint_box metal1 [expr {$gx - 23}] [expr {$cy + $pad_low}] [expr {$first + 33}] [expr {$cy + $pad_high}]
-    paint_box metal1 [expr {$gx - 23}] [expr {$cy - $pad_high}] [expr {$gx + 23}] [expr {$cy + $pad_high}]
-    set gy [expr {$cy + ($pad_low + $pad_high) / 2}]
-    via1_at $gx $gy
-    strap $gate $gx $gx $gy
-
-    # Guard ring tied to vss on its lower side
-    set ty [expr {$cy - $height / 2 + 53}]
-    paint_box mcon [expr {$cx - 17}] [expr {$ty - 17}] [expr {$cx + 17}] [expr {$ty + 17}]
-    paint_box metal1 [expr {$cx - 29}] [expr {$ty - 23}] [expr {$cx + 29}] [expr {$ty + 23}]
-    via1_at $cx $ty
-    strap vss $cx $cx $ty
+proc via1_at {x y} {
+    rect metal1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
+    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
 }
 
-proc strap {net x1 x2 y} {
-    set tx [trunk $net]
-    set left [expr {min($x1, $tx) - 26}]
-    set right [expr {max($x2, $tx) + 26}]
-    paint_box metal2 [expr {$left - 6}] [expr {$y - 26}] [expr {$right + 6}] [expr {$y + 26}]
-    via2_at $tx $y
+# The kit's deck wants 0.085 um of metal2 on two adjacent sides of a via2 cut, so the pad grows
+# upwards only, which keeps it clear of the next strap below on the same trunk.
+proc via2_at {x y} {
+    rect metal2 [expr {$x - 40}] [expr {$y - 32}] [expr {$x + 40}] [expr {$y + 40}]
+    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
 }
 
 # TRUNKS
-# Each net has a metal3 trunk on either side, mirrored, so that no strap crosses the axis.
-# Devices left of the axis or on it reach the left trunks, the others the right ones.
-set nets {vss vdd tank_p tank_n source tail en ntail pulse cascode_p inject ninj cascode_n}
+# Every net has a metal3 trunk on each side of the axis. The pitch leaves room for one via2 per strap.
+set nets {vss vdd tank_p tank_n source tail en ntail pulse cascode_p cascode_n inject ninj}
+set trunk_x [dict create]
 set index 0
 foreach net $nets {
-    set offset [expr {int(round((50 + $index * 2.0) * 200))}]
-    dict set trunks left $net [expr {-$offset}]
-    dict set trunks right $net $offset
+    dict set trunk_x $net [um [expr {47.0 + $index}]]
     incr index
 }
 
-# CROSS-COUPLED PAIR, TAIL
-device pair_p sky130_fd_pr__nfet_01v8_lvt 3 0.15 8 -8 0 tank_n source tank_p
-device pair_n sky130_fd_pr__nfet_01v8_lvt 3 0.15 8 8 0 tank_p source tank_n
-device tail_switch sky130_fd_pr__nfet_01v8 5 0.15 8 0 -10 en source tail
-device tail_mirror sky130_fd_pr__nfet_01v8 6 1 67 0 -22 ntail vss tail
-
-# INJECTOR AND DUMMY, MIRRORED
-device cascode_p sky130_fd_pr__nfet_01v8_lvt 5 0.15 4 -8 12 vdd cascode_p tank_p
-device cascode_n sky130_fd_pr__nfet_01v8_lvt 5 0.15 4 8 12 vdd cascode_n tank_n
-device switch_p sky130_fd_pr__nfet_01v8_lvt 5 0.15 4 -8 22 pulse cascode_p inject
-device switch_n sky130_fd_pr__nfet_01v8_lvt 5 0.15 4 8 22 vss cascode_n vss
-device source_a sky130_fd_pr__nfet_01v8 1 0.5 [expr {$injector_units / 2}] 0 30 ninj inject vss
-device source_b sky130_fd_pr__nfet_01v8 1 0.5 [expr {$injector_units / 2}] 0 35 ninj inject vss
-
-# FIXED CAPACITORS, MIRRORED
-foreach row {0 1 2 3} {
-    set y [expr {-32 - $row * 9}]
-    device cap_p$row sky130_fd_pr__nfet_g5v0d10v5 5 0.5 48 -22 $y tank_p vss vss
-    device cap_n$row sky130_fd_pr__nfet_g5v0d10v5 5 0.5 48 22 $y tank_n vss vss
+# Metal2 strap at height y from the span x1..x2 out to the net's trunk on one side or both
+proc strap {net side x1 x2 y} {
+    global trunk_x
+    set tx [dict get $trunk_x $net]
+    set left [expr {$x1 - 26}]
+    set right [expr {$x2 + 26}]
+    if {$side ne "right"} {
+        set left [expr {-$tx - 32}]
+        via2_at [expr {-$tx}] $y
+    }
+    if {$side ne "left"} {
+        set right [expr {$tx + 32}]
+        via2_at $tx $y
+    }
+    rect metal2 $left [expr {$y - 32}] $right [expr {$y + 32}]
 }
 
-# TRUNKS ON METAL3, JOINED ACROSS THE TOP
+# Guard ring tie to vss at one corner of the ring
+proc ring_tie {side x y} {
+    rect mcon [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+    via1_at $x $y
+    strap vss $side $x $x $y
+}
+
+# DEVICE
+# The generator draws the device about its own origin with its lower-left corner at the box,
+# so the instance is moved afterwards to put its centre at (x, y). Rows (m) are stacked in y.
+# Even stripes are net a, odd stripes net b. Gate contact rows are joined on metal1 and
+# leave on metal2 towards the trunks on the device's side of the axis (both sides on the axis).
+proc device {name model w l nf m x y gate net_a net_b} {
+    box 0 0 0 0
+    magic::gencell sky130::$model $name w $w l $l nf $nf m $m guard 1
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move e [expr {$x - ($x1 + $x2) / 2}]
+    move n [expr {$y - ($y1 + $y2) / 2}]
+    select clear
+
+    if {$x < 0} { set side left } elseif {$x > 0} { set side right } else { set side both }
+    set thick [expr {$model eq "sky130_fd_pr__nfet_g5v0d10v5"}]
+    if {$l < 0.26} { set pitch 96 } else { set pitch [expr {[um $l] + 58}] }
+    set hw [expr {[um $w] / 2}]
+    set row_pitch [expr {2 * ($hw + 88) + 42}]
+    set first [expr {$x - $nf * $pitch / 2}]
+    set last [expr {$x + $nf * $pitch / 2}]
+    set bottom [expr {$y - ($m - 1) * $row_pitch / 2}]
+    set top [expr {$y + ($m - 1) * $row_pitch / 2}]
+
+    # SOURCE AND DRAIN STRIPES
+    for {set row 0} {$row < $m} {incr row} {
+        set yr [expr {$bottom + $row * $row_pitch}]
+        set ya [expr {$yr + $hw / 2}]
+        set yb [expr {$yr - $hw / 2}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            if {$k % 2 == 0} { via1_at [expr {$first + $k * $pitch}] $ya } else { via1_at [expr {$first + $k * $pitch}] $yb }
+        }
+        strap $net_a $side $first $last $ya
+        strap $net_b $side $first $last $yb
+    }
+
+    # GATE ROWS
+    set bars [list [expr {$bottom - $hw - 78}] [expr {$bottom - $hw - 32}]]
+    for {set row 1} {$row < $m} {incr row} {
+        set yr [expr {$bottom + $row * $row_pitch}]
+        lappend bars [expr {$yr - $row_pitch + $hw + 32}] [expr {$yr - $hw - 32}]
+    }
+    lappend bars [expr {$top + $hw + 32}] [expr {$top + $hw + 78}]
+    foreach {low high} $bars {
+        rect metal1 [expr {$first - 106}] $low [expr {$last + 106}] $high
+        set yg [expr {($low + $high) / 2}]
+        if {$side ne "right"} {
+            via1_at [expr {$first - 80}] $yg
+            strap $gate left [expr {$first - 80}] [expr {$first - 80}] $yg
+        }
+        if {$side ne "left"} {
+            via1_at [expr {$last + 80}] $yg
+            strap $gate right [expr {$last + 80}] [expr {$last + 80}] $yg
+        }
+    }
+
+    # GUARD RING ON VSS
+    set ring_x [expr {$nf * $pitch / 2 + ($thick ? 134 : 114)}]
+    set ring_y [expr {($m - 1) * $row_pitch / 2 + $hw + ($thick ? 193 : 157)}]
+    foreach dy [list $ring_y [expr {-$ring_y}]] {
+        if {$side ne "right"} { ring_tie left [expr {$x - $ring_x}] [expr {$y + $dy}] }
+        if {$side ne "left"} { ring_tie right [expr {$x + $ring_x}] [expr {$y + $dy}] }
+    }
+}
+
+# FIXED CAPACITORS, MIRRORED
+device cap_p sky130_fd_pr__nfet_g5v0d10v5 5 0.5 48 4 [um -22] 0 tank_p vss vss
+device cap_n sky130_fd_pr__nfet_g5v0d10v5 5 0.5 48 4 [um 22] 0 tank_n vss vss
+
+# TAIL
+device tail_mirror sky130_fd_pr__nfet_01v8 6 1 67 1 0 [um 20] ntail vss tail
+device tail_switch sky130_fd_pr__nfet_01v8 5 0.15 8 1 0 [um 29.6] en tail source
+
+# CROSS-COUPLED PAIR
+device pair_p sky130_fd_pr__nfet_01v8_lvt 3 0.15 8 1 [um -5] [um 37.7] tank_n source tank_p
+device pair_n sky130_fd_pr__nfet_01v8_lvt 3 0.15 8 1 [um 5] [um 37.7] tank_p source tank_n
+
+# INJECTOR AND ITS DUMMY, MIRRORED
+device cascode_p sky130_fd_pr__nfet_01v8_lvt 5 0.15 4 1 [um -5] [um 45.8] vdd cascode_p tank_p
+device cascode_n sky130_fd_pr__nfet_01v8_lvt 5 0.15 4 1 [um 5] [um 45.8] vdd cascode_n tank_n
+device switch_p sky130_fd_pr__nfet_01v8_lvt 5 0.15 4 1 [um -5] [um 54.9] pulse inject cascode_p
+device switch_n sky130_fd_pr__nfet_01v8_lvt 5 0.15 4 1 [um 5] [um 54.9] vss vss cascode_n
+
+# INJECTOR SOURCE
+# The units are drawn as rows of equal fingers, so the row count must divide the unit count.
+if {$injector_units % $injector_rows != 0} {
+    error "injector_units $injector_units is not a multiple of injector_rows $injector_rows"
+}
+device source sky130_fd_pr__nfet_01v8 1 0.5 [expr {$injector_units / $injector_rows}] $injector_rows 0 [um 65.2] ninj vss inject
+
+# TRUNKS ON METAL3, JOINED ABOVE THE DEVICES
+set ports {vdd vss tank_p tank_n pulse en ntail ninj}
+set bottom [um -16]
 set index 0
 foreach net $nets {
-    set left [dict get $trunks left $net]
-    set right [dict get $trunks right $net]
-    set top [expr {int(round((42 + $index * 1.0) * 200))}]
-    paint_box metal3 [expr {$left - 32}] [expr {-70 * 200}] [expr {$left + 32}] [expr {$top + 32}]
-    paint_box metal3 [expr {$right - 32}] [expr {-70 * 200}] [expr {$right + 32}] [expr {$top + 32}]
-    paint_box metal2 [expr {$left - 38}] [expr {$top - 32}] [expr {$right + 38}] [expr {$top + 32}]
-    via2_at $left $top
-    via2_at $right $top
-    box [expr {$left - 32}] [expr {-70 * 200}] [expr {$left + 32}] [expr {-70 * 200 + 64}]
-    label $net s metal3
-    port make
+    set tx [dict get $trunk_x $net]
+    set join [um [expr {72.0 + 0.8 * $index}]]
+    rect metal3 [expr {-$tx - 40}] $bottom [expr {-$tx + 40}] [expr {$join + 40}]
+    rect metal3 [expr {$tx - 40}] $bottom [expr {$tx + 40}] [expr {$join + 40}]
+    strap $net both 0 0 $join
+    set port [lsearch $ports $net]
+    if {$port >= 0} {
+        box [expr {-$tx - 40}] $bottom [expr {-$tx + 40}] [expr {$bottom + 80}]
+        label $net s metal3
+        port make [expr {$port + 1}]
+    }
     incr index
 }
 
