@@ -1,5 +1,20 @@
 Oscillator core start-up from enable at trim codes 0 and 63, injection off
 .include ../spice/tank_inductor.spice
+
+* SCHEMATIC NETLISTS OF THE CELLS AROUND THE CORE
+* xschem comments out a cell's own .subckt line, so each netlist is wrapped here in its port order.
+* The row judges the drawn core alone, so these cells are not listed in the configuration and stay
+* schematic even once they are drawn.
+.subckt bias vdd vss ibias ntail ninj nbuf ndelay
+.include ../build/xschem/bias.spice
+.ends bias
+.subckt trim_bank vdd vss tank_p tank_n trim5 trim4 trim3 trim2 trim1 trim0
+.include ../build/xschem/trim_bank.spice
+.ends trim_bank
+.subckt tank_buffer vdd vss inp inn outp outn vcm en nbuf
+.include ../build/xschem/tank_buffer.spice
+.ends tank_buffer
+
 .param t_en = 5n
 
 * SUPPLY, BIAS PIN AND ENABLE
@@ -28,15 +43,17 @@ c_wire_buffer_p buffer_p 0 10f
 c_wire_buffer_n buffer_n 0 10f
 
 * TANK NOISE
-* Seeded stand-in for the tank's thermal noise, as in the macro's fixture: 0.8 uA rms in 20 ps samples.
-ikick tank_p tank_n dc 0 trrandom(2 20p 0 0.8u 0)
+* Seeded stand-in for the tank's thermal noise with the macro fixture's density, 4kT/608 ohm, but in
+* 50 ps samples (0.52 uA rms over 10 GHz). Every sample is a breakpoint, and the fixture's 20 ps
+* samples made the extracted core's two runs take over 18 CPU minutes.
+ikick tank_p tank_n dc 0 trrandom(2 50p 0 0.52u 0)
 
 .control
 set num_threads=1
 save v(tank_p) v(tank_n)
 
 * CODE 0
-tran 1p 100n 0 2p
+tran 1p 100n 0 10p
 let tank = v(tank_p) - v(tank_n)
 meas tran amp0 max tank from=80n to=100n
 let level0 = 0.9*amp0
@@ -51,7 +68,7 @@ alter vtrim3 dc = @vsupply[dc]
 alter vtrim2 dc = @vsupply[dc]
 alter vtrim1 dc = @vsupply[dc]
 alter vtrim0 dc = @vsupply[dc]
-tran 1p 100n 0 2p
+tran 1p 100n 0 10p
 let tank = v(tank_p) - v(tank_n)
 meas tran amp63 max tank from=80n to=100n
 let level63 = 0.9*amp63
