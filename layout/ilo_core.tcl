@@ -27,26 +27,32 @@ proc via2_at {x y} {
 }
 
 # TRUNKS
-# Every net has a metal3 trunk on each side of the axis. The pitch leaves room for one via2 per strap.
-set nets {vss vdd tank_p tank_n source tail en ntail pulse cascode_p cascode_n inject ninj}
+# Every net has a metal3 trunk on each side of the axis. The right side is the mirror image of the
+# left with the two halves' nets exchanged (tank_p with tank_n, cascode_p with cascode_n), so both
+# tank nodes see the same neighbours.
+set nets {vdd vss tank_p tank_n source tail en ntail pulse cascode_p cascode_n inject ninj}
+proc twin {net} { return [string map {_p _n _n _p} $net] }
 set trunk_x [dict create]
 set index 0
 foreach net $nets {
-    dict set trunk_x $net [um [expr {47.0 + $index}]]
+    set x [um [expr {47.0 + $index}]]
+    dict set trunk_x left $net [expr {-$x}]
+    dict set trunk_x right [twin $net] $x
     incr index
 }
 
 # Metal2 strap at height y from the span x1..x2 out to the net's trunk on one side or both
 proc strap {net side x1 x2 y} {
     global trunk_x
-    set tx [dict get $trunk_x $net]
     set left [expr {$x1 - 26}]
     set right [expr {$x2 + 26}]
     if {$side ne "right"} {
-        set left [expr {-$tx - 32}]
-        via2_at [expr {-$tx}] $y
+        set tx [dict get $trunk_x left $net]
+        set left [expr {$tx - 32}]
+        via2_at $tx $y
     }
     if {$side ne "left"} {
+        set tx [dict get $trunk_x right $net]
         set right [expr {$tx + 32}]
         via2_at $tx $y
     }
@@ -74,6 +80,7 @@ proc device {name model w l nf m x y gate net_a net_b} {
     move n [expr {$y - ($y1 + $y2) / 2}]
     select clear
 
+    # Stripe pitch, row pitch, gate contact rows and ring offsets as the kit's generator draws them
     if {$x < 0} { set side left } elseif {$x > 0} { set side right } else { set side both }
     set thick [expr {$model eq "sky130_fd_pr__nfet_g5v0d10v5"}]
     if {$l < 0.26} { set pitch 96 } else { set pitch [expr {[um $l] + 58}] }
@@ -151,22 +158,32 @@ if {$injector_units % $injector_rows != 0} {
 device source sky130_fd_pr__nfet_01v8 1 0.5 [expr {$injector_units / $injector_rows}] $injector_rows 0 [um 65.2] ninj vss inject
 
 # TRUNKS ON METAL3, JOINED ABOVE THE DEVICES
+# Each net's two trunks are joined by a metal2 bar across the top. A second vss bar sits above
+# tank_n so that both tank bars have a quiet neighbour on their outer side.
+set bars {vdd vss tank_p tank_n vss source tail en ntail pulse cascode_p cascode_n inject ninj}
+set top [dict create]
+set index 0
+foreach net $bars {
+    set join [um [expr {72.0 + 0.8 * $index}]]
+    strap $net both 0 0 $join
+    dict set top $net $join
+    incr index
+}
+
 set ports {vdd vss tank_p tank_n pulse en ntail ninj}
 set bottom [um -16]
-set index 0
 foreach net $nets {
-    set tx [dict get $trunk_x $net]
-    set join [um [expr {72.0 + 0.8 * $index}]]
-    rect metal3 [expr {-$tx - 40}] $bottom [expr {-$tx + 40}] [expr {$join + 40}]
-    rect metal3 [expr {$tx - 40}] $bottom [expr {$tx + 40}] [expr {$join + 40}]
-    strap $net both 0 0 $join
+    foreach side {left right} {
+        set tx [dict get $trunk_x $side $net]
+        rect metal3 [expr {$tx - 40}] $bottom [expr {$tx + 40}] [expr {[dict get $top $net] + 40}]
+    }
     set port [lsearch $ports $net]
     if {$port >= 0} {
-        box [expr {-$tx - 40}] $bottom [expr {-$tx + 40}] [expr {$bottom + 80}]
+        set tx [dict get $trunk_x left $net]
+        box [expr {$tx - 40}] $bottom [expr {$tx + 40}] [expr {$bottom + 80}]
         label $net s metal3
         port make [expr {$port + 1}]
     }
-    incr index
 }
 
 save ilo_core
