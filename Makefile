@@ -8,13 +8,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= lock
 CORNER ?= tt
 
-.PHONY: all netlists layout plots sim lock relock offcode test clean
+.PHONY: all netlists layout extracted plots sim lock relock offcode test clean
 
 all: netlists layout
 
 netlists: $(NETLISTS)
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
+
+extracted: $(LAYOUTS:%=build/extracted/%.reduced.spice)
 
 # Several xschem runs started within one second can drop a netlist unless undo stays in memory.
 build/xschem/%.spice: xschem/%.sch
@@ -27,6 +29,11 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log" >&2; exit 1; }
+
+# Magic's extraction through signoff, then parallel fingers and units merged for the macro's benches
+build/extracted/%.reduced.spice: build/layout/%.gds build/xschem/%.spice
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/reduce_extracted.py build/extracted/$*.spice $@
 
 # Layout pictures for the docs, committed with this generator
 plots: layout
@@ -44,7 +51,7 @@ relock: netlists
 
 # Off-code locks at ff_hot and ss_cold through a scratch configuration, outside CI
 OFFCODE := build/offcode/offcode.toml
-offcode: netlists layout
+offcode: netlists extracted
 	@mkdir -p build/offcode
 	sed '/^# PLANTED FAULTS/,$$d' signoff/fennel_lock.toml > $(OFFCODE)
 	printf '\n[[bench]]\nname = "offcode"\ncommand = "python3 -m fennel.offcode"\ncell = [%s]\nminutes = 90\n' \
@@ -52,7 +59,7 @@ offcode: netlists layout
 	signoff sim $(OFFCODE) offcode --corner ff_hot --samples 0
 	signoff sim $(OFFCODE) offcode --corner ss_cold --samples 0
 
-test: netlists layout
+test: netlists layout extracted
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
