@@ -236,9 +236,9 @@ foreach side {p n} first {1 9} last {8 16} ring {0 17} {
 }
 
 # BIAS RESISTORS
-# The chains stand between the buses and the device rows, a side left of the centre and b side right
-# of it. Each chain's first segment rises from its top straight to its bit's bus, which keeps the
-# low bits' switch nodes short.
+# The chains stand under the buses, a side left and b side right of the rows of bits 0 to 3. Each
+# chain's first segment rises from its top straight to its bit's bus, which keeps the low bits'
+# switch nodes short.
 set long 36.68
 set resistor_top [expr {[bus_y 6] - 1.5}]
 set resistor_base [expr {$resistor_top - $long - 5.3}]
@@ -272,7 +272,7 @@ foreach side {a b} direction {-1 1} {
         lassign $chain bit count length
         set previous {}
         for {set j 0} {$j < $count} {incr j} {
-            set x [expr {$centre + $direction * (4.0 + 2.0 * $slot)}]
+            set x [expr {$centre + $direction * (20.0 + 2.0 * $slot)}]
             lassign [resistor r${side}${bit}_$j $x $length] bottom top
             if {$j == 0} {
                 rise $x $top [bus_y $bit]
@@ -298,7 +298,7 @@ foreach side {a b} direction {-1 1} {
     if {$side eq "a"} {
         set previous {}
         for {set j 0} {$j < 3} {incr j} {
-            set x [expr {$centre + $direction * (4.0 + 2.0 * $slot)}]
+            set x [expr {$centre + $direction * (20.0 + 2.0 * $slot)}]
             lassign [resistor bleed_$j $x $long] bottom top
             if {$j == 0} {
                 vline metal1 $x $resistor_floor $bottom 0.3
@@ -314,7 +314,7 @@ foreach side {a b} direction {-1 1} {
             incr slot
         }
     }
-    set far($side) [expr {$centre + $direction * (2.0 * $slot + 3.0)}]
+    set far($side) [expr {$centre + $direction * (2.0 * $slot + 19.2)}]
 }
 
 # vbias lines over and under the chains, joined at both ends
@@ -324,9 +324,9 @@ vline metal1 $far(a) $resistor_floor $resistor_top 0.3
 vline metal1 $far(b) $resistor_floor $resistor_top 0.3
 
 # DEVICE ROWS
-# One row a bit under the chains, the LSB on top: a-side pull-down, switch, b-side pull-down, gates
-# on metal3. Each row's metal4 lanes to the buses pass just outside the rows above it and clear of
-# the chains' risers.
+# One row a bit, the LSB on top: a-side pull-down, switch, b-side pull-down, gates on metal3. Bits 0
+# to 3 sit between the chains, bits 4 and 5 under them. Each row's metal4 lanes to the buses pass
+# just outside the rows above it and clear of the chains' risers.
 set array_left [column_unit_x 0]
 set array_right [expr {[column_unit_x 17] + $pitch_x}]
 proc lane_free {distance} {
@@ -338,7 +338,7 @@ proc lane_free {distance} {
 }
 set lanes {}
 set widest 0.0
-set row_top [expr {$resistor_floor - 1.5}]
+set row_top $resistor_top
 foreach bit [lreverse $bits] {
     set weight [expr {1 << $bit}]
     set sw [lindex $switch_w $bit]
@@ -388,6 +388,7 @@ foreach bit [lreverse $bits] {
     set trim_pin($bit) [list [expr {$a_gate}] [expr {$cy - 0.45}]]
 
     set row_top [expr {$ybot - 2.0}]
+    if {$bit == 3} { set row_top [expr {min($row_top, $resistor_floor - 1.5)}] }
 }
 
 # SUBSTRATE TIE
