@@ -45,13 +45,16 @@ meas tran ndelay_settle when ndelay_error=0.01 cross=last
 
 * Every 1.8 V device of the bank has its gate on a trim pin or on vdd, and its drain and source on a
 * switch node, vss or vbias, so the largest gate-to-drain or gate-to-source voltage is the largest of
-* |trim_k - a_k|, |trim_k - b_k|, the trim pins themselves and vdd - vbias, over the whole run.
-* Codes 0 and 63 cover every bit off and every bit on; mixed codes are not run here.
-let vg_max0 = vecmax(abs(v(vdd) - v(xdut.xbank.vbias)))
+* |trim_k - a_k|, |trim_k - b_k|, the trim pins themselves and vdd - vbias, from en to the end of the
+* run. Codes 0 and 63 cover every bit off and every bit on; mixed codes are not run here. The window
+* opens at en (5 ns) because ngspice turns a failed operating point into a transient one, which can
+* start the second run's tank far above the supply before en.
+let window = time ge 5n
+let vg_max0 = vecmax(abs(v(vdd) - v(xdut.xbank.vbias))*window)
 foreach bit 5 4 3 2 1 0
-  let vg_max0 = max(vg_max0, vecmax(abs(v(trim$bit))))
-  let vg_max0 = max(vg_max0, vecmax(abs(v(trim$bit) - v(xdut.xbank.a$bit))))
-  let vg_max0 = max(vg_max0, vecmax(abs(v(trim$bit) - v(xdut.xbank.b$bit))))
+  let vg_max0 = max(vg_max0, vecmax(abs(v(trim$bit))*window))
+  let vg_max0 = max(vg_max0, vecmax(abs(v(trim$bit) - v(xdut.xbank.a$bit))*window))
+  let vg_max0 = max(vg_max0, vecmax(abs(v(trim$bit) - v(xdut.xbank.b$bit))*window))
 end
 setplot const
 let fmax_ghz = 40/(tran1.edge0_b - tran1.edge0_a)/1e9
@@ -72,11 +75,12 @@ meas tran edge63_a when tank=0 rise=1 from=125n
 meas tran edge63_b when tank=0 rise=41 from=125n
 let level63 = 0.9*amp63
 meas tran reach63 when tank=level63 rise=1
-let vg_max63 = vecmax(abs(v(vdd) - v(xdut.xbank.vbias)))
+let window = time ge 5n
+let vg_max63 = vecmax(abs(v(vdd) - v(xdut.xbank.vbias))*window)
 foreach bit 5 4 3 2 1 0
-  let vg_max63 = max(vg_max63, vecmax(abs(v(trim$bit))))
-  let vg_max63 = max(vg_max63, vecmax(abs(v(trim$bit) - v(xdut.xbank.a$bit))))
-  let vg_max63 = max(vg_max63, vecmax(abs(v(trim$bit) - v(xdut.xbank.b$bit))))
+  let vg_max63 = max(vg_max63, vecmax(abs(v(trim$bit))*window))
+  let vg_max63 = max(vg_max63, vecmax(abs(v(trim$bit) - v(xdut.xbank.a$bit))*window))
+  let vg_max63 = max(vg_max63, vecmax(abs(v(trim$bit) - v(xdut.xbank.b$bit))*window))
 end
 setplot const
 let fmin_ghz = 40/(tran2.edge63_b - tran2.edge63_a)/1e9

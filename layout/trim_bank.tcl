@@ -38,7 +38,7 @@ proc pin {name layer x y} {
     port make
 }
 
-# Horizontal line in metal2, from x1 to x2, centred on y
+# Straight lines of one layer
 proc hline {layer x1 x2 y width} {
     set half [expr {$width / 2.0}]
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
@@ -91,7 +91,6 @@ proc nfet {name cx cy w l nf ytop ybot} {
 # A 2.19 um unit; its metal3 bottom plate spans 4.05 x 2.59 um from the lower-left corner, the top
 # plate contact is metal4 from 0.395 to 2.195 um, the bottom plate's metal4 tab from 3.55 to 4.03 um.
 set unit_w 4.05
-set unit_h 2.59
 proc unit {name x y} {
     place $x $y sky130_fd_pr__cap_mim_m3_1 $name w 2.19 l 2.19 nx 1 ny 1
 }
@@ -327,8 +326,6 @@ vline metal1 $far(b) $resistor_floor $resistor_top 0.3
 # One row a bit, the LSB on top: a-side pull-down, switch, b-side pull-down, gates on metal3. Bits 0
 # to 3 sit between the chains, bits 4 and 5 under them. Each row's metal4 lanes to the buses pass
 # just outside the rows above it and clear of the chains' risers.
-set array_left [column_unit_x 0]
-set array_right [expr {[column_unit_x 17] + $pitch_x}]
 proc lane_free {distance} {
     global risers lanes
     foreach taken [concat $risers $lanes] {

@@ -25,4 +25,12 @@ The array's wiring puts a fixed load on every switch node, so the low bits lose 
 | rows of bits 0 to 3 between the resistor blocks | 16 | 173 | 2.35 | 13.0 | 156 |
 | schematic | | | 4.08 | 4.96 | 76 |
 
-bank_monotonic holds with this margin, but a step of 13 fF at the major carry is about three LSBs, and the tank's 115 fF of wiring a node moves code 0 down. Until the bank's node wiring is cut further (for example by placing each bit's p and n units next to each other so that a switch sits under its units), the macro must not take the extracted bank for tune, tune_tran and the lock rows.
+bank_monotonic on the extracted bank, 30 mismatch samples a corner:
+
+| Corner | smallest step (fF) | run |
+|---|---|---|
+| tt | 2.339 to 2.360 | `signoff run signoff/trim_bank.toml` |
+| ss_cold | 3.036 to 3.062 | `signoff sim signoff/trim_bank.toml bank --corner ss_cold --samples 30` |
+| ff_hot | 1.773 to 1.789 | `signoff sim signoff/trim_bank.toml bank --corner ff_hot --samples 30` |
+
+The row's mismatch samples run at tt alone in `signoff run`, so the two other corners come from `signoff sim`. The row holds with this margin, but a step of 13 fF at the major carry is about three LSBs, and the tank's 115 fF of wiring a node moves code 0 down. Until the bank's node wiring is cut further (for example by placing each bit's p and n units next to each other so that a switch sits under its units), the macro must not take the extracted bank for tune, tune_tran and the lock rows.

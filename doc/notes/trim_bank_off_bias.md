@@ -27,3 +27,9 @@ Fix: the switches of bits 1 to 5 are wider than the LSB's 3 µm (3.5, 3.8 and 4 
 | tune_monotonic (MHz) | 3.81 | 4.31 | 3.31 |
 
 Code 0 sits higher than before (2.560, 2.548 and 2.570 GHz), because the off nodes now rest near 1 V, which shrinks the junction capacitance under the off units.
+
+## Gate oxide of the bank's devices
+
+With minimum pull-downs (0.42/0.15 µm a unit) an on node rested only about 9 mV above vss, and the tank's swing coupled through the switch moved it by about ±25 mV. At ff_hot, code 63, the node reached -18 mV, which put 1.998 V across the gate oxide of the switch and pull-down, whose gates sit on the 1.98 V trim pins (30 ns transient from the tune_tran deck, schematic). The pull-downs are now 0.42/1 µm a unit, so the bias current lifts an on node to 1 to 68 mV and it never falls below vss (150 ns transient at ff_hot, code 63, schematic). An off node peaks near 1.5 V with its gates at vss.
+
+tune_tran prints the largest gate-to-drain or gate-to-source voltage of the bank's 1.8 V devices from en to the end of both runs as bank_vgd_max_v. Before en, the fixture's operating point holds en at its dc value (vdd) while the transient starts it at 0 V, so the tail current stops at once and the inductor throws the tank to about 4.2 V at ff_hot in the first nanosecond of the code-63 run, which no device of the macro sees in a real power-up.
