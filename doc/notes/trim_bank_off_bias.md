@@ -33,3 +33,12 @@ Code 0 sits higher than before (2.560, 2.548 and 2.570 GHz), because the off nod
 With minimum pull-downs (0.42/0.15 µm a unit) an on node rested only about 9 mV above vss, and the tank's swing coupled through the switch moved it by about ±25 mV. At ff_hot, code 63, the node reached -18 mV, which put 1.998 V across the gate oxide of the switch and pull-down, whose gates sit on the 1.98 V trim pins (30 ns transient from the tune_tran deck, schematic). The pull-downs are now 0.42/1 µm a unit, so the bias current lifts an on node to 1 to 68 mV and it never falls below vss (150 ns transient at ff_hot, code 63, schematic). An off node peaks near 1.5 V with its gates at vss.
 
 tune_tran prints the largest gate-to-drain or gate-to-source voltage of the bank's 1.8 V devices from en to the end of both runs as bank_vgd_max_v. Before en, the fixture's operating point holds en at its dc value (vdd) while the transient starts it at 0 V, so the tail current stops at once and the inductor throws the tank to about 4.2 V at ff_hot in the first nanosecond of the code-63 run, which no device of the macro sees in a real power-up.
+
+| Figure (schematic, `signoff sim signoff/fennel_lock.toml tune_tran --corner C --samples 0`) | tt | ff_hot |
+|---|---|---|
+| bank_vgd_max_v (V) | 1.807 | 1.980 |
+| startup (ns) | 10.5 | 13.0 |
+| tune_tran_top (GHz) | 2.570 | 2.584 |
+| tune_tran_bottom (GHz) | 2.265 | 2.327 |
+
+At ff_hot the largest figure is the pull-downs' gate-to-source voltage, the trim pin itself at 1.98 V. The switch nodes give at most 1.9786 V.
