@@ -46,18 +46,19 @@ sim: netlists
 lock: netlists
 	$(PYTHON) -m fennel.lock
 
-relock: netlists
-	$(PYTHON) -m fennel.relock
+relock: netlists extracted
+	$(PYTHON) -m fennel.relock --extracted --jobs 6
 
 # Off-code locks at ff_hot and ss_cold through a scratch configuration, outside CI
 OFFCODE := build/offcode/offcode.toml
 offcode: netlists extracted
 	@mkdir -p build/offcode
 	sed '/^# PLANTED FAULTS/,$$d' signoff/fennel_lock.toml > $(OFFCODE)
-	printf '\n[[bench]]\nname = "offcode"\ncommand = "python3 -m fennel.offcode"\ncell = [%s]\nminutes = 90\n' \
+	printf '\n[[bench]]\nname = "offcode"\ncommand = "python3 -m fennel.offcode"\ncell = [%s]\nminutes = 120\n' \
 		'$(foreach cell,$(CELLS),"$(cell)",)' | sed 's/,]/]/' >> $(OFFCODE)
-	signoff sim $(OFFCODE) offcode --corner ff_hot --samples 0
-	signoff sim $(OFFCODE) offcode --corner ss_cold --samples 0
+	cp $(OFFCODE) build/offcode/offcode_cold.toml
+	signoff sim $(OFFCODE) offcode --corner ff_hot --samples 0 & \
+	signoff sim build/offcode/offcode_cold.toml offcode --corner ss_cold --samples 0; wait
 
 test: netlists layout extracted
 	$(PYTHON) -m pytest -q tests

@@ -20,7 +20,7 @@ Oscillator core start-up from enable at trim codes 0 and 63, injection off
 * SUPPLY, BIAS PIN AND ENABLE
 vsupply vdd 0 {vdd}
 ibias_pin vdd ibias 50u
-ven en 0 dc {vdd} pwl(0 0 {t_en} 0 {t_en + 50p} {vdd})
+ven en 0 pwl(0 0 {t_en} 0 {t_en + 50p} {vdd})
 vtrim5 trim5 0 0
 vtrim4 trim4 0 0
 vtrim3 trim3 0 0

@@ -21,7 +21,7 @@ vref ref_source 0 pulse(0 {vdd} 0 50p 50p {t_ref/2 - 50p} {t_ref})
 rref ref_source ref 50
 
 * STATIC PINS
-ven en 0 dc {vdd} pwl(0 0 {t_en} 0 {t_en + 50p} {vdd})
+ven en 0 pwl(0 0 {t_en} 0 {t_en + 50p} {vdd})
 vinj_en inj_en 0 {inj*vdd}
 vtrim5 trim5 0 {bit5*vdd}
 vtrim4 trim4 0 {bit4*vdd}

@@ -7,6 +7,9 @@ iac_tank xdut.tank_n xdut.tank_p dc 0 ac 1
 set num_threads=1
 setplot const
 let vsup = @vsupply[dc]
+
+* The sweep needs the pair and its tail on, while transients start with en low.
+alter ven dc = vsup
 let fres = vector(64)
 let code = 0
 while code < 64

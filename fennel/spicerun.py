@@ -11,6 +11,7 @@ from . import rawfile
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "bench" / "fixture.spice"
 CELLS = ["bias", "pulse_slimmer", "ilo_core", "trim_bank", "tank_buffer", "polyphase", "lo_buffer"]
+DRAWN = ["ilo_core"]    # taken as extracted in the macro's benches
 
 # Typical corner for runs by hand; every other corner comes from signoff.
 TYPICAL = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27.0}
@@ -36,7 +37,7 @@ class Setup:
     environment: dict
 
 
-def from_environment(folder=None):
+def from_environment(folder=None, extracted=False):
     """The corner that signoff hands a command bench, or the typical corner when run by hand."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
@@ -47,11 +48,14 @@ def from_environment(folder=None):
         return Setup(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                      Path(folder or os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"],
                      float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), dict(os.environ))
-    return by_hand(Path(folder or ROOT / "build" / "runs"))
+    return by_hand(Path(folder or ROOT / "build" / "runs"), extracted)
 
 
-def by_hand(folder):
-    """Header and cells for the typical corner, from the kit and the netlists in build/xschem."""
+def by_hand(folder, extracted=False):
+    """Header and cells for the typical corner, from the kit and the netlists in build/xschem.
+
+    With extracted set, the drawn cells come from build/extracted as the macro's benches take them.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     if not library.exists():
@@ -64,8 +68,10 @@ def by_hand(folder):
     parts = []
     for cell in CELLS:
         path = ROOT / "build" / "xschem" / f"{cell}.spice"
+        if extracted and cell in DRAWN:
+            path = ROOT / "build" / "extracted" / f"{cell}.reduced.spice"
         if not path.exists():
-            raise SimulationError(f"no netlist {path}; run make netlists first")
+            raise SimulationError(f"no netlist {path}; run make netlists extracted first")
         text = path.read_text()
         parts.append(re.sub(r"(?m)^\*\*\.(subckt|ends)\b", r".\1", text).replace("\n.end\n", "\n"))
     netlist = folder / "cells.spice"

@@ -19,9 +19,11 @@ xlo_i vdd vss i_p i_n lo_ip lo_in en nbuf lo_buffer
 xlo_q vdd vss q_p q_n lo_qp lo_qn en nbuf lo_buffer
 
 * ESTIMATED WIRE LOADS
-* Tank nodes run across the core, the bank and out to the inductor and the buffer.
-c_wire_tank_p tank_p vss 20f
-c_wire_tank_n tank_n vss 20f
+* The drawn core's own wiring comes with its extraction. What is left are the routes between
+* the cells, none of them drawn: the tank from the core to the bank, the inductor and the buffer,
+* the pulse from the slimmer, and the whole LO path.
+c_wire_tank_p tank_p vss 10f
+c_wire_tank_n tank_n vss 10f
 c_wire_pulse pulse vss 10f
 c_wire_buffer_p buffer_p vss 10f
 c_wire_buffer_n buffer_n vss 10f

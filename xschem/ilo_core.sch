@@ -122,7 +122,7 @@ T {switch: full vdd gate drive, sized so the source sets the current} 820 -220 0
 T {source: 140 units of the 10 uA ninj reference, 1.4 mA peak; the plan's 1.8 mA left the reference spur at -26.2 dBc at ff_hot} 820 -100 0 0 0.2 0.2 {}
 T {dummy stack, switch held off, so tank_n sees the injector's load} 820 -270 0 0 0.2 0.2 {}
 T {FIXED TANK CAPACITANCE} 400 40 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 150 0 0 {name=M8 W=225 L=0.5 nf=45 mult=4 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 150 0 0 {name=M8 W=215 L=0.5 nf=43 mult=4 model=nfet_g5v0d10v5 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -136,7 +136,7 @@ T {thick oxide, rated past the vdd + 0.45 V tank peak. L = 0.5 um, the kit's sho
 T {48 fingers of 5 um, four times, 960 um per node: code 0 at 2.559 GHz at tt. Short fingers with the gate contacted at both ends keep the poly's loss below the channel's} 820 130 0 0 0.2 0.2 {}
 T {bench/unit/fixed_cap.sp, 10-section channel with gate poly against the lumped device at 2.42 GHz, gate at vdd: tt 1.622 against 1.623 pF, Q 67; ss_cold 1.597 against 1.598 pF, Q 64; ff_hot 1.649 against 1.650 pF, Q 67} 820 160 0 0 0.2 0.2 {}
 T {over vdd +- 0.4 V at ss_cold: 1.586 to 1.604 pF, Q at least 38} 820 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 150 0 1 {name=M9 W=225 L=0.5 nf=45 mult=4 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 150 0 1 {name=M9 W=215 L=0.5 nf=43 mult=4 model=nfet_g5v0d10v5 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"

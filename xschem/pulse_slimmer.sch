@@ -267,7 +267,7 @@ C {devices/lab_pin.sym} 2980 60 0 0 {name=l94 lab=inj_en}
 C {devices/lab_pin.sym} 3020 90 0 1 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 3020 60 0 1 {name=l96 lab=vss}
 T {DRIVER} 3580 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3700 -290 0 0 {name=Mp_driver W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -290 0 0 {name=Mp_driver W=16 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -277,8 +277,8 @@ C {devices/lab_pin.sym} 3720 -260 0 1 {name=l97 lab=pulse}
 C {devices/lab_pin.sym} 3680 -290 0 0 {name=l98 lab=window_b}
 C {devices/lab_pin.sym} 3720 -320 0 1 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 3720 -290 0 1 {name=l100 lab=vdd}
-T {injector gate, about 60 fF with wire} 3770 -335 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 -110 0 0 {name=Mn_driver W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {injector gate and the drawn core's pulse wiring, about 110 fF: 8 and 4 um read 0.050 T at ss_cold on the extracted core} 3770 -335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -110 0 0 {name=Mn_driver W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
