@@ -60,9 +60,16 @@ offcode: netlists extracted
 	signoff sim $(OFFCODE) offcode --corner ff_hot --samples 0 & \
 	signoff sim build/offcode/offcode_cold.toml offcode --corner ss_cold --samples 0; wait
 
+# The configurations run side by side, each into its own log, which is printed when all are done.
 test: netlists layout extracted
 	$(PYTHON) -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -80,17 +80,17 @@ The first cut (every leaf cell as a schematic, every row met at tt, ss_cold and 
    * - F1
      - The fixed tank capacitor was one 30 × 18.9 µm thick-oxide device per node. The kit's MOS models are quasi-static, so its channel resistance is never simulated. With the channel as 20 series segments it reads 0.69 pF with a Q of 5.4 instead of 1.63 pF with a Q of 41, and in silicon the tank would not start. The tank buffer's vcm bypass has the same flaw by hand.
      - blocks every row in silicon
-     - FIXED_CAP_FIX
+     - The shortest thick-oxide channel, L = 0.5 µm, in fingers of 5 µm with the gate contacted at both ends (43 fingers, four times, per node). A 10-section channel model taken from the kit device reads within 0.1% of the lumped capacitance with a Q of 64 to 67 at the three corners. The tank buffer's vcm bypass failed the same check and is now a MIM.
      - ``bench/unit/fixed_cap.sp`` (single device against the segmented channel, and C over the tank swing at ss_cold), then ``tune`` at every corner
    * - F2
      - The injector and its dummy were 1.8 V devices with the gate at vss under a tank node that peaks near vdd plus half the differential amplitude, about 2.27 V at ff_hot.
      - reliability
-     - INJECTOR_FIX
+     - A cascode (nfet_01v8_lvt, gate at vdd) between each tank node and its switch, the dummy with the same stack. ``bench/unit/injector.sp`` reads at most 1.96 V across any 1.8 V oxide of the core at ff_hot.
      - ``lock`` prints tank_peak_v at every corner
    * - F3
      - Both plates of an off bank switch floated, because their pull-downs only pulled while the switch was on.
      - margin, silicon
-     - BANK_FIX
+     - A high bit pulls its switch nodes to vss. A low bit leaves them on vbias, a diode-connected NMOS rail between 0.63 and 1.21 V over every code and corner, through res_high_po of 300 kΩ per unit scaled by the bit's weight.
      - ``tune`` (monotonic, step) at every corner, bank_monotonic on the drawn bank, and the bank's conductance at code 0 printed by ``tune``
    * - F4
      - The polyphase's resistor bodies sat on vcm because the cell had no vss pin, so a drawn polyphase could not match in LVS.
@@ -105,7 +105,7 @@ The first cut (every leaf cell as a schematic, every row met at tt, ss_cold and 
    * - F7
      - The one-sided lock range was above 7 to 10 MHz. At ff_hot the first cut still locked with the tank 13.5 MHz above and 9.8 MHz below the harmonic, and the spur grew with the residual to -25.8 dBc two codes off the trim's choice.
      - margin on spur_ref
-     - INJECTION_FIX
+     - The injector's reference branch carries 9 µA instead of 10 µA, so its source gives 1.26 mA peak. With the cascode and the lossless fixed capacitor this puts the one-sided lock range at 8 to 9 MHz by the detuned phases (README).
      - ``lock`` and ``detune`` at every corner (detune prints the Adler range from the two locked phases), and the off-code locks recorded in the README
    * - G1
      - Off plates pulled up by minimum PMOS put 1.77 mS across the tank, more than the inductor's 1.64 mS, and the tank did not start at code 0.
