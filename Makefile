@@ -43,8 +43,8 @@ plots: layout
 sim: netlists
 	signoff sim signoff/fennel_lock.toml $(BENCH) --corner $(CORNER)
 
-lock: netlists
-	$(PYTHON) -m fennel.lock
+lock: netlists extracted
+	$(PYTHON) -m fennel.lock --extracted
 
 relock: netlists extracted
 	$(PYTHON) -m fennel.relock --extracted --jobs 6
