@@ -10,7 +10,9 @@ ibias ─> bias ─ ntail, ninj, nbuf, ndelay (one branch each) ─> ilo_core, t
 en ────> tail switches in ilo_core and the buffers              tank_inductor (lumped, centre tap to vdd)
 ```
 
-The pulse slimmer makes one pulse of about T/14 per reference period, which peaks its seventh harmonic. The pulse drives a bias-defined NMOS current injector on one tank node of an NMOS cross-coupled LC oscillator (nfet_01v8_lvt pair, long-channel tail, 4 nH centre-tapped inductor with a Q of 10). A resistively loaded buffer drives a single RC-CR polyphase stage, and two resistively loaded LO buffers drive the mixer switch gates. There is no feedback amplifier and no logic in the macro. Enable, injection enable and the trim code are static pins. Oscillator start-up is shown by the startup row.
+The pulse slimmer makes one pulse of about T/14 per reference period, which peaks its seventh harmonic. The pulse drives a bias-defined NMOS current injector, through a cascode, on one tank node of an NMOS cross-coupled LC oscillator (nfet_01v8_lvt pair, long-channel tail, 4 nH centre-tapped inductor with a Q of 10, short-channel thick-oxide fixed capacitors). A resistively loaded buffer drives a single RC-CR polyphase stage, and two resistively loaded LO buffers drive the mixer switch gates. There is no feedback amplifier and no logic in the macro. Enable, injection enable and the trim code are static pins. Oscillator start-up is shown by the startup and core_startup rows.
+
+The oscillator core is drawn and every bench of the macro runs it as extracted. The trim bank is drawn too, and passes DRC, LVS and its own row, but the macro still takes its schematic (see Drawn cells).
 
 ## Results
 
@@ -55,15 +57,18 @@ The planted fault (the slimmer's delay capacitor doubled) was caught by pulse_wi
 
 ## Set-up
 
-The project needs ngspice, xschem, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and the sign-off command `signoff`, which is installed on the machine and judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice, xschem, Magic, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and the sign-off command `signoff`, which is installed on the machine and judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
 python3 -m pip install -r requirements.txt
-make lock      # trim and a locked transient at tt: code, lock time, spur, supply current, LO swing
-make test      # pytest, then signoff run on every configuration in signoff/
+make lock       # trim and a locked transient at tt on the extracted core: code, lock time, spur, current, swing, tank peak
+make test       # pytest, then signoff run on every configuration in signoff/, side by side
+make relock     # inj_en switched onto the running oscillator, 16 starting phases at tt (outside CI)
+make offcode    # locks at the trimmed code +-1 and +-2 at ff_hot and ss_cold (outside CI)
+make plots      # the layout pictures in doc/
 ```
 
-`make lock` netlists the schematics into `build/xschem`, runs the production trim at 2.42 GHz (`python3 -m fennel.trim` does the trim alone) and a 400 ns locked transient, and took 8 minutes of one core in a fresh clone of commit 1e9cadb with an empty HOME. `make sim BENCH=tune CORNER=ss_cold` runs one bench at one corner through signoff.
+`make netlists` writes the schematics' netlists into `build/xschem`, `make layout` the GDS into `build/layout`, and `make extracted` the extracted netlists into `build/extracted`. `make sim BENCH=tune CORNER=ss_cold` runs one bench at one corner through signoff.
 
 ## Pins
 
@@ -82,12 +87,13 @@ make test      # pytest, then signoff run on every configuration in signoff/
 | Folder | Contents |
 |---|---|
 | `xschem/` | the seven leaf cells as schematics: bias, pulse_slimmer, ilo_core, trim_bank, tank_buffer, polyphase, lo_buffer |
-| `spice/` | the top level `fennel_lock.spice` with estimated wire loads, and the lumped `tank_inductor.spice` |
-| `bench/` | the deck benches (pulse, tune, tune_tran), the fixture and .ac sweep they share with the command benches, and block decks in `bench/unit/` that run directly in ngspice, outside CI |
-| `fennel/` | the production trim, the measurements, and the command benches quad, lock, detune and temp_hold |
-| `tests/` | pytest for `fennel/`, and the planted fault in `tests/faults/` |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | the design review table and notes on design failures |
+| `spice/` | the top level `fennel_lock.spice` with the estimated wire loads of the routes between cells, and the lumped `tank_inductor.spice` |
+| `layout/` | the Magic Tcl scripts of ilo_core and trim_bank, and the reduction of extracted netlists |
+| `bench/` | the deck benches (pulse, tune, tune_tran, core_startup, bank), the fixture and .ac sweep they share with the command benches, and block decks in `bench/unit/` that run directly in ngspice, outside CI |
+| `fennel/` | the production trim, the measurements, the command benches quad, lock, detune and temp_hold, and the relock and offcode runs |
+| `tests/` | pytest for `fennel/` and the netlist reduction, and the planted faults in `tests/faults/` |
+| `signoff/` | the locked limits, the three configurations and the pending list |
+| `doc/` | the design review table, notes on design failures, and the layout pictures with their generator |
 
 ## Benches
 
@@ -109,4 +115,4 @@ The whole run used about 137 CPU-minutes in 25 minutes of wall time. Every trans
 
 ## Open items
 
-Everything not yet met or built is listed in `signoff/pending`, which CI prints. The drawn core, the Adler model and its rows, the second and third planted faults and the datasheet are not built yet. Every row marked "extracted core" is judged on the schematic until the core is drawn.
+Everything not yet met or built is listed in `signoff/pending`, which CI prints. The Adler model with its rows and fault, the datasheet, the drawn bank in the macro and the plan's budgets for bias settling, LO swing and mean quadrature error are open.
