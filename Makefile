@@ -31,8 +31,12 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log" >&2; exit 1; }
 
 # Magic's extraction through signoff, then parallel fingers and units merged for the macro's benches
-build/extracted/%.reduced.spice: build/layout/%.gds build/xschem/%.spice
-	signoff extract signoff/$*.toml $*
+# The configurations name the reduced netlist, which does not exist yet, so the extraction runs from a
+# copy without that key.
+build/extracted/%.reduced.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
+	@mkdir -p build/extracted
+	grep -v '^extracted = ' signoff/$*.toml > build/extracted/$*.extract.toml
+	signoff extract build/extracted/$*.extract.toml $*
 	$(PYTHON) layout/reduce_extracted.py build/extracted/$*.spice $@
 
 # Layout pictures for the docs, committed with this generator
