@@ -83,7 +83,7 @@ def by_hand(folder, extracted=False):
     return Setup(header, netlist, folder, TYPICAL["name"], TYPICAL["vdd"], TYPICAL["temp"], environment)
 
 
-def transient(setup, name, params, stop, vectors, temp=None, max_step=2e-12, minutes=30, alter=()):
+def transient(setup, name, params, stop, vectors, temp=None, max_step=2e-12, minutes=None, alter=()):
     """Run the whole macro in its fixture and return the saved vectors as a RawPlot."""
     raw = f"{name}.raw"
     control = [".control", "set num_threads=1", *alter, "save " + " ".join(vectors),
@@ -113,11 +113,14 @@ def write_deck(setup, name, params, body, temp=None):
     return deck
 
 
-def run(setup, deck, minutes=20):
+def run(setup, deck, minutes=None):
+    """One ngspice run. Under signoff the bench's own minutes bound it, so no time-out is set by default,
+    because a run on a loaded machine can take several times its usual wall time."""
     log = deck.with_suffix(".log")
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=setup.environment,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=60 * minutes)
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                              timeout=None if minutes is None else 60 * minutes)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"ngspice ran past {minutes} minutes on {deck}") from None
     log.write_text(done.stdout)

@@ -55,6 +55,55 @@ The lock times are short because injection is on from the start of each run: whe
 
 The planted fault (the slimmer's delay capacitor doubled) was caught by pulse_width in the same run.
 
+## Drawn cells
+
+The oscillator core and the trim bank are drawn by short Magic Tcl scripts in `layout/` with the kit's device generators. `make layout` writes their GDS into `build/layout`, and `make extracted` runs Magic's extraction and the LVS match through `signoff extract`, then merges parallel fingers and units for simulation (`layout/reduce_extracted.py`, see `doc/notes/extracted_netlist_speed.md`). Each cell has a configuration of kind analog with one row on the block alone.
+
+| Cell | Area (µm²) | Matching | Row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| ilo_core | 11,674 | pair, fixed capacitors, injector and dummy mirrored about the tank axis; the two tank nodes load within 0.1 fF of each other | core_startup (ns, at most 100) | 8.79 | 8.98 | 9.48 |
+| trim_bank | 19,858 | 10 × 18 unit MIMs, a ring of dummies, each bit common-centroid about the centre of its half | bank_monotonic (fF, at least 0, smallest of 30 samples) | 2.34 | 3.04 | 1.77 |
+
+The figures are from the extracted cells. core_startup and the tt samples of bank_monotonic come from the CI run of commit 11d6212, in which both configurations ended in SIGNOFF PASS. `signoff run` takes the row's 30 mismatch samples at tt only, so the ss_cold and ff_hot figures of bank_monotonic come from `signoff sim signoff/trim_bank.toml bank --corner C --samples 30` on the same layout. Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match in LVS. The planted layout fault (a bit-5 unit wired to bit 4's switch node) is caught by LVS. Pictures: `doc/ilo_core.png` and `doc/trim_bank.png`, rendered from the GDS by `make plots` (`doc/render_layout.py`).
+
+The macro's benches run the extracted core. The extracted bank is not in the macro yet: its wiring loads every switch node with a fixed part, so the low bits lose more of their weight than the high bits, and the extracted bank alone steps between 2.35 and 13.0 fF from code to code at tt against 4.08 to 4.96 fF on the schematic (`doc/notes/trim_bank_layout.md`). The macro takes the bank's schematic until it is redrawn, and `signoff/pending` says so.
+
+The core's wiring adds about 195 fF to each tank node, so its fixed capacitor was cut from 48 to 43 fingers a row once it was drawn (`doc/notes/extracted_core_tank.md`).
+
+RELOCK_SECTION
+
+## Crossed corners
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow, with no mismatch. The corners of the locked configuration stay as they are. The res and cap crossings come from a scratch configuration under `build/` that includes the locked limits and adds the two corners. The first block of figures is from the schematic at commit 9053c30 (repaired core and bank, before the core was drawn).
+
+| Crossing | pulse_width (T) | quad_error (deg) | tune top / bottom (GHz) | largest step (MHz) | tune_tran bottom (GHz) | startup (ns) | bias settling (ns) | LO swing (V pp) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 105 C, res and cap high | 0.0716 | -0.71 | 2.5693 / 2.2109 | 7.36 | 2.2153 | 15.3 | 108 | 0.61 |
+| ff, 1.98 V, -40 C, res and cap low | 0.0714 | -2.58 | 2.5527 / 2.3044 | 4.88 | 2.3128 | 7.3 | 76 | 0.60 |
+| ff, 1.62 V, 105 C, res and cap low | 0.0627 | -1.69 | 2.5587 / 2.3115 | 4.85 | 2.3159 | 11.6 | 88 | 0.45 |
+| ss, 1.62 V, -40 C, res and cap low | 0.0772 | -2.41 | 2.5754 / **2.3337** | 4.71 | **2.3432** | 8.1 | 83 | 0.51 |
+| ff, 1.98 V, 105 C, res and cap high | 0.0717 | -1.28 | 2.5490 / 2.1851 | 7.46 | 2.1885 | 12.7 | 115 | 0.67 |
+
+What failed: with slow transistors and low capacitors, code 63 stayed above 2.33 GHz (tune_bottom 2.3337 GHz by .ac and tune_tran_bottom 2.3432 GHz by transient). On the first cut, tune_tran_bottom had also read 2.3307 GHz at ff, 1.62 V, 105 C, which the repaired core already met. Every other row held at every crossing. LO swing and bias settling miss the plan's budgets there as they do at the locked corners (signoff/pending). The bank's largest gate voltage read 2.20 V at ff, 1.98 V, -40 C, while the fixture still threw the tank at the first step (doc/notes/enable_operating_point.md); that crossing was not run again.
+
+The fix is the fixed capacitor's retune for the drawn core, which put the band about 1% lower. On the extracted core (`signoff sim` of tune, schematic bank, `--samples 0`):
+
+| Crossing | tune top / bottom (GHz) | largest / smallest step (MHz) | tune_tran bottom (GHz) |
+|---|---|---|---|
+| ss, 1.62 V, -40 C, res and cap low | 2.5453 / 2.3112 | 4.56 / 3.08 | 2.3261 |
+| ff, 1.98 V, 105 C, res and cap high | 2.5234 / 2.1688 | 7.25 / 4.32 | |
+| ff, 1.98 V, -40 C, res and cap low | 2.5276 / 2.2857 | 4.74 / 3.15 | |
+
+## Pulse width under mismatch
+
+`signoff sim signoff/fennel_lock.toml pulse --corner C --samples 30`, outside CI, on the schematic at commit 9053c30 (before the slimmer's driver was widened for the drawn core). Every sample lies within 0.05 to 0.10 T.
+
+| Corner | Mean (T) | Sigma (T) | Least (T) | Greatest (T) |
+|---|---|---|---|---|
+| tt | 0.0684 | 0.0026 | 0.0643 | 0.0736 |
+| ss_cold | 0.0777 | 0.0039 | 0.0720 | 0.0849 |
+| ff_hot | 0.0720 | 0.0026 | 0.0673 | 0.0769 |
+
 ## Set-up
 
 The project needs ngspice, xschem, Magic, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and the sign-off command `signoff`, which is installed on the machine and judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
