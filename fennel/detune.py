@@ -10,8 +10,7 @@ OFFSET = 5e6
 def main():
     try:
         setup = spicerun.from_environment()
-        result = trim.trim(setup, trim.lo_frequency())
-        trim.report(result)
+        _, result = trim.trim_and_report(setup)
         runs = {side: locking.locked_run(setup, f"detune_{side}", result.code, result.f_free + sign * OFFSET)
                 for side, sign in (("above", 1), ("below", -1))}
     except lock.ERRORS as error:

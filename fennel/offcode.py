@@ -10,9 +10,7 @@ OFFSETS = (-2, -1, 1, 2)
 def main():
     try:
         setup = spicerun.from_environment()
-        f_lo = trim.lo_frequency()
-        result = trim.trim(setup, f_lo)
-        trim.report(result)
+        f_lo, result = trim.trim_and_report(setup)
         codes = [result.code + offset for offset in OFFSETS if 0 <= result.code + offset < 64]
         found = {}
         for code in codes:

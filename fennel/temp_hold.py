@@ -10,9 +10,7 @@ TEMPERATURES = (0.0, 85.0)
 def main():
     try:
         setup = spicerun.from_environment()
-        f_lo = trim.lo_frequency()
-        result = trim.trim(setup, f_lo)
-        trim.report(result)
+        f_lo, result = trim.trim_and_report(setup)
         runs = {temp: locking.locked_run(setup, f"hold_{temp:g}C", result.code, f_lo, temp=temp)
                 for temp in TEMPERATURES}
     except lock.ERRORS as error:

@@ -84,6 +84,14 @@ def trim(setup, f_lo, temp=None):
     return search(f_lo, lambda code: free_running(setup, code, f_lo, temp))
 
 
+def trim_and_report(setup):
+    """The bench's target frequency and the trim's result at it, printed as the tester logs it."""
+    f_lo = lo_frequency()
+    result = trim(setup, f_lo)
+    report(result)
+    return f_lo, result
+
+
 def report(result, stream=sys.stdout):
     for code, f_free in result.measured.items():
         print(f"trim code {code:2d}: {f_free / 1e9:.5f} GHz", file=stream)

@@ -70,7 +70,27 @@ The macro's benches run the extracted core. The extracted bank is not in the mac
 
 The core's wiring adds about 195 fF to each tank node, so its fixed capacitor was cut from 48 to 43 fingers a row once it was drawn (`doc/notes/extracted_core_tank.md`).
 
-RELOCK_SECTION
+## Re-lock and off-code locks
+
+Both runs are outside CI, on the extracted core with the bank's schematic.
+
+`make relock` enables the free-running macro at 5 ns with injection off, switches inj_en on at 100 ns, and records 420 ns after it. The reference is delayed by k/8 of an LO period (k = 0 to 7), with the seventh harmonic 5 MHz above and 5 MHz below the free-running frequency at the code that the trim chooses at tt (code 25, 2.41827 GHz). A run that prints no lock time counts as unlocked. The starting phase is the I output's phase against the harmonic at inj_en, less its locked phase.
+
+RELOCK_TABLE
+
+`make offcode` trims at 2.42 GHz at ff_hot and ss_cold and locks at the codes two and one below and above the trim's choice.
+
+| Corner | Code | Residual (MHz) | Locked | Lock time (ns) | Reference spur (dBc) |
+|---|---|---|---|---|---|
+| ff_hot | 29 (trim) | -0.20 | | | |
+| ff_hot | 28 | +3.55 | yes | 48.5 | -31.5 |
+| ff_hot | 27 | +7.68 | yes | 57.1 | -29.4 |
+| ss_cold | 20 (trim) | +2.83 | | | |
+| ss_cold | 19 | +9.23 | no, the phase slips | | -29.8 |
+| ss_cold | 18 | +15.15 | no | | -19.8 (not locked) |
+
+The residual is the free-running frequency less 2.42 GHz. The codes above the trim's choice (ff_hot 30 and 31, ss_cold 21 and 22) did not finish: their runs were stopped by a 30-minute wall-clock limit in our own simulation wrapper on a machine loaded by the CI run, which has since been removed. The lock times and spurs were read from the finished runs' waveforms with the lock bench's own measurement. At ss_cold the tank no longer locks 9.2 MHz above the harmonic, which agrees with the one-sided lock range of 8.8 MHz that detune reads there from its locked phases. At ff_hot the spur stays below -29 dBc with the tank 7.7 MHz above.
+
 
 ## Crossed corners
 
