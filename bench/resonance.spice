@@ -19,7 +19,8 @@ while code < 64
   alter vtrim2 dc = vsup*(floor(code/4) - 2*floor(code/8))
   alter vtrim1 dc = vsup*(floor(code/2) - 2*floor(code/4))
   alter vtrim0 dc = vsup*(code - 2*floor(code/2))
-  ac lin 1201 1.9e9 3.1e9
+  * 10 MHz points: interpolating the admittance's zero between them errs by a few kHz.
+  ac lin 121 1.9e9 3.1e9
   let yim = imag(1/(v(xdut.tank_p) - v(xdut.tank_n)))
   meas ac f_code when yim=0 cross=1
   let const.fres[code] = f_code
