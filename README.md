@@ -76,7 +76,17 @@ Both runs are outside CI, on the extracted core with the bank's schematic.
 
 `make relock` enables the free-running macro at 5 ns with injection off, switches inj_en on at 100 ns, and records 420 ns after it. The reference is delayed by k/8 of an LO period (k = 0 to 7), with the seventh harmonic 5 MHz above and 5 MHz below the free-running frequency at the code that the trim chooses at tt (code 25, 2.41827 GHz). A run that prints no lock time counts as unlocked. The starting phase is the I output's phase against the harmonic at inj_en, less its locked phase.
 
-RELOCK_TABLE
+Only three of the sixteen runs finished. The other thirteen were stopped by a 30-minute wall-clock limit in our own simulation wrapper on a machine loaded by the CI run, and a second attempt, after the limit was removed, could not finish within the time the CI run left. The run of commit 7601b08 (trim at tt: code 25, residual -1.73 MHz) gave:
+
+| Harmonic | k | Starting phase (deg) | Lock time after inj_en (ns) |
+|---|---|---|---|
+| 5 MHz above | 0 | +99.5 | 56.7 |
+| 5 MHz above | 4 | -80.2 | 37.1 |
+| 5 MHz above | 5 | -125.3 | 45.8 |
+| 5 MHz above | 1, 2, 3, 6, 7 | | not finished |
+| 5 MHz below | 0 to 7 | | not finished |
+
+The three that finished lock within 60 ns from starting phases up to 125 degrees away, but the runs that start near the unstable point (G4) are among those not finished, so the re-lock figure is open in `signoff/pending`.
 
 `make offcode` trims at 2.42 GHz at ff_hot and ss_cold and locks at the codes two and one below and above the trim's choice.
 
