@@ -104,7 +104,7 @@ The residual is the free-running frequency less 2.42 GHz. The codes above the tr
 
 ## Crossed corners
 
-Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow, with no mismatch. The corners of the locked configuration stay as they are. The res and cap crossings come from a scratch configuration under `build/` that includes the locked limits and adds the two corners. The first block of figures is from the schematic at commit 9053c30 (repaired core and bank, before the core was drawn).
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow, with no mismatch. The corners of the locked configuration stay as they are. The res and cap crossings come from a scratch configuration under `build/` that includes the locked limits and adds the two corners. The first block of figures is from the schematic with the core repair of commit 579cdda and the bank repair of commit 38613c2, before the core was drawn.
 
 | Crossing | pulse_width (T) | quad_error (deg) | tune top / bottom (GHz) | largest step (MHz) | tune_tran bottom (GHz) | startup (ns) | bias settling (ns) | LO swing (V pp) |
 |---|---|---|---|---|---|---|---|---|
@@ -126,7 +126,7 @@ The fix is the fixed capacitor's retune for the drawn core, which put the band a
 
 ## Pulse width under mismatch
 
-`signoff sim signoff/fennel_lock.toml pulse --corner C --samples 30`, outside CI, on the schematic at commit 9053c30 (before the slimmer's driver was widened for the drawn core). Every sample lies within 0.05 to 0.10 T.
+`signoff sim signoff/fennel_lock.toml pulse --corner C --samples 30`, outside CI, on the schematic with the repairs of commits 579cdda and 38613c2, before the slimmer's driver was widened for the drawn core. Every sample lies within 0.05 to 0.10 T.
 
 | Corner | Mean (T) | Sigma (T) | Least (T) | Greatest (T) |
 |---|---|---|---|---|

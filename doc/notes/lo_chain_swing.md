@@ -21,4 +21,4 @@ What was done: cross-coupled 6 fF MIM capacitors neutralize most of the pair's M
 
 All figures here are from the schematic, in `bench/unit/lo_chain.sp` run directly in ngspice, outside signoff. In the whole macro, the lock bench of the CI run of commit 33e7253 read 0.74 V (tt), 0.82 V (ss_cold) and 0.50 V (ff_hot) as the smallest of the four outputs.
 
-The table above predates the last changes to the LO chain. The same deck at commit 9053c30 reads 0.74 and 0.70 V at tt, and 0.45 to 0.67 V at the crossings of the corners. The other rows of the table were not run again.
+The table above predates the last changes to the LO chain. The same deck with the repairs of commits 579cdda and 38613c2 reads 0.74 and 0.70 V at tt, and 0.45 to 0.67 V at the crossings of the corners. The other rows of the table were not run again.
