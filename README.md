@@ -16,7 +16,7 @@ The oscillator core is drawn and every bench of the macro runs it as extracted. 
 
 ## Results
 
-The figures below are from the CI run of commit 11d6212 (`.ci/run` on a clean clone, 8 cores, on a machine that was also running the re-lock and off-code records for the first 45 minutes), unless a row says otherwise. Every bench of the macro ran the oscillator core as extracted from its layout (with its parallel fingers merged), the trim bank and the other cells as schematics, with junction areas and the estimated wire loads of the routes between cells in `spice/fennel_lock.spice`. quad_error is one run per sample of the same netlist.
+The figures below are from the CI run of commit 11d6212 (`.ci/run` on a clean clone, 8 cores, on a machine that was also running the re-lock and off-code records for its first 45 minutes), unless a row says otherwise. That run failed at one place: the detune bench at ff_hot was stopped when its first locked transient passed a 30-minute wall-clock limit in our own simulation wrapper, so detune_above and detune_below were not measured at ff_hot. The limit was removed in commit 5aa2b70, and the bench's own 75 minutes now bound the run, but the whole of CI has not been run again since. The ff_hot detune figures in the table come from `signoff sim signoff/fennel_lock.toml detune` on the schematic core with the same injection (the fixed capacitor of 48 fingers, before the core was drawn). Every bench of the macro ran the oscillator core as extracted from its layout (with its parallel fingers merged), the trim bank and the other cells as schematics, with junction areas and the estimated wire loads of the routes between cells in `spice/fennel_lock.spice`. quad_error is one run per sample of the same netlist.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -32,8 +32,8 @@ The figures below are from the CI run of commit 11d6212 (`.ci/run` on a clean cl
 | lock_2g42 (ns) | at most 200 | 44.9 | 46.6 | 47.7 | met |
 | lock_2g36 (ns) | at most 200, tt only | 39.7 | | | met |
 | lock_2g484 (ns) | at most 200, tt only | 48.8 | | | met |
-| detune_above (ns) | at most 200 | DET_A_TT | DET_A_SS | DET_A_FF | DET_A_STATUS |
-| detune_below (ns) | at most 200 | DET_B_TT | DET_B_SS | DET_B_FF | DET_B_STATUS |
+| detune_above (ns) | at most 200 | 47.7 | 33.3 | 47.6 (schematic core) | met at tt and ss_cold, not measured at ff_hot in the CI run |
+| detune_below (ns) | at most 200 | 48.7 | 54.9 | 46.1 (schematic core) | met at tt and ss_cold, not measured at ff_hot in the CI run |
 | spur_ref (dBc) | at most -26 | -38.2 | -36.2 | -33.1 | met |
 | supply_current (mA) | at most 7.5, tt only | 6.32 | | | met |
 | model_agreement (%) | -20 to 20, tt only | | | | pending: no model yet |
@@ -47,7 +47,7 @@ The lock times now count the amplitude too, averaged over each reference period,
 | Figure | Plan's budget | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | trim code at 2.42 GHz, residual (MHz) | residual at most 3.9 | 25, -1.73 | 20, +2.83 | 29, -0.20 |
-| one-sided lock range by the detuned phases (MHz) | 7 to 10 | ADLER_TT | ADLER_SS | ADLER_FF |
+| one-sided lock range by the detuned phases (MHz) | 7 to 10 | 9.63 | 7.27 | 9.73 (schematic core) |
 | LO swing, smallest of the four outputs (V peak-to-peak) | at least 1 | 0.83 | 0.89 | 0.60 |
 | largest tank-node voltage, locked (V) | thick-oxide and cascoded parts only | 2.45 | 2.21 | 2.69 |
 | supply current (mA) | 6.4 at tt | 6.32 | 5.69 | 6.83 |
@@ -181,19 +181,21 @@ make plots      # the layout pictures in doc/
 
 Each command bench writes its own decks around the header and netlist that signoff hands it, runs one ngspice process at a time with one thread, and prints its CPU time as `cpu_s`.
 
-CPU times are from the CI run of commit 33e7253 (the `cpu_s` lines of the command benches, summed over corners and samples), except those of the three decks, which come from `signoff sim` of the same commit at the three corners.
+The times are from the CI run of commit 11d6212, on a machine that was loaded by other runs for its first 45 minutes, so they are upper bounds. For the command benches they are the `cpu_s` lines summed over corners and samples. For the decks, which print no CPU time, they are the wall time of one corner's run, from its files. After that run the .ac search of tune and quad went from 1201 to 121 points, which read the same tuning to within 3 kHz in a quarter of the time.
 
-| Bench | Kind | Rows | Runs | CPU time |
+| Bench | Kind | Rows | Runs | Time |
 |---|---|---|---|---|
-| pulse | deck, whole macro | pulse_width | 25 ns transient | 20 s |
-| tune | deck, whole macro | tune_top, tune_bottom, tune_step, tune_monotonic | .ac at all 64 codes | 24 s |
-| tune_tran | deck, whole macro, injection off | tune_tran_top, tune_tran_bottom, startup | two 150 ns transients, and a supply step of a second bias cell | 8.1 min |
-| quad | command, whole macro free-running at the code nearest 2.42 GHz by .ac | quad_error | .ac sweep and a 40 ns transient, 30 samples at each corner | 43 min |
-| lock | command | lock_2g42, lock_2g36, lock_2g484, spur_ref, supply_current | trim (6 to 8 runs of 100 ns), then a 400 ns locked transient | 41 min |
-| detune | command | detune_above, detune_below | trim, then locks at f_free ± 5 MHz | 33 min |
-| temp_hold | command | temp_hold (stretch) | trim at 27 C, locks at 0 and 85 C | 10 min |
+| pulse | deck, whole macro | pulse_width | 25 ns transient | 107 s wall a corner |
+| tune | deck, whole macro | tune_top, tune_bottom, tune_step, tune_monotonic | .ac at all 64 codes, and the off bank at code 0 | 150 s wall a corner |
+| tune_tran | deck, whole macro, injection off | tune_tran_top, tune_tran_bottom, startup | two 150 ns transients, and a supply step of a second bias cell | 26 min wall a corner |
+| quad | command, whole macro free-running at the code nearest 2.42 GHz by .ac | quad_error | .ac sweep and a 40 ns transient, 30 samples at each corner | 145 CPU-min |
+| lock | command | lock_2g42, lock_2g36, lock_2g484, spur_ref, supply_current | trim (6 to 8 runs of 100 ns), then a 400 ns locked transient | 140 CPU-min |
+| detune | command | detune_above, detune_below | trim, then locks at f_free ± 5 MHz | DETUNE_CPU CPU-min |
+| temp_hold | command | temp_hold (stretch) | trim at 27 C, locks at 0 and 85 C | HOLD_CPU CPU-min |
+| core | deck, drawn core alone (signoff/ilo_core.toml) | core_startup | two transients (codes 0 and 63) | 162 s wall, three corners side by side |
+| bank | deck, drawn bank alone (signoff/trim_bank.toml) | bank_monotonic | .ac at 2.42 GHz over 64 codes, 30 samples | 142 s wall, 30 samples |
 
-The whole run used about 137 CPU-minutes in 25 minutes of wall time. Every transient that is measured for frequency or phase runs with a 2 ps largest step (see `doc/notes/timestep_phase_error.md`).
+The whole run took CI_WALL of wall time, against the 60 minutes we allow it. The three configurations run side by side. Every transient that is measured for frequency or phase runs with a 2 ps largest step (see `doc/notes/timestep_phase_error.md`).
 
 ## Open items
 
