@@ -79,7 +79,7 @@ Both runs are outside CI, on the extracted core with the bank's schematic.
 
 `make relock` enables the free-running macro at 5 ns with injection off, switches inj_en on at 100 ns, and records 420 ns after it. The reference is delayed by k/8 of an LO period (k = 0 to 7), with the seventh harmonic 5 MHz above and 5 MHz below the free-running frequency at the code that the trim chooses at tt (code 25, 2.41827 GHz). A run that prints no lock time counts as unlocked. The starting phase is the I output's phase against the harmonic at inj_en, less its locked phase.
 
-Only three of the sixteen runs finished. The other thirteen were stopped by a 30-minute wall-clock limit in our own simulation wrapper on a machine loaded by the CI run, and a second attempt, after the limit was removed, could not finish within the time the CI run left. The run of commit 7601b08 (trim at tt: code 25, residual -1.73 MHz) gave:
+Only three of the sixteen runs finished. Three others were stopped by a 30-minute wall-clock limit in our own simulation wrapper on a machine loaded by the CI run, and the rest were ended by hand because they could not finish within that limit (doc/notes/wrapper_time_out.md). Six more were run after the limit was removed (RELOCK_LATE). The run of commit 7601b08 (trim at tt: code 25, residual -1.73 MHz) gave:
 
 | Harmonic | k | Starting phase (deg) | Lock time after inj_en (ns) |
 |---|---|---|---|
@@ -102,7 +102,7 @@ The three that finished lock within 60 ns from starting phases up to 125 degrees
 | ss_cold | 19 | +9.23 | no, the phase slips | | -29.8 |
 | ss_cold | 18 | +15.15 | no | | -19.8 (not locked) |
 
-The residual is the free-running frequency less 2.42 GHz. The codes above the trim's choice (ff_hot 30 and 31, ss_cold 21 and 22) did not finish: their runs were stopped by a 30-minute wall-clock limit in our own simulation wrapper on a machine loaded by the CI run, which has since been removed. The lock times and spurs were read from the finished runs' waveforms with the lock bench's own measurement. At ss_cold the tank no longer locks 9.2 MHz above the harmonic, which agrees with the one-sided lock range of 8.8 MHz that detune reads there from its locked phases. At ff_hot the spur stays below -29 dBc with the tank 7.7 MHz above.
+The residual is the free-running frequency less 2.42 GHz. The codes above the trim's choice (ff_hot 30 and 31, ss_cold 21 and 22) did not finish: they were ended by hand when the same wall-clock limit would have stopped them, and they have not been run again. The lock times and spurs were read from the finished runs' waveforms with the lock bench's own measurement. At ss_cold the tank no longer locks 9.2 MHz above the harmonic, which agrees with the one-sided lock range of 8.8 MHz that detune reads there from its locked phases. At ff_hot the spur stays below -29 dBc with the tank 7.7 MHz above.
 
 
 ## Crossed corners
