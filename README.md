@@ -38,7 +38,7 @@ The figures below are from the CI run of commit 11d6212 (`.ci/run` on a clean cl
 | supply_current (mA) | at most 7.5, tt only | 6.32 | | | met |
 | model_agreement (%) | -20 to 20, tt only | | | | pending: no model yet |
 | model_lock_range (MHz) | at least 5 | | | | pending: no model yet |
-| temp_hold (ns), stretch | at most 200, tt only | TEMP_HOLD | | | TEMP_STATUS |
+| temp_hold (ns), stretch | at most 200, tt only | 50.7 | | | met |
 | phase_noise_1m (dB), stretch | at most 3 | | | | not measured: no model yet |
 | trim_yield (%), stretch | printed | | | | not measured: no model yet |
 
@@ -79,7 +79,7 @@ Both runs are outside CI, on the extracted core with the bank's schematic.
 
 `make relock` enables the free-running macro at 5 ns with injection off, switches inj_en on at 100 ns, and records 420 ns after it. The reference is delayed by k/8 of an LO period (k = 0 to 7), with the seventh harmonic 5 MHz above and 5 MHz below the free-running frequency at the code that the trim chooses at tt (code 25, 2.41827 GHz). A run that prints no lock time counts as unlocked. The starting phase is the I output's phase against the harmonic at inj_en, less its locked phase.
 
-Only three of the sixteen runs finished. Three others were stopped by a 30-minute wall-clock limit in our own simulation wrapper on a machine loaded by the CI run, and the rest were ended by hand because they could not finish within that limit (doc/notes/wrapper_time_out.md). Six more were run after the limit was removed (RELOCK_LATE). The run of commit 7601b08 (trim at tt: code 25, residual -1.73 MHz) gave:
+Only three of the sixteen runs finished. Three others were stopped by a 30-minute wall-clock limit in our own simulation wrapper on a machine loaded by the CI run, and the rest were ended by hand because they could not finish within that limit (doc/notes/wrapper_time_out.md). Six more were run after the limit was removed at commit 32cd1e4, on the same circuit; two of them had finished when this record was written. The run of commit 7601b08 (trim at tt: code 25, residual -1.73 MHz) gave:
 
 | Harmonic | k | Starting phase (deg) | Lock time after inj_en (ns) |
 |---|---|---|---|
@@ -87,9 +87,11 @@ Only three of the sixteen runs finished. Three others were stopped by a 30-minut
 | 5 MHz above | 4 | -80.2 | 37.1 |
 | 5 MHz above | 5 | -125.3 | 45.8 |
 | 5 MHz above | 1, 2, 3, 6, 7 | | not finished |
-| 5 MHz below | 0 to 7 | | not finished |
+| 5 MHz below | 0 | +162.7 | 52.3 (commit 32cd1e4) |
+| 5 MHz below | 6 | -107.2 | 66.3 (commit 32cd1e4) |
+| 5 MHz below | 1 to 5, 7 | | not finished |
 
-The three that finished lock within 60 ns from starting phases up to 125 degrees away, but the runs that start near the unstable point (G4) are among those not finished, so the re-lock figure is open in `signoff/pending`.
+The five that finished lock within 67 ns, one of them from 163 degrees off its locked phase, close to the unstable point of G4. Eleven runs are still missing, so the re-lock figure is open in `signoff/pending`.
 
 `make offcode` trims at 2.42 GHz at ff_hot and ss_cold and locks at the codes two and one below and above the trim's choice.
 
@@ -190,12 +192,12 @@ The times are from the CI run of commit 11d6212, on a machine that was loaded by
 | tune_tran | deck, whole macro, injection off | tune_tran_top, tune_tran_bottom, startup | two 150 ns transients, and a supply step of a second bias cell | 26 min wall a corner |
 | quad | command, whole macro free-running at the code nearest 2.42 GHz by .ac | quad_error | .ac sweep and a 40 ns transient, 30 samples at each corner | 145 CPU-min |
 | lock | command | lock_2g42, lock_2g36, lock_2g484, spur_ref, supply_current | trim (6 to 8 runs of 100 ns), then a 400 ns locked transient | 140 CPU-min |
-| detune | command | detune_above, detune_below | trim, then locks at f_free ± 5 MHz | DETUNE_CPU CPU-min |
-| temp_hold | command | temp_hold (stretch) | trim at 27 C, locks at 0 and 85 C | HOLD_CPU CPU-min |
+| detune | command | detune_above, detune_below | trim, then locks at f_free ± 5 MHz | 73 CPU-min at tt and ss_cold (ff_hot stopped, see Results) |
+| temp_hold | command | temp_hold (stretch) | trim at 27 C, locks at 0 and 85 C | 33 CPU-min |
 | core | deck, drawn core alone (signoff/ilo_core.toml) | core_startup | two transients (codes 0 and 63) | 162 s wall, three corners side by side |
 | bank | deck, drawn bank alone (signoff/trim_bank.toml) | bank_monotonic | .ac at 2.42 GHz over 64 codes, 30 samples | 142 s wall, 30 samples |
 
-The whole run took CI_WALL of wall time, against the 60 minutes we allow it. The three configurations run side by side. Every transient that is measured for frequency or phase runs with a 2 ps largest step (see `doc/notes/timestep_phase_error.md`).
+The whole run took about 109 minutes of wall time, against the 60 minutes we allow it, with the machine shared for its first 45 minutes and the .ac grid still fine, so its time on a quiet machine is not known yet (signoff/pending). The three configurations run side by side. Every transient that is measured for frequency or phase runs with a 2 ps largest step (see `doc/notes/timestep_phase_error.md`).
 
 ## Open items
 
