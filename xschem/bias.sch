@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 1820 -570 0 1 {name=l35 lab=ninj}
 C {devices/lab_pin.sym} 1780 -600 0 0 {name=l36 lab=inj_pgate}
 C {devices/lab_pin.sym} 1820 -630 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1820 -600 0 1 {name=l38 lab=vdd}
-T {2 units of 4.5 um against the 5 um diode, 9 uA: 10 uA gave a one-sided lock range of 9.9 MHz at ff_hot by the detuned phases} 1870 -645 0 0 0.2 0.2 {}
+T {2 units of 4.5 um against the 5 um diode, 9 uA: 10 uA gave a one-sided lock range of about 9.9 MHz at ff_hot by the detuned phases, schematic core} 1870 -645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=Mref_inj W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"

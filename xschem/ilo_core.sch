@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 740 -210 0 0 {name=l28 lab=vss}
 T {cascode, gate at vdd: the tank peaks at 2.65 V at ff_hot, locked from enable, which the switch's 1.8 V oxide would see whole with its gate at vss} 820 -390 0 0 0.2 0.2 {}
 T {bench/unit/injector.sp at ff_hot: no 1.8 V device of the core sees more than 1.96 V gate to drain or source (M3 as en rises), the switches 1.72 V at most. The cascode costs 7% of the injected charge, 452 against 486 fC per reference period at tt} 820 -360 0 0 0.2 0.2 {}
 T {switch: full vdd gate drive, sized so the source sets the current} 820 -220 0 0 0.2 0.2 {}
-T {source: 140 units of the 10 uA ninj reference, 1.4 mA peak; the plan's 1.8 mA left the reference spur at -26.2 dBc at ff_hot} 820 -100 0 0 0.2 0.2 {}
+T {source: 140 units of the 9 uA ninj reference, 1.26 mA peak; with the cascode this sets the one-sided lock range near 7 to 10 MHz (doc/notes/injection_strength.md)} 820 -100 0 0 0.2 0.2 {}
 T {dummy stack, switch held off, so tank_n sees the injector's load} 820 -270 0 0 0.2 0.2 {}
 T {FIXED TANK CAPACITANCE} 400 40 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 150 0 0 {name=M8 W=215 L=0.5 nf=43 mult=4 model=nfet_g5v0d10v5 spiceprefix=X
@@ -133,8 +133,8 @@ C {devices/lab_pin.sym} 460 150 0 0 {name=l30 lab=tank_p}
 C {devices/lab_pin.sym} 500 180 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 500 150 0 1 {name=l32 lab=vss}
 T {thick oxide, rated past the vdd + 0.45 V tank peak. L = 0.5 um, the kit's shortest, because the channel's loss grows with L squared: the first cut's 30 x 18.9 um read 1.62 pF lumped but 0.15 pF with a Q of 0.7 once segmented} 820 100 0 0 0.2 0.2 {}
-T {48 fingers of 5 um, four times, 960 um per node: code 0 at 2.559 GHz at tt. Short fingers with the gate contacted at both ends keep the poly's loss below the channel's} 820 130 0 0 0.2 0.2 {}
-T {bench/unit/fixed_cap.sp, 10-section channel with gate poly against the lumped device at 2.42 GHz, gate at vdd: tt 1.622 against 1.623 pF, Q 67; ss_cold 1.597 against 1.598 pF, Q 64; ff_hot 1.649 against 1.650 pF, Q 67} 820 160 0 0 0.2 0.2 {}
+T {43 fingers of 5 um, four times, 860 um per node: code 0 at 2.5335 GHz at tt on the extracted core, whose wiring adds about 195 fF a node (doc/notes/extracted_core_tank.md). Short fingers with the gate contacted at both ends keep the poly's loss below the channel's} 820 130 0 0 0.2 0.2 {}
+T {bench/unit/fixed_cap.sp at the earlier 48 fingers (C scales with the finger count, Q does not), 10-section channel with gate poly against the lumped device at 2.42 GHz, gate at vdd: tt 1.622 against 1.623 pF, Q 67; ss_cold 1.597 against 1.598 pF, Q 64; ff_hot 1.649 against 1.650 pF, Q 67} 820 160 0 0 0.2 0.2 {}
 T {over vdd +- 0.4 V at ss_cold: 1.586 to 1.604 pF, Q at least 38} 820 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 150 0 1 {name=M9 W=215 L=0.5 nf=43 mult=4 model=nfet_g5v0d10v5 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"

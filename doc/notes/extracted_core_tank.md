@@ -12,7 +12,7 @@ With the drawn core in the macro, the tank lost about 9% of its frequency. The f
 
 Fix: the fixed capacitor has 43 fingers of 5 µm, four times, per node, and the estimated tank wire load in spice/fennel_lock.spice is down to 10 fF for the routes between the cells. We chose 43 rather than 42 because the schematic had missed tune_bottom with slow transistors and low capacitors (2.3337 GHz, `signoff sim` of a scratch configuration with that corner), which needs the whole band about 0.5% lower.
 
-With 43 fingers (extracted core, schematic bank, `signoff sim ... tune --corner C --samples 0`):
+With 43 fingers (extracted core, schematic bank, `signoff sim ... tune --corner C --samples 0` on the tree of commit 7601b08; the CI run of commit 11d6212 read the same at the three locked corners):
 
 | Corner | Code 0 (GHz) | Code 63 (GHz) | Largest step (MHz) | Smallest step (MHz) |
 |---|---|---|---|---|
