@@ -20,7 +20,8 @@ while code < 64
   alter vtrim1 dc = vsup*(floor(code/2) - 2*floor(code/4))
   alter vtrim0 dc = vsup*(code - 2*floor(code/2))
   * 10 MHz points: interpolating the admittance's zero between them errs by a few kHz.
-  ac lin 121 1.9e9 3.1e9
+  * The window holds every corner's and crossing's tuning range with 100 MHz to spare.
+  ac lin 61 2.1e9 2.7e9
   let yim = imag(1/(v(xdut.tank_p) - v(xdut.tank_n)))
   meas ac f_code when yim=0 cross=1
   let const.fres[code] = f_code

@@ -20,6 +20,7 @@ def main(argv=None):
         if arguments.code is None:
             result = trim.trim(setup, f_lo)
             trim.report(result)
+            trim.write_tuning(result, setup.folder / "tuning.csv")
             code = result.code
         else:
             code = arguments.code
@@ -36,6 +37,7 @@ def main(argv=None):
     print(f"spur_high_dbc = {run.spur.upper_dbc:.2f}")
     print(f"idd_ma = {run.idd * 1e3:.3f}")
     print(f"lo_swing_v = {run.swing:.3f}")
+    print(f"iq_ratio = {run.iq_ratio:.4f}")
     print(f"tank_peak_v = {run.tank_peak:.3f}")
     if not run.lock.locked:
         print(f"lock: not locked at {f_lo / 1e9:.4f} GHz with code {code} "
@@ -45,7 +47,7 @@ def main(argv=None):
 
 
 def locked_at(setup, code, f_lo):
-    return locking.locked_run(setup, f"lock_{f_lo / 1e9:.3f}_c{code:02d}", code, f_lo)
+    return locking.locked_run(setup, f"lock_{f_lo / 1e9:.3f}_c{code:02d}", code, f_lo, traces=setup.folder)
 
 
 if __name__ == "__main__":

@@ -364,6 +364,65 @@ def spur_dbc(t, v, f_ref, f_lo, t_start, periods=32):
     return SpurResult(worst_dbc=worst_dbc, lower_dbc=lower_dbc, upper_dbc=upper_dbc)
 
 
+# TRACES FOR THE DATASHEET
+
+def period_trace(t, v, f_ref, t_enable, harmonic=7, t_ref0=0.0):
+    """Start, mean phase against the harmonic, and mean cycle peak of every whole reference period."""
+    t, v = _record(t, v)
+    _finite_positive(f_ref, "f_ref")
+    _enable(t, t_enable)
+    crossings = rising_crossings(t, v)
+    crossings = crossings[crossings >= t_enable]
+    if crossings.size < 2:
+        raise MeasureError(f"{crossings.size} rising crossings after enable, the waveform never oscillates")
+    first_sample = np.searchsorted(t, crossings)
+    peaks = np.maximum.reduceat(np.abs(v), first_sample)[:-1]
+    starts = crossings[:-1]
+    phase = np.unwrap(360.0 * np.mod((starts - t_ref0) * harmonic * f_ref, 1.0), period=360.0)
+
+    # Whole reference periods only: the first after enable and the last may be cut short.
+    index = np.floor((starts - t_ref0) * f_ref).astype(int)
+    periods = np.unique(index)[1:-1]
+    if periods.size < 1:
+        raise MeasureError("no whole reference period after enable")
+    period_phase = np.array([phase[index == k].mean() for k in periods])
+    period_peak = np.array([peaks[index == k].mean() for k in periods])
+    return t_ref0 + periods / f_ref, period_phase, period_peak
+
+
+def spectrum_dbc(t, v, f_ref, f_lo, t_start, periods=32, span=3):
+    """Offsets from f_lo and levels in dBc of every FFT bin within span reference frequencies of it."""
+    t, v = _record(t, v)
+    _finite_positive(f_ref, "f_ref")
+    _finite_positive(f_lo, "f_lo")
+    window = periods / f_ref
+    _window(t, t_start, t_start + window, f"{periods}-period FFT window")
+    carrier_bin = f_lo * window
+    carrier = int(round(carrier_bin))
+    if abs(carrier_bin - carrier) > 1e-6 or carrier <= span * periods:
+        raise MeasureError(f"f_lo {f_lo:.6g} Hz is not a whole bin above {span} f_ref over {periods} periods")
+    bins = np.arange(carrier - span * periods, carrier + span * periods + 1)
+    points = 1 << max(10, math.ceil(math.log2(8 * (bins[-1] + 1))))
+    grid = t_start + np.arange(points) * (window / points)
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, t, v))[bins])
+    if not spectrum[span * periods] > 0:
+        raise MeasureError(f"no carrier at {f_lo:.6g} Hz")
+    levels = 20 * np.log10(np.maximum(spectrum / spectrum[span * periods], 1e-15))
+    return (bins - carrier) / window, levels
+
+
+def amplitude_ratio(t, first, second, t_start, t_stop):
+    """Peak-to-peak of first over that of second inside the window."""
+    t, first = _record(t, first, "first")
+    _, second = _record(t, second, "second")
+    _window(t, t_start, t_stop)
+    inside = (t >= t_start) & (t <= t_stop)
+    swings = [float(np.ptp(each[inside])) for each in (first, second)]
+    if not swings[1] > 0:
+        raise MeasureError("the second signal does not swing in the window")
+    return swings[0] / swings[1]
+
+
 # AVERAGE
 
 def average(t, y, t_start, t_stop):

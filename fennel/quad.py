@@ -1,39 +1,26 @@
 """Quadrature error of the free-running macro at the code whose .ac resonance lies nearest 2.42 GHz."""
 
-import re
 import sys
 
 from . import lock, measure, spicerun
+from .resonance import nearest_code, resonances
 
 F_LO = 2.42e9
 T_ENABLE = 5e-9
 RECORD = 40e-9
 WINDOW = (25e-9, 40e-9)
-RESONANCE = spicerun.ROOT / "bench" / "resonance.spice"
-CODE_LINE = re.compile(r"(?m)^f_code\s*=\s*(\S+)")
 
-
-def resonances(setup):
-    """The tank's .ac resonance at every code, in code order."""
-    params = {"f_lo": F_LO, "t_en": T_ENABLE, "inj": 0, "code": 0}
-    deck = spicerun.write_deck(setup, "resonance", params, [f'.include "{RESONANCE}"'])
-    found = [float(value) for value in CODE_LINE.findall(spicerun.run(setup, deck))]
-    if len(found) != 64:
-        raise spicerun.SimulationError(f"the .ac sweep gave {len(found)} resonances, 64 were expected")
-    return found
-
-
-def nearest_code(frequencies, target=F_LO):
-    return min(range(len(frequencies)), key=lambda code: abs(frequencies[code] - target))
+# I and Q share the tank's integration error, so a 4 ps step reads their phase as a 2 ps step does.
+MAX_STEP = 4e-12
 
 
 def main():
     try:
         setup = spicerun.from_environment()
         frequencies = resonances(setup)
-        code = nearest_code(frequencies)
+        code = nearest_code(frequencies, F_LO)
         plot = spicerun.transient(setup, f"quad_c{code:02d}", {"f_lo": F_LO, "t_en": T_ENABLE, "inj": 0, "code": code},
-                                  RECORD, ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"])
+                                  RECORD, ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"], max_step=MAX_STEP)
         time = plot["time"]
         i_out = plot["v(lo_ip)"] - plot["v(lo_in)"]
         q_out = plot["v(lo_qp)"] - plot["v(lo_qn)"]

@@ -1,4 +1,4 @@
-"""Production trim: binary-search the bank code that puts the free-running tank nearest the target."""
+"""Production trim: the bank code that puts the free-running tank nearest the target."""
 
 import argparse
 import os
@@ -6,12 +6,12 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import measure, rawfile, spicerun
+from . import measure, rawfile, resonance, spicerun
 
 T_ENABLE = 5e-9
 RECORD = 100e-9
 WINDOW = 20e-9
-BITS = 6
+GUIDED = 3    # transients picked by the .ac estimate before the search halves its bracket
 TANK = ["v(xdut.tank_p)", "v(xdut.tank_n)"]
 
 
@@ -25,6 +25,7 @@ class TrimResult:
     f_free: float
     target: float
     measured: dict = field(default_factory=dict)    # code: free-running frequency
+    estimate: list = field(default_factory=list)    # .ac resonance of every code
 
     @property
     def residual(self):
@@ -54,34 +55,46 @@ def settled_frequency(time, tank, code=None):
     return measure.frequency(time, tank, settled, settled + WINDOW)
 
 
-def search(target, measure_code):
-    """Binary search from the MSB (a higher code gives a lower frequency), then the nearer of the last two codes."""
+def search(target, measure_code, estimate):
+    """The nearer of the two adjacent codes whose free-running frequencies bracket the target.
+
+    A higher code gives a lower frequency. The .ac estimate of every code, shifted by the offset
+    between transient and .ac at the code measured last, picks each next code inside the bracket
+    found so far, so two or three transients usually do. After three the bracket is halved, so a
+    poor estimate costs at most nine. On a monotonic bank the result is the binary search's.
+    """
+    top_code = len(estimate) - 1
     measured = {}
+    above, below = -1, top_code + 1    # codes known to run at or above the target, and below it
 
-    def at(code):
-        if code not in measured:
-            measured[code] = measure_code(code)
-        return measured[code]
+    def predicted_last_above(offset):
+        return max((code for code in range(top_code + 1) if estimate[code] + offset >= target), default=-1)
 
-    code = 0
-    for bit in reversed(range(BITS)):
-        trial = code | 1 << bit
-        if at(trial) >= target:
-            code = trial
+    code = min(range(top_code + 1), key=lambda each: abs(estimate[each] - target))
+    while below - above > 1:
+        frequency = measured[code] = measure_code(code)
+        if frequency >= target:
+            above = code
+            guess = max(predicted_last_above(frequency - estimate[code]), above + 1)
+        else:
+            below = code
+            guess = min(predicted_last_above(frequency - estimate[code]) + 1, below - 1)
+        code = guess if above < guess < below and len(measured) < GUIDED else (above + below) // 2
 
-    # code is the highest one still at or above the target, except at the ends of the range.
-    top_code = 2**BITS - 1
-    if code == 0 and at(0) < target or code == top_code and at(top_code) > target:
-        raise TrimError(f"target {target / 1e9:.4f} GHz lies outside the tuning range, "
-                        f"code {code} runs at {at(code) / 1e9:.4f} GHz")
+    ends = [(above == -1, 0), (below == top_code + 1 and measured[top_code] > target, top_code)]
+    for outside, end in ends:
+        if outside:
+            raise TrimError(f"target {target / 1e9:.4f} GHz lies outside the tuning range, "
+                            f"code {end} runs at {measured[end] / 1e9:.4f} GHz")
 
-    candidates = [code] + ([code + 1] if code < top_code else [])
-    best = min(candidates, key=lambda each: abs(at(each) - target))
-    return TrimResult(best, measured[best], target, dict(sorted(measured.items())))
+    candidates = [each for each in (above, below) if each in measured]
+    best = min(candidates, key=lambda each: abs(measured[each] - target))
+    return TrimResult(best, measured[best], target, dict(sorted(measured.items())), list(estimate))
 
 
 def trim(setup, f_lo, temp=None):
-    return search(f_lo, lambda code: free_running(setup, code, f_lo, temp))
+    estimate = resonance.resonances(setup, temp)
+    return search(f_lo, lambda code: free_running(setup, code, f_lo, temp), estimate)
 
 
 def trim_and_report(setup):
@@ -90,6 +103,15 @@ def trim_and_report(setup):
     result = trim(setup, f_lo)
     report(result)
     return f_lo, result
+
+
+def write_tuning(result, path):
+    """Every code's .ac resonance and the transients' free-running frequencies, for the datasheet."""
+    lines = ["code,f_ac_ghz,f_tran_ghz"]
+    for code, f_ac in enumerate(result.estimate):
+        f_tran = result.measured.get(code)
+        lines.append(f"{code},{f_ac / 1e9:.5f}," + ("" if f_tran is None else f"{f_tran / 1e9:.5f}"))
+    path.write_text("\n".join(lines) + "\n")
 
 
 def report(result, stream=sys.stdout):

@@ -490,3 +490,60 @@ def test_phase_lead_rejects_flat_and_short_inputs():
         measure.phase_lead(t, wave, wave, 5e-9, 30e-9)
     with pytest.raises(measure.MeasureError):
         measure.phase_lead(t, wave, wave[:-1], 5e-9, 20e-9)
+
+
+# TRACES FOR THE DATASHEET
+
+def test_period_trace_reads_phase_and_amplitude_per_reference_period():
+    t = ragged_time(120e-9, 2e-12)
+    amplitude = np.where(t < 60e-9, 0.3, 0.6)
+    starts, phase, peak = measure.period_trace(t, amplitude * i_output(t, 40.0), F_REF, 5e-9)
+    assert np.all(np.diff(starts) == pytest.approx(1 / F_REF))
+    assert np.mean(phase) % 360 == pytest.approx(40.0, abs=0.2)
+    assert peak[starts < 50e-9] == pytest.approx(0.3, rel=0.01)
+    assert peak[starts > 62e-9] == pytest.approx(0.6, rel=0.01)
+
+
+def test_period_trace_sign_of_phase():
+    t = ragged_time(60e-9, 2e-12)
+    _, lead, _ = measure.period_trace(t, i_output(t, 30.0), F_REF, 5e-9)
+    _, lag, _ = measure.period_trace(t, i_output(t, -30.0), F_REF, 5e-9)
+    assert np.mean(lead) % 360 == pytest.approx(30.0, abs=0.2)
+    assert np.mean(lag) % 360 == pytest.approx(330.0, abs=0.2)
+
+
+def test_period_trace_rejects_a_flat_record():
+    t = ragged_time(60e-9, 2e-12)
+    with pytest.raises(MeasureError, match="never oscillates"):
+        measure.period_trace(t, np.zeros_like(t), F_REF, 5e-9)
+
+
+@pytest.mark.parametrize("lower_dbc, upper_dbc", [(-30.0, -40.0), (-40.0, -30.0)])
+def test_spectrum_puts_each_sideband_at_its_offset(lower_dbc, upper_dbc):
+    t = ragged_time(200e-9, 1e-12)
+    wave = (np.cos(2 * np.pi * F_LO * t) + 10 ** (lower_dbc / 20) * np.cos(2 * np.pi * (F_LO - F_REF) * t)
+            + 10 ** (upper_dbc / 20) * np.cos(2 * np.pi * (F_LO + F_REF) * t))
+    offsets, levels = measure.spectrum_dbc(t, wave, F_REF, F_LO, 100e-9)
+    assert levels[np.argmin(np.abs(offsets))] == pytest.approx(0.0)
+    assert levels[np.argmin(np.abs(offsets + F_REF))] == pytest.approx(lower_dbc, abs=0.2)
+    assert levels[np.argmin(np.abs(offsets - F_REF))] == pytest.approx(upper_dbc, abs=0.2)
+    assert offsets[0] == pytest.approx(-3 * F_REF) and offsets[-1] == pytest.approx(3 * F_REF)
+
+
+def test_spectrum_rejects_a_window_past_the_record():
+    t = ragged_time(100e-9, 1e-12)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.spectrum_dbc(t, np.cos(2 * np.pi * F_LO * t), F_REF, F_LO, 50e-9)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 0.5), (0.5, 1.0)])
+def test_amplitude_ratio_in_both_orders(first, second):
+    t = ragged_time(20e-9, 2e-12)
+    ratio = measure.amplitude_ratio(t, first * i_output(t, 0.0), second * i_output(t, 90.0), 5e-9, 20e-9)
+    assert ratio == pytest.approx(first / second, rel=0.01)
+
+
+def test_amplitude_ratio_rejects_a_silent_second_signal():
+    t = ragged_time(20e-9, 2e-12)
+    with pytest.raises(MeasureError, match="does not swing"):
+        measure.amplitude_ratio(t, i_output(t, 0.0), np.zeros_like(t), 5e-9, 20e-9)
