@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= lock
 CORNER ?= tt
 
-.PHONY: all netlists layout extracted plots sim lock relock offcode test clean
+.PHONY: all netlists layout extracted plots datasheet-data datasheet-plots sim lock relock offcode test clean
 
 all: netlists layout
 
@@ -43,6 +43,15 @@ build/extracted/%.reduced.spice: build/layout/%.gds build/xschem/%.spice signoff
 plots: layout
 	$(PYTHON) doc/render_layout.py build/layout/ilo_core.gds doc/ilo_core.png
 	$(PYTHON) doc/render_layout.py build/layout/trim_bank.gds doc/trim_bank.png
+
+# Datasheet figures from a sign-off run folder, then the plots; matplotlib is in doc/requirements.txt
+RUN ?= build/signoff/fennel_lock
+datasheet-data:
+	@test -n "$(LABEL)" || { echo "name the run: make datasheet-data LABEL='the CI run of commit ...'" >&2; exit 1; }
+	$(PYTHON) doc/collect_data.py $(RUN) --label "$(LABEL)"
+
+datasheet-plots:
+	$(PYTHON) doc/plots.py
 
 sim: netlists
 	signoff sim signoff/fennel_lock.toml $(BENCH) --corner $(CORNER)

@@ -96,7 +96,7 @@ def spectrum(out):
     levels = column(rows, "level_dbc")
     fig, axes = figure("I output spectrum at 2.42 GHz, tt (32 reference periods)", source)
     axes.vlines(offsets, -120, levels, color="tab:blue", linewidth=1)
-    axes.axhline(-30, color="tab:red", linestyle="--", linewidth=0.8, label="spur_ref limit")
+    axes.axhline(-26, color="tab:red", linestyle="--", linewidth=0.8, label="spur_ref limit, -26 dBc")
     axes.set_ylim(-120, 5)
     axes.set_xlabel("offset from the carrier (MHz)")
     axes.set_ylabel("dBc")
@@ -139,7 +139,7 @@ def spur_residual(out):
         sign = [1 if row["side"] == "above" else -1 for row in locked]
         offsets = [s * float(row["offset_mhz"]) for s, row in zip(sign, locked)]
         axes.plot(offsets, column(locked, "spur_dbc"), "o", color=COLOURS[corner], markersize=4, label=corner)
-    axes.axhline(-30, color="tab:red", linestyle="--", linewidth=0.8, label="spur_ref limit")
+    axes.axhline(-26, color="tab:red", linestyle="--", linewidth=0.8, label="spur_ref limit, -26 dBc")
     axes.set_xlabel("seventh harmonic less free-running frequency (MHz)")
     axes.set_ylabel("worse spur (dBc)")
     axes.legend(fontsize=7)
