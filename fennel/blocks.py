@@ -19,6 +19,7 @@ SETTLED_PERIODS = 8
 FIT_SPAN = 0.03    # of f0 either side, for the admittance fit
 NOISE_OFFSET = 1e6
 NOISE_WHITE = 1e9
+OWN_NOISE_LOW = 0.9    # least ratio of the pair-off tank noise to 4kTG
 INDUCTOR = ["@r.xdut.xinductor.r_p[i]", "@r.xdut.xinductor.r_n[i]"]
 TANK = ["v(xdut.tank_p)", "v(xdut.tank_n)"]
 SCALAR_LINE = r"(?m)^{name}\s*=\s*(\S+)"
@@ -153,6 +154,20 @@ def nyquist_check(density, conductance, temp_c, name, low=1.0, high=None):
     return ratio
 
 
+def thermal_floor(pair_on, pair_off, conductance, temp_c, low=OWN_NOISE_LOW):
+    """Tank noise with the pair on, raised by whatever the pair-off tank makes short of 4kTG.
+
+    With the pair off the tank's own losses should make their thermal noise. A fully-on nfet_g5v0d10v5,
+    as the fixed capacitors are, gets too little or negative noise in the kit, so a small shortfall is
+    added back and a larger one fails. Returns the noise and the pair-off ratio to 4kTG.
+    """
+    measure._finite_positive(pair_on, "pair_on")
+    ratio = nyquist_check(pair_off, conductance, temp_c, "the tank's noise with the pair off", low)
+    thermal = pair_off / ratio
+    nyquist_check(pair_on, conductance, temp_c, "the tank's noise with the pair on")
+    return pair_on + max(0.0, thermal - pair_off), ratio
+
+
 def pulse_width(t, v, level, t_start):
     """Mean high time of the whole pulses after t_start."""
     t, v = measure._record(t, v, "v")
@@ -226,8 +241,9 @@ def _plot(path, vectors):
 @dataclass(frozen=True)
 class Tank:
     fit: TankFit
-    noise: float    # differential noise current density at f0, A^2/Hz
+    noise: float    # differential noise current density at f0, A^2/Hz, shortfall added
     noise_ratio: float    # to 4kT G of the tank's own losses
+    own_ratio: float    # the same with the pair off, before the shortfall is added
 
 
 def tank(setup, code, f0):
@@ -242,24 +258,28 @@ def tank(setup, code, f0):
             "rhold xdut.ntail 0 1e12",
             ".control", "set num_threads=1", "option sparse",
             "let vsup = @vsupply[dc]", "alter ven dc = vsup",
-            f"noise v(xdut.tank_p, xdut.tank_n) iac_tank lin 21 {f0 - 20e6:.6g} {f0 + 20e6:.6g}",
+            f"noise v(xdut.tank_p, xdut.tank_n) iac_tank lin 21 {f0 - 50e6:.6g} {f0 + 50e6:.6g}",
             "setplot noise1", "write tank_noise.raw inoise_spectrum onoise_spectrum",
             "alter rhold = 1e-3",
             f"ac lin 241 {f0 - span:.6g} {f0 + span:.6g}",
             "write tank_ac.raw v(xdut.tank_p) v(xdut.tank_n)",
+            f"noise v(xdut.tank_p, xdut.tank_n) iac_tank lin 21 {f0 - 50e6:.6g} {f0 + 50e6:.6g}",
+            "setplot noise3", "write tank_noise_off.raw inoise_spectrum onoise_spectrum",
             ".endc"]
     params = {"f_lo": model.F_LO, "t_en": T_ENABLE, "inj": 0, "code": code}
     deck = spicerun.write_deck(setup, "model_tank", params, body)
-    for raw in ("tank_noise.raw", "tank_ac.raw"):
+    for raw in ("tank_noise.raw", "tank_ac.raw", "tank_noise_off.raw"):
         (deck.parent / raw).unlink(missing_ok=True)
     spicerun.run(setup, deck)
 
     ac = _plot(deck.parent / "tank_ac.raw", TANK)
     fit = tank_fit(ac["frequency"], 1 / (ac["v(xdut.tank_p)"] - ac["v(xdut.tank_n)"]))
     spectrum = _plot(deck.parent / "tank_noise.raw", ["inoise_spectrum"])
-    noise = density_at(spectrum["frequency"], spectrum["inoise_spectrum"], f0, "tank noise")
-    ratio = nyquist_check(noise, fit.g, setup.temp, "the tank's noise with the pair on")
-    return Tank(fit, noise, ratio)
+    pair_on = density_at(spectrum["frequency"], spectrum["inoise_spectrum"], f0, "tank noise")
+    spectrum = _plot(deck.parent / "tank_noise_off.raw", ["inoise_spectrum"])
+    pair_off = density_at(spectrum["frequency"], spectrum["inoise_spectrum"], fit.f0, "tank noise with the pair off")
+    noise, own_ratio = thermal_floor(pair_on, pair_off, fit.g, setup.temp)
+    return Tank(fit, noise, noise / (4 * BOLTZMANN * (setup.temp + KELVIN) * fit.g), own_ratio)
 
 
 # FREE-RUNNING

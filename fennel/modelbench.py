@@ -37,6 +37,7 @@ def main():
     print(f"f_free_ghz = {found.free.frequency / 1e9:.5f}")
     print(f"tank_noise_pa_rthz = {math.sqrt(p.tank_noise_a2_hz) * 1e12:.3f}")
     print(f"tank_noise_nyquist = {found.tank.noise_ratio:.3f}")
+    print(f"tank_own_noise_nyquist = {found.tank.own_ratio:.3f}")
     print(f"ramp_current_ua = {found.slimmer.current * 1e6:.2f}")
     print(f"ramp_noise_1m_pa_rthz = {math.sqrt(found.slimmer.offset) * 1e12:.3f}")
     print(f"ramp_noise_1g_pa_rthz = {math.sqrt(found.slimmer.white) * 1e12:.3f}")

@@ -415,3 +415,20 @@ def test_centre_jitter():
     assert flicker - white == pytest.approx((2e-10) ** 2 * 1e-21 / 1e-8 / 4)
     with pytest.raises(ValueError):
         blocks.centre_jitter(1e-21, 1e-23, 0.0, 2e-10, 3.457e8)
+
+
+def test_thermal_floor_adds_the_pair_off_shortfall():
+    kelvin = 27 + 273.15
+    thermal = 4 * BOLTZMANN * kelvin * 1.7e-3
+    noise, ratio = blocks.thermal_floor(5 * thermal, 0.95 * thermal, 1.7e-3, 27.0)
+    assert ratio == pytest.approx(0.95)
+    assert noise == pytest.approx(5.05 * thermal)
+    noise, ratio = blocks.thermal_floor(5 * thermal, 1.2 * thermal, 1.7e-3, 27.0)
+    assert (noise, ratio) == (pytest.approx(5 * thermal), pytest.approx(1.2))
+
+
+@pytest.mark.parametrize("pair_on, pair_off", [(5.0, 0.5), (0.8, 1.0), (5.0, -1.0), (math.nan, 1.0)])
+def test_thermal_floor_fails_on_noise_that_reads_low(pair_on, pair_off):
+    thermal = 4 * BOLTZMANN * (27 + 273.15) * 1.7e-3
+    with pytest.raises(ValueError):
+        blocks.thermal_floor(pair_on * thermal, pair_off * thermal, 1.7e-3, 27.0)
