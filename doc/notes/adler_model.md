@@ -17,14 +17,14 @@ Holding ntail at vss leaves the pair without current, so Q counts the inductor, 
 
 The .noise runs use the sparse solver, because KLU breaks .noise. Two checks guard them:
 
-- With the pair off, the tank's noise must be at least 4kTG of its own losses. A fully-on nfet_g5v0d10v5 gets negative thermal noise in the kit, and the core's fixed capacitors are such devices, so a reading below that fails the bench.
+- With the pair off, the tank's noise should be 4kTG of its own losses. A fully-on nfet_g5v0d10v5 gets too little or negative thermal noise in the kit, and the core's fixed capacitors are such devices. A shortfall of up to 10% is added back to the tank's noise, and a larger one fails the bench. The pair-off tank reads 0.990 of 4kTG at tt on the extracted core and 0.995 on the schematic, so the correction is about 0.2% of the tank's noise with the pair on.
 - A res_high_po of the tank buffer's size must give 4kT/R within 10% in the slimmer's .noise run.
 
 The slimmer's trailing edge ends the ramp, so its delay moves by t_d·δI/I. We take t_d as the measured pulse width. The white part of the ramp current's noise is integrated over the ramp once a period, and the excess at 1 MHz (flicker from the sink and the ndelay mirror) moves the delay quasi-statically. The pulse centre moves by half the trailing edge, and the centre sets the harmonic's phase. The leading edge's inverter noise is left out.
 
 ## Results
 
-`signoff sim signoff/fennel_lock.toml model --corner C`, extracted core at commit 3456867, with the bank and the other cells as schematics. The transistor column is `adler_range_mhz` of the detune bench from the CI run of commit 11d6212 (extracted core).
+`signoff sim signoff/fennel_lock.toml model --corner C`, extracted core at commit 08dea2c, with the bank and the other cells as schematics. The transistor row is `adler_range_mhz` of the detune bench from the CI run of commit 11d6212 (extracted core), except at ff_hot, where it comes from the schematic core (README).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -36,21 +36,21 @@ The slimmer's trailing edge ends the ramp, so its delay moves by t_d·δI/I. We 
 | i_tail (mA) | 1.994 | 1.887 | 2.076 |
 | amplitude, differential peak (V) | 0.747 | 0.715 | 0.767 |
 | lock range, model (MHz) | 11.37 | 8.12 | 12.55 |
-| lock range from detune's phases, transistors (MHz) | 9.63 | 7.27 | 9.73 (schematic core) |
+| lock range from detune's phases, transistors (MHz) | 9.63 | 7.27 | 9.73 |
 | free-running tank at 1 MHz (dBc/Hz) | -118.1 | -119.2 | -116.9 |
 | slimmer at 1 MHz (dBc/Hz) | -122.8 | -121.6 | -122.5 |
 | locked at 1 MHz (dBc/Hz) | -121.7 | -120.7 | -121.4 |
 | pn_excess (dB) | 6.4 | 7.4 | 6.7 |
 | trim yield (%) | 100 | 100 | 100 |
-| CPU time (s) | 116 | 97 | 120 |
+| CPU time (s) | 139 | 126 | 135 |
 
 ## Findings
 
 - The model reads the lock range 18% above the transistors at tt and 12% above at ss_cold. The model is consistent with its own runs: the current-limited amplitude (2/π)·I_tail/G is 0.738 V at tt against the 0.747 V measured. We also drove both tank nodes with the free-running swing (0.374 V a side) with the pulse centre at the minimum of tank_p and 90 degrees either side, and subtracted a run with inj_en low. The seventh harmonic read 219 to 224 µA, the same as with the nodes held at vdd. The remaining approximations are the model's own: a single injected tone (the pulse also injects the sixth and eighth harmonics, one reference frequency either side, which the tank passes at about a third of its peak), and a first-order phase equation. The transistor figure is itself read through Adler's equation from two locked phases. No factor is fitted.
-- The injector draws 3.3 mA peak at tt, not the 1.26 mA of its mirror. During each pulse ninj rises by 83 mV (0.825 to 0.908 V), kicked through the extracted core's 67 fF between inject and ninj and the source's gate overlap, and the 140 units follow it. On the schematic core the same pulse gives a smaller seventh harmonic (see the fault runs below). The lock range and the spur rows already include this, because they run the extracted core.
+- The injector draws 3.3 mA peak at tt, not the 1.26 mA of its mirror. During each pulse ninj rises by 83 mV (0.825 to 0.908 V, extracted core, run by hand at tt), coupled from the inject node through the source's gate overlap and the extracted wiring (67 fF between inject and ninj), and the 140 units follow it. The schematic core does the same (3.7 mA peak, 199.9 µA at the seventh harmonic, 10.39 MHz lock range by the model at tt, against 9.19 MHz from detune's phases on the schematic in injection_strength.md). The lock and spur rows already include the kick, because they run the circuit.
 - The locked noise at 1 MHz misses the stretch row by 3.4 to 4.4 dB. The slimmer's ramp current carries about 76 pA/√Hz of flicker noise at 1 MHz on 109 to 122 µA, which moves the pulse centre and lands at -121.6 to -122.8 dBc/Hz, above the reference's -128.1 dBc/Hz after multiplication. A larger sink and mirror in the ndelay branch, or a ramp set by a cleaner current, would lower it. The free-running tank adds little at 1 MHz, because the lock range is 8 to 12.5 MHz.
 - Trim yield is 100% at every corner. The bank's bit mismatch (0.21% a unit MIM, from sw_mm_cmim) moves the steps by a few kHz, and the injector's sigma of 6% (Vth mismatch of its mirror chain at an assumed gm/Id of 10 per volt) does not bring an 8 to 12.5 MHz range near a residual of at most half a step.
 
 ## Injector fault
 
-With the injector source at 35 units instead of 140, on the schematic core (`signoff sim` of a scratch configuration with the patched netlist, `--schematic`), the model reads 2.11 MHz at tt and 2.02 MHz at ff_hot, so model_lock_range catches it. A run by hand of the injection deck on the extracted core with the same change read 88.6 µA, or about 4.5 MHz with the tt parameters above. The drawn core takes its injector size from `injector_units` in layout/ilo_core.tcl, with 4 rows, so a quarter (35 units) needs 5 or 7 rows there, and the schematic must change with it to pass LVS.
+With the injector source at 35 units instead of 140, on the schematic core (`signoff sim` of a scratch configuration with the patched netlist, `--schematic`, commit 3456867), the model reads 2.11 MHz at tt and 2.02 MHz at ff_hot, so model_lock_range catches it. A run by hand of the injection deck on the extracted core with only the multiplier changed read 88.6 µA, or about 4.5 MHz with the tt parameters above. That run keeps the full injector's wiring, and with it most of the ninj kick. The drawn core takes its injector size from `injector_units` in layout/ilo_core.tcl, with 4 rows, so a quarter (35 units) needs 5 or 7 rows there, and the schematic must change with it to pass LVS.
