@@ -249,9 +249,9 @@ class Tank:
 def tank(setup, code, f0):
     """Loaded tank and its noise at one code, the whole macro at its operating point.
 
-    The .noise runs with the pair on, referred to a differential test current. The .ac then holds
-    ntail at vss through a small resistor, so that the tail carries nothing and the pair adds no
-    negative conductance, while the buffer that loads the tank keeps its bias.
+    The first .noise runs with the pair on, referred to a differential test current. The .ac and a
+    second .noise then hold ntail at vss through a small resistor, so that the tail carries nothing
+    and the pair adds no negative conductance, while the buffer that loads the tank keeps its bias.
     """
     span = 0.12 * f0
     body = ["iac_tank xdut.tank_n xdut.tank_p dc 0 ac 1",
