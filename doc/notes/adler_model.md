@@ -46,7 +46,8 @@ The slimmer's trailing edge ends the ramp, so its delay moves by t_d·δI/I. We 
 
 ## Findings
 
-- The model reads the lock range 18% above the transistors at tt and 12% above at ss_cold. The model is consistent with its own runs: the current-limited amplitude (2/π)·I_tail/G is 0.738 V at tt against the 0.747 V measured. We also drove both tank nodes with the free-running swing (0.374 V a side) with the pulse centre at the minimum of tank_p and 90 degrees either side, and subtracted a run with inj_en low. The seventh harmonic read 219 to 224 µA, the same as with the nodes held at vdd. The remaining approximations are the model's own: a single injected tone (the pulse also injects the sixth and eighth harmonics, one reference frequency either side, which the tank passes at about a third of its peak), and a first-order phase equation. The transistor figure is itself read through Adler's equation from two locked phases. No factor is fitted.
+- The model reads the lock range 18% above the transistors at tt and 12% above at ss_cold. The model is consistent with its own runs: the current-limited amplitude (2/π)·I_tail/G is 0.738 V at tt against the 0.747 V measured. We also drove both tank nodes with the free-running swing (0.374 V a side) with the pulse centre at the minimum of tank_p and 90 degrees either side, and subtracted a run with inj_en low. The seventh harmonic read 219 to 224 µA, the same as with the nodes held at vdd.
+- To split the difference we replaced the pulse by a single tone: a sinusoidal current of 223.1 µA drawn from tank_p at the free-running frequency ±5 MHz (code 25, 2.41827 GHz, extracted core, inj low, 400 ns at tt, run by hand with an ideal source as a diagnostic only). Its locked phases, read as detune reads them, give 10.50 MHz. So about half of the gap (11.37 to 10.50 MHz) is first-order Adler against the same tone on transistors, and the other half (10.50 to 9.63 MHz) is the pulse, which also injects the sixth and eighth harmonics one reference frequency either side, where the tank still passes about a third of its peak. No factor is fitted.
 - The injector draws 3.3 mA peak at tt, not the 1.26 mA of its mirror. During each pulse ninj rises by 83 mV (0.825 to 0.908 V, extracted core, run by hand at tt), coupled from the inject node through the source's gate overlap and the extracted wiring (67 fF between inject and ninj), and the 140 units follow it. The schematic core does the same (3.7 mA peak, 199.9 µA at the seventh harmonic, 10.39 MHz lock range by the model at tt, against 9.19 MHz from detune's phases on the schematic in injection_strength.md). The lock and spur rows already include the kick, because they run the circuit.
 - The locked noise at 1 MHz misses the stretch row by 3.4 to 4.4 dB. The slimmer's ramp current carries about 76 pA/√Hz of flicker noise at 1 MHz on 109 to 122 µA, which moves the pulse centre and lands at -121.6 to -122.8 dBc/Hz, above the reference's -128.1 dBc/Hz after multiplication. A larger sink and mirror in the ndelay branch, or a ramp set by a cleaner current, would lower it. The free-running tank adds little at 1 MHz, because the lock range is 8 to 12.5 MHz.
 - Trim yield is 100% at every corner. The bank's bit mismatch (0.21% a unit MIM, from sw_mm_cmim) moves the steps by a few kHz, and the injector's sigma of 6% (Vth mismatch of its mirror chain at an assumed gm/Id of 10 per volt) does not bring an 8 to 12.5 MHz range near a residual of at most half a step.
