@@ -20,7 +20,7 @@ The .noise runs use the sparse solver, because KLU breaks .noise. Two checks gua
 - With the pair off, the tank's noise should be 4kTG of its own losses. A fully-on nfet_g5v0d10v5 gets too little or negative thermal noise in the kit, and the core's fixed capacitors are such devices. A shortfall of up to 10% is added back to the tank's noise, and a larger one fails the bench. The pair-off tank reads 0.990 of 4kTG at tt on the extracted core and 0.995 on the schematic, so the correction is about 0.2% of the tank's noise with the pair on.
 - A res_high_po of the tank buffer's size must give 4kT/R within 10% in the slimmer's .noise run.
 
-The slimmer's trailing edge ends the ramp, so its delay moves by t_d·δI/I. We take t_d as the measured pulse width. The white part of the ramp current's noise is integrated over the ramp once a period, and the excess at 1 MHz (flicker from the sink and the ndelay mirror) moves the delay quasi-statically. The pulse centre moves by half the trailing edge, and the centre sets the harmonic's phase. The leading edge's inverter noise is left out.
+The slimmer's trailing edge ends the ramp, so its delay moves by t_d·δI/I. We take t_d as the measured pulse width. The white part of the ramp current's noise is integrated over the ramp once a period, and the excess at 1 MHz (flicker from the sink and the ndelay mirror) moves the delay quasi-statically. The pulse centre moves by half the trailing edge, and the centre sets the harmonic's phase. The leading edge's inverter noise is left out, so the slimmer's figure is a lower bound.
 
 ## Results
 
