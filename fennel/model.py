@@ -11,12 +11,11 @@ HARMONIC = 7
 F_LO = 2.42e9
 
 # MODEL REFERENCE
-# 345.714 MHz with -145 dBc/Hz at 1 MHz over a -150 dBc/Hz floor. The 1/f^2 part is chosen so that
-# the sum is exactly -145 dBc/Hz at 1 MHz, which puts it at -146.65 dBc/Hz there on its own.
-F_REF = 345.714e6
+# 345.714 MHz (F_LO / 7) with -145 dBc/Hz at 1 MHz over a -150 dBc/Hz floor. The 1/f^2 part is chosen
+# so that the sum is exactly -145 dBc/Hz at 1 MHz, which puts it at -146.65 dBc/Hz there on its own.
 REF_FLOOR = 10 ** (-150 / 10)
 REF_AT_1M = 10 ** (-145 / 10)
-REF_SLOPE = (REF_AT_1M - REF_FLOOR) * 1e6**2    # dBc/Hz times Hz^2, linear
+REF_SLOPE = (REF_AT_1M - REF_FLOOR) * 1e6**2    # per Hz, times Hz^2
 
 # MISMATCH
 # Unit MIM of the bank, 2.19 um square: the kit's sw_mm_cmim = 4.7e-3 (relative sigma times
