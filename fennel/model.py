@@ -33,6 +33,7 @@ INJECTOR_SIGMA = 10 * math.sqrt((3.356e-3 / math.sqrt(0.5)) ** 2 + (3.356e-3 / m
 POLYPHASE_RC_SIGMA = math.sqrt(2 * ((2.06e-2 / math.sqrt(5.73 * 16.35)) ** 2 + (4.7e-3 / 5.59) ** 2))
 YIELD_SAMPLES = 2000
 YIELD_SEED = 1
+BANK_BITS = 6
 
 
 @dataclass(frozen=True)
@@ -185,8 +186,8 @@ def trim_yield(code_frequencies_hz, lock_range_hz, target_hz=F_LO, unit_sigma=UN
     the two codes bracketing the target, and the lock range is drawn about its nominal value.
     """
     nominal = np.asarray(code_frequencies_hz, dtype=float)
-    if nominal.shape != (2**trim.BITS,) or not np.all(np.isfinite(nominal)) or np.any(nominal <= 0):
-        raise ValueError(f"code frequencies must be {2**trim.BITS} finite positive values")
+    if nominal.shape != (2**BANK_BITS,) or not np.all(np.isfinite(nominal)) or np.any(nominal <= 0):
+        raise ValueError(f"code frequencies must be {2**BANK_BITS} finite positive values")
     if np.any(np.diff(nominal) >= 0):
         raise ValueError("code frequencies must fall at every code")
     for value, name in ((lock_range_hz, "lock_range_hz"), (target_hz, "target_hz")):
@@ -198,10 +199,10 @@ def trim_yield(code_frequencies_hz, lock_range_hz, target_hz=F_LO, unit_sigma=UN
     if not (isinstance(samples, (int, np.integer)) and samples >= 1):
         raise ValueError(f"samples must be a positive integer, not {samples!r}")
 
-    codes = np.arange(2**trim.BITS)
-    bits = (codes[:, None] >> np.arange(trim.BITS)) & 1
-    steps = nominal[2 ** np.arange(trim.BITS)] - nominal[0]
-    bit_sigma = unit_sigma / np.sqrt(2 * 2 ** np.arange(trim.BITS))
+    codes = np.arange(2**BANK_BITS)
+    bits = (codes[:, None] >> np.arange(BANK_BITS)) & 1
+    steps = nominal[2 ** np.arange(BANK_BITS)] - nominal[0]
+    bit_sigma = unit_sigma / np.sqrt(2 * 2 ** np.arange(BANK_BITS))
     generator = np.random.default_rng(seed)
 
     locked = 0
@@ -210,7 +211,7 @@ def trim_yield(code_frequencies_hz, lock_range_hz, target_hz=F_LO, unit_sigma=UN
         frequencies = nominal + bits @ (errors * steps)
         reach = lock_range_hz * (1 + lock_sigma * generator.normal())
         try:
-            result = trim.search(target_hz, lambda code: frequencies[code])
+            result = trim.search(target_hz, lambda code: frequencies[code], nominal)
         except trim.TrimError:
             continue
         locked += abs(result.residual) < reach

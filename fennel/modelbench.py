@@ -3,6 +3,8 @@
 import math
 import sys
 
+import numpy as np
+
 from . import blocks, model, spicerun
 
 
@@ -51,8 +53,20 @@ def main():
     print(f"pn_excess_db = {excess:.3f}")
     print(f"trim_yield_pct = {100 * share:.2f}")
     print(f"quad_rc_sigma_deg = {quad_sigma:.4f}")
+    write_profile(p, setup.folder / "phase_noise.csv")
     print(spicerun.cpu_line())
     return 0
+
+
+def write_profile(p, path):
+    """The locked profile and its parts from 10 kHz to 1 GHz, for the datasheet."""
+    offsets = np.logspace(4, 9, 51)
+    parts = [model.HARMONIC**2 * model.reference_noise(offsets), model.free_running_noise(p, offsets),
+             model.locked_noise(p, offsets)]
+    lines = ["offset_hz,reference_x7_dbc,free_dbc,locked_dbc"]
+    for index, offset in enumerate(offsets):
+        lines.append(f"{offset:.4g}," + ",".join(f"{10 * math.log10(part[index]):.2f}" for part in parts))
+    path.write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
