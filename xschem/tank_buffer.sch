@@ -4,6 +4,68 @@ K {}
 V {}
 S {}
 E {}
+T {INPUT COUPLING} 500 260 0 0 0.4 0.4 {}
+T {LOADS AND PAIR} 1300 -100 0 0 0.4 0.4 {}
+T {TAIL} 1450 500 0 0 0.4 0.4 {}
+T {OUTPUT COMMON MODE} 1710 -150 0 0 0.4 0.4 {}
+T {OUTPUT COUPLING} 440 100 0 0 0.4 0.4 {}
+T {24 fF into about 33 fF of gate: 40% of the tank swing, 14 fF on the tank} 560 330 0 0 0.2 0.2 {}
+T {24 fF into about 33 fF of gate: 40% of the tank swing, 14 fF on the tank} 2470 330 0 0 0.2 0.2 {}
+T {20 kOhm: gates biased at vcm, corner near 0.1 GHz} 700 440 0 0 0.2 0.2 {}
+T {20 kOhm: gates biased at vcm, corner near 0.1 GHz} 2330 440 0 0 0.2 0.2 {}
+T {950 Ohm: its drop sets vcm, and vcm this pair's tail headroom at ss_cold} 1350 130 0 0 0.2 0.2 {}
+T {950 Ohm: its drop sets vcm, and vcm this pair's tail headroom at ss_cold} 1580 165 0 0 0.2 0.2 {}
+T {lvt, W = 20: 0.65 mA each, lower Vgs for tail headroom} 1350 300 0 0 0.2 0.2 {}
+T {lvt, W = 20: 0.65 mA each, lower Vgs for tail headroom} 1660 330 0 0 0.2 0.2 {}
+T {wide en switch: about 30 mV at ss_cold} 1830 440 0 0 0.2 0.2 {}
+T {130 units of the 10 uA nbuf reference, 1.3 mA} 1830 570 0 0 0.2 0.2 {}
+T {20 kOhm: drain common mode onto vcm} 2320 80 0 0 0.2 0.2 {}
+T {20 kOhm: drain common mode onto vcm} 800 80 0 0 0.2 0.2 {}
+T {vcm bypass, MIM of 0.55 pF: the first cut's nfet_01v8 of L = 3.5 um read 0.33 pF with a Q of 1.4 at 2.42 GHz once its channel was segmented} 1710 -50 0 0 0.2 0.2 {}
+T {0.35 pF: keeps the pair offset out of the I branch} 2580 210 0 0 0.2 0.2 {}
+T {0.35 pF: keeps the pair offset out of the I branch} 360 210 0 0 0.2 0.2 {}
+T {20 kOhm: outputs biased at vcm} 2560 80 0 0 0.2 0.2 {}
+T {20 kOhm: outputs biased at vcm} 560 80 0 0 0.2 0.2 {}
+N 1220 180 1220 220 {lab=drain_n}
+N 1220 220 1220 270 {lab=drain_n}
+N 2080 180 2080 220 {lab=drain_p}
+N 2080 220 2080 270 {lab=drain_p}
+N 1220 330 1220 380 {lab=tail}
+N 1220 380 1650 380 {lab=tail}
+N 1650 380 2080 380 {lab=tail}
+N 2080 380 2080 330 {lab=tail}
+N 1650 380 1650 420 {lab=tail}
+N 1650 480 1650 515 {lab=sink}
+N 1650 515 1650 550 {lab=sink}
+N 810 300 870 300 {lab=inp}
+N 930 300 1000 300 {lab=gate_p}
+N 1000 300 1180 300 {lab=gate_p}
+N 1000 300 1000 340 {lab=gate_p}
+N 2430 300 2490 300 {lab=inn}
+N 2370 300 2300 300 {lab=gate_n}
+N 2300 300 2120 300 {lab=gate_n}
+N 2300 300 2300 340 {lab=gate_n}
+N 1220 220 1000 220 {lab=drain_n}
+N 1000 220 930 220 {lab=drain_n}
+N 1000 220 1000 190 {lab=drain_n}
+N 870 220 760 220 {lab=outn}
+N 760 220 700 220 {lab=outn}
+N 760 220 760 190 {lab=outn}
+N 2080 220 2300 220 {lab=drain_p}
+N 2300 220 2370 220 {lab=drain_p}
+N 2300 220 2300 190 {lab=drain_p}
+N 2430 220 2540 220 {lab=outp}
+N 2540 220 2600 220 {lab=outp}
+N 2540 220 2540 190 {lab=outp}
+N 700 40 760 40 {lab=vcm}
+N 760 40 1000 40 {lab=vcm}
+N 1000 40 1650 40 {lab=vcm}
+N 1650 40 2300 40 {lab=vcm}
+N 2300 40 2540 40 {lab=vcm}
+N 760 40 760 130 {lab=vcm}
+N 1000 40 1000 130 {lab=vcm}
+N 2300 40 2300 130 {lab=vcm}
+N 2540 40 2540 130 {lab=vcm}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=inp}
@@ -13,112 +75,71 @@ C {devices/opin.sym} -400 200 0 0 {name=p6 lab=outn}
 C {devices/opin.sym} -400 240 0 0 {name=p7 lab=vcm}
 C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=en}
 C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=nbuf}
-T {INPUT COUPLING} -60 -120 0 0 0.4 0.4 {}
-T {LOADS AND PAIR} 1140 -120 0 0 0.4 0.4 {}
-T {TAIL} 1440 400 0 0 0.4 0.4 {}
-T {OUTPUT COMMON MODE} 2340 -120 0 0 0.4 0.4 {}
-T {OUTPUT COUPLING} 3540 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 W=3.3 L=3.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=gate_p}
-T {24 fF into about 33 fF of gate: 40% of the tank swing, 14 fF on the tank} -20 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C2 W=3.3 L=3.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -30 0 0 {name=l3 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 600 30 0 0 {name=l4 sig_type=std_logic lab=gate_n}
-T {24 fF into about 33 fF of gate: 40% of the tank swing, 14 fF on the tank} 580 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=R5 W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 220 0 0 {name=l5 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 0 280 0 0 {name=l6 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} -20 250 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {20 kOhm: gates biased at vcm, corner near 0.1 GHz} -20 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 250 0 0 {name=R6 W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 220 0 0 {name=l8 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 600 280 0 0 {name=l9 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 580 250 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {20 kOhm: gates biased at vcm, corner near 0.1 GHz} 580 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R1 W=2.85 L=7.07 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l12 sig_type=std_logic lab=drain_n}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {950 Ohm: its drop sets vcm, and vcm this pair's tail headroom at ss_cold} 1180 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=R2 W=2.85 L=7.07 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 -30 0 0 {name=l14 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1800 30 0 0 {name=l15 sig_type=std_logic lab=drain_p}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {950 Ohm: its drop sets vcm, and vcm this pair's tail headroom at ss_cold} 1780 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 250 0 0 {name=M1 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 3 0 {name=C1 W=3.3 L=3.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 810 300 0 0 {name=l1 lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 300 1 0 {name=C2 W=3.3 L=3.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2490 300 0 1 {name=l2 lab=inn}
+C {sky130_fd_pr/res_high_po.sym} 1000 370 0 0 {name=R5 W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 980 370 0 0 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 1000 400 0 1 {name=l4 lab=vcm}
+C {devices/lab_pin.sym} 1000 300 3 1 {name=l5 lab=gate_p}
+C {sky130_fd_pr/res_high_po.sym} 2300 370 0 1 {name=R6 W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2320 370 0 1 {name=l6 lab=vss}
+C {devices/lab_pin.sym} 2300 400 0 0 {name=l7 lab=vcm}
+C {devices/lab_pin.sym} 2300 300 3 0 {name=l8 lab=gate_n}
+C {sky130_fd_pr/res_high_po.sym} 1220 150 0 0 {name=R1 W=2.85 L=7.07 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 120 0 1 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 1200 150 0 0 {name=l10 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2080 150 0 1 {name=R2 W=2.85 L=7.07 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2080 120 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 2100 150 0 1 {name=l12 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=M1 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
 nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 220 0 0 {name=l17 sig_type=std_logic lab=drain_n}
-C {devices/lab_pin.sym} 1180 250 0 0 {name=l18 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 1220 280 0 0 {name=l19 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1220 250 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {lvt, W = 20: 0.65 mA each, lower Vgs for tail headroom} 1180 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 250 0 0 {name=M2 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {devices/lab_pin.sym} 1220 300 0 1 {name=l13 lab=vss}
+C {devices/lab_pin.sym} 1220 220 0 1 {name=l14 lab=drain_n}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 300 0 1 {name=M2 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
 nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 220 0 0 {name=l21 sig_type=std_logic lab=drain_p}
-C {devices/lab_pin.sym} 1780 250 0 0 {name=l22 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 1820 280 0 0 {name=l23 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1820 250 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {lvt, W = 20: 0.65 mA each, lower Vgs for tail headroom} 1780 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=M3 W=60 L=0.15 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2080 300 0 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 2080 220 0 0 {name=l16 lab=drain_p}
+C {sky130_fd_pr/nfet_01v8.sym} 1630 450 0 0 {name=M3 W=60 L=0.15 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
 nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 470 0 0 {name=l25 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1480 500 0 0 {name=l26 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1520 530 0 0 {name=l27 sig_type=std_logic lab=sink}
-C {devices/lab_pin.sym} 1520 500 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {wide en switch: about 30 mV at ss_cold} 1480 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 750 0 0 {name=M4 W=1 L=0.5 nf=1 mult=130 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1610 450 0 0 {name=l17 lab=en}
+C {devices/lab_pin.sym} 1650 450 0 1 {name=l18 lab=vss}
+C {devices/lab_pin.sym} 1650 380 0 1 {name=l19 lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 1630 580 0 0 {name=M4 W=1 L=0.5 nf=1 mult=130 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
 nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 720 0 0 {name=l29 sig_type=std_logic lab=sink}
-C {devices/lab_pin.sym} 1480 750 0 0 {name=l30 sig_type=std_logic lab=nbuf}
-C {devices/lab_pin.sym} 1520 780 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1520 750 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {130 units of the 10 uA nbuf reference, 1.3 mA} 1480 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 0 0 0 {name=R3 W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 -30 0 0 {name=l33 sig_type=std_logic lab=drain_p}
-C {devices/lab_pin.sym} 2400 30 0 0 {name=l34 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {20 kOhm: drain common mode onto vcm} 2380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 0 0 0 {name=R4 W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3000 -30 0 0 {name=l36 sig_type=std_logic lab=drain_n}
-C {devices/lab_pin.sym} 3000 30 0 0 {name=l37 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 2980 0 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {20 kOhm: drain common mode onto vcm} 2980 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 250 0 0 {name=C5 W=16.5 L=16.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2700 220 0 0 {name=l40 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 2700 280 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {vcm bypass, MIM of 0.55 pF: the first cut's nfet_01v8 of L = 3.5 um read 0.33 pF with a Q of 1.4 at 2.42 GHz once its channel was segmented} 2680 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 0 0 0 {name=C3 W=13.1 L=13.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3600 -30 0 0 {name=l43 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 3600 30 0 0 {name=l44 sig_type=std_logic lab=drain_p}
-T {0.35 pF: keeps the pair offset out of the I branch} 3580 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 0 0 0 {name=C4 W=13.1 L=13.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 4200 -30 0 0 {name=l45 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 4200 30 0 0 {name=l46 sig_type=std_logic lab=drain_n}
-T {0.35 pF: keeps the pair offset out of the I branch} 4180 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 250 0 0 {name=R7 W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3600 220 0 0 {name=l47 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 3600 280 0 0 {name=l48 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 3580 250 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {20 kOhm: outputs biased at vcm} 3580 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4200 250 0 0 {name=R8 W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4200 220 0 0 {name=l50 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 4200 280 0 0 {name=l51 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 4180 250 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {20 kOhm: outputs biased at vcm} 4180 300 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1610 580 0 0 {name=l20 lab=nbuf}
+C {devices/lab_pin.sym} 1650 580 0 1 {name=l21 lab=vss}
+C {devices/lab_pin.sym} 1650 610 0 1 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 1650 515 0 1 {name=l23 lab=sink}
+C {sky130_fd_pr/res_high_po.sym} 2300 160 2 1 {name=R3 W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2280 160 0 0 {name=l24 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 160 2 0 {name=R4 W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1020 160 0 1 {name=l25 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 10 2 0 {name=C5 W=16.5 L=16.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 40 0 0 {name=l26 lab=vcm}
+C {devices/lab_pin.sym} 1650 -20 0 1 {name=l27 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 220 1 0 {name=C3 W=13.1 L=13.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 220 0 1 {name=l28 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 220 3 0 {name=C4 W=13.1 L=13.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 220 0 0 {name=l29 lab=outn}
+C {sky130_fd_pr/res_high_po.sym} 2540 160 2 1 {name=R7 W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2520 160 0 0 {name=l30 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 760 160 2 0 {name=R8 W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 780 160 0 1 {name=l31 lab=vss}
