@@ -105,7 +105,7 @@ The first cut (every leaf cell as a schematic, every row met at tt, ss_cold and 
    * - F7
      - The one-sided lock range was above 7 to 10 MHz. At ff_hot the first cut still locked with the tank 13.5 MHz above and 9.8 MHz below the harmonic, and the spur grew with the residual to -25.8 dBc two codes off the trim's choice.
      - margin on spur_ref
-     - The injector's reference branch carries 9 µA instead of 10 µA, so its source gives 1.26 mA peak. With the cascode and the lossless fixed capacitor this puts the one-sided lock range at 8.8 to 9.7 MHz by the detuned phases (schematic core, doc/notes/injection_strength.md). The off-code locks at ff_hot and ss_cold are in the README.
+     - The injector's reference branch carries 9 µA instead of 10 µA, so its source gives 1.26 mA by the mirror ratio (about 3.3 mA peak in transient at tt, with the kick on ninj that doc/notes/adler_model.md describes). With the cascode and the lossless fixed capacitor this puts the one-sided lock range at 8.8 to 9.7 MHz by the detuned phases (schematic core, doc/notes/injection_strength.md). The off-code locks at ff_hot and ss_cold are in the README.
      - ``lock`` and ``detune`` at every corner (detune prints the Adler range from the two locked phases), and the off-code locks recorded in the README
    * - G1
      - Off plates pulled up by minimum PMOS put 1.77 mS across the tank, more than the inductor's 1.64 mS, and the tank did not start at code 0.

@@ -14,7 +14,7 @@ T {DUMMY} 700 -520 0 0 0.4 0.4 {}
 T {cascode, gate at vdd: the tank peaks at 2.65 V at ff_hot, locked from enable, which the switch's 1.8 V oxide would see whole with its gate at vss} 820 -390 0 0 0.2 0.2 {}
 T {bench/unit/injector.sp at ff_hot: no 1.8 V device of the core sees more than 1.96 V gate to drain or source (M3 as en rises), the switches 1.72 V at most. The cascode costs 7% of the injected charge, 452 against 486 fC per reference period at tt} 820 -360 0 0 0.2 0.2 {}
 T {switch: full vdd gate drive, sized so the source sets the current} 820 -220 0 0 0.2 0.2 {}
-T {source: 140 units of the 9 uA ninj reference, 1.26 mA peak; with the cascode this sets the one-sided lock range near 7 to 10 MHz (doc/notes/injection_strength.md)} 820 -100 0 0 0.2 0.2 {}
+T {source: 140 units of the 9 uA ninj reference, 1.26 mA by the mirror ratio; each pulse kicks ninj by about 80 mV, so the peak is about 3.3 mA at tt (doc/notes/adler_model.md). With the cascode this sets the one-sided lock range near 7 to 10 MHz} 820 -100 0 0 0.2 0.2 {}
 T {dummy stack, switch held off, so tank_n sees the injector's load} 820 -270 0 0 0.2 0.2 {}
 T {FIXED TANK CAPACITANCE} 160 -780 0 0 0.4 0.4 {}
 T {thick oxide, rated past the vdd + 0.45 V tank peak. L = 0.5 um, the kit's shortest, because the channel's loss grows with L squared: the first cut's 30 x 18.9 um read 1.62 pF lumped but 0.15 pF with a Q of 0.7 once segmented} 160 -720 0 0 0.2 0.2 {}

@@ -11,4 +11,4 @@ The detune bench now prints an estimate of the one-sided lock range from its two
 
 Figures are in MHz. The repaired core alone brought the range into the window, because its fixed capacitor no longer loads the tank with the first cut's lumped loss. The higher tank Q narrows the range for the same injected current. At 10 µA the ff_hot runs printed no lock time: both phases crept by about 1.1 degrees over the last 200 ns, the same way on both sides, so the estimate there is read from the phases at 300 ns. That run still had the first-cut bank, whose off switch nodes floated, and we did not look further. With the repaired bank and 9 µA both ff_hot runs lock with a drift under 0.05 degree.
 
-Fix: the injector's reference branch carries 9 µA (two 4.5 µm PMOS units against the 5 µm diode), for 1.26 mA peak from the injector source. The CI run's detune bench prints the range at every corner on the extracted core (README).
+Fix: the injector's reference branch carries 9 µA (two 4.5 µm PMOS units against the 5 µm diode), for 1.26 mA from the injector source by the mirror ratio. Each pulse kicks ninj through the source's overlap and wiring, so the source peaks at about 3.3 mA at tt in transient (doc/notes/adler_model.md). The CI run's detune bench prints the range at every corner on the extracted core (README).
