@@ -111,6 +111,17 @@ def phase_lead(t, reference, other, t_start, t_stop):
     return float(np.mean(lead))
 
 
+def phase_lead_edges(t, reference, other, t_start, t_stop):
+    """Phase leads at the rising and at the falling crossings, and their mean.
+
+    A duty-cycle error moves the two edges of a signal in opposite directions, so the mean of the
+    two leads keeps only the phase of the fundamentals.
+    """
+    rising = phase_lead(t, reference, other, t_start, t_stop)
+    falling = phase_lead(t, -np.asarray(reference, dtype=float), -np.asarray(other, dtype=float), t_start, t_stop)
+    return rising, falling, (rising + falling) / 2
+
+
 # AMPLITUDE AND SETTLING
 
 def cycle_amplitudes(t, v, t_enable):

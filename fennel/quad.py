@@ -24,7 +24,7 @@ def main():
         time = plot["time"]
         i_out = plot["v(lo_ip)"] - plot["v(lo_in)"]
         q_out = plot["v(lo_qp)"] - plot["v(lo_qn)"]
-        lead = measure.phase_lead(time, i_out, q_out, *WINDOW)
+        rising, falling, lead = measure.phase_lead_edges(time, i_out, q_out, *WINDOW)
         f_free = measure.frequency(time, i_out, *WINDOW)
     except lock.ERRORS as error:
         print(f"quad: {error}", file=sys.stderr)
@@ -32,6 +32,8 @@ def main():
     print(f"code = {code}")
     print(f"f_ac_ghz = {frequencies[code] / 1e9:.5f}")
     print(f"f_free_ghz = {f_free / 1e9:.5f}")
+    print(f"q_lead_rising_deg = {rising:.3f}")
+    print(f"q_lead_falling_deg = {falling:.3f}")
     print(f"q_lead_deg = {lead:.3f}")
     print(f"error_deg = {lead - 90:.3f}")
     print(spicerun.cpu_line())

@@ -481,6 +481,26 @@ def test_phase_lead_uses_rising_edges():
     assert measure.phase_lead(t, reference, other, 5e-9, 20e-9) == pytest.approx(90.0, abs=0.2)
 
 
+@pytest.mark.parametrize("offset", [0.3, -0.3])
+def test_phase_lead_edges_cancel_a_duty_cycle_error(offset):
+    # An offset on Q moves its rising and falling crossings by asin(offset) in opposite directions.
+    f = 2.42e9
+    t = np.linspace(0, 40e-9, 400001)
+    i_out = np.sin(2 * np.pi * f * t)
+    q_out = np.sin(2 * np.pi * f * t + np.radians(87.0)) + offset
+    rising, falling, mean = measure.phase_lead_edges(t, i_out, q_out, 20e-9, 40e-9)
+    skew = np.degrees(np.arcsin(offset))
+    assert rising == pytest.approx(87.0 + skew, abs=0.05)
+    assert falling == pytest.approx(87.0 - skew, abs=0.05)
+    assert mean == pytest.approx(87.0, abs=0.05)
+
+
+def test_phase_lead_edges_reject_a_silent_signal():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_lead_edges(t, np.sin(2 * np.pi * 1e9 * t), np.zeros_like(t), 5e-9, 20e-9)
+
+
 def test_phase_lead_rejects_flat_and_short_inputs():
     t = np.linspace(0, 20e-9, 2001)
     wave = np.sin(2 * np.pi * 1e9 * t)
