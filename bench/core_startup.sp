@@ -43,10 +43,10 @@ c_wire_buffer_p buffer_p 0 10f
 c_wire_buffer_n buffer_n 0 10f
 
 * TANK NOISE
-* Seeded stand-in for the tank's thermal noise with the macro fixture's density, 4kT/608 ohm, but in
-* 50 ps samples (0.52 uA rms over 10 GHz). Every sample is a breakpoint, and the fixture's 20 ps
-* samples made the extracted core's two runs take over 18 CPU minutes.
-ikick tank_p tank_n dc 0 trrandom(2 50p 0 0.52u 0)
+* Seeded stand-in for the tank's noise with the macro fixture's density and 50 ps samples (1.24 uA
+* rms over 10 GHz). Every sample is a breakpoint, and 20 ps samples made the extracted core's two
+* runs take over 18 CPU minutes.
+ikick tank_p tank_n dc 0 trrandom(2 50p 0 1.24u 0)
 
 .control
 set num_threads=1

@@ -40,7 +40,8 @@ xmixer_qn 0 lo_qn 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=5 ad=1.74 as=1.74 p
 
 * TANK NOISE
 * The netlist is balanced and ngspice's devices are silent in transient, so a seeded differential
-* current stands in for the tank's thermal noise: 4kT/608 ohm over the 10 GHz band of a 50 ps
-* sample gives 0.52 uA rms. Each new sample is a breakpoint, and 20 ps samples cost a quarter of
-* the run time for no difference at 2.4 GHz, where the hold's sinc is down by 0.2 dB.
-ikick xdut.tank_p xdut.tank_n dc 0 trrandom(2 50p 0 0.52u 0)
+* current stands in for the tank's noise. The model bench's .noise reads 12.4 pA/rtHz at f0 with
+* the pair on at tt, 5.4 times 4kTG of the tank's own losses, which over the 10 GHz band of a 50 ps
+* sample is 1.24 uA rms. Each new sample is a breakpoint, and 20 ps samples cost a quarter of the
+* run time for no difference at 2.4 GHz, where the hold's sinc is down by 0.2 dB.
+ikick xdut.tank_p xdut.tank_n dc 0 trrandom(2 50p 0 1.24u 0)
