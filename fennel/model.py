@@ -211,7 +211,7 @@ def trim_yield(code_frequencies_hz, lock_range_hz, target_hz=F_LO, unit_sigma=UN
         frequencies = nominal + bits @ (errors * steps)
         reach = lock_range_hz * (1 + lock_sigma * generator.normal())
         try:
-            result = trim.search(target_hz, lambda code: frequencies[code], nominal)
+            result = trim.search(target_hz, lambda code: frequencies[code])
         except trim.TrimError:
             continue
         locked += abs(result.residual) < reach

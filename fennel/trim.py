@@ -1,4 +1,4 @@
-"""Production trim: the bank code that puts the free-running tank nearest the target."""
+"""Production trim: binary-search the bank code that puts the free-running tank nearest the target."""
 
 import argparse
 import os
@@ -6,12 +6,12 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import measure, rawfile, resonance, spicerun
+from . import measure, rawfile, spicerun
 
 T_ENABLE = 5e-9
 RECORD = 100e-9
 WINDOW = 20e-9
-GUIDED = 3    # transients picked by the .ac estimate before the search halves its bracket
+BITS = 6
 TANK = ["v(xdut.tank_p)", "v(xdut.tank_n)"]
 
 
@@ -25,7 +25,6 @@ class TrimResult:
     f_free: float
     target: float
     measured: dict = field(default_factory=dict)    # code: free-running frequency
-    estimate: list = field(default_factory=list)    # .ac resonance of every code
 
     @property
     def residual(self):
@@ -55,46 +54,34 @@ def settled_frequency(time, tank, code=None):
     return measure.frequency(time, tank, settled, settled + WINDOW)
 
 
-def search(target, measure_code, estimate):
-    """The nearer of the two adjacent codes whose free-running frequencies bracket the target.
-
-    A higher code gives a lower frequency. The .ac estimate of every code, shifted by the offset
-    between transient and .ac at the code measured last, picks each next code inside the bracket
-    found so far, so two or three transients usually do. After three the bracket is halved, so a
-    poor estimate costs at most nine. On a monotonic bank the result is the binary search's.
-    """
-    top_code = len(estimate) - 1
+def search(target, measure_code):
+    """Binary search from the MSB (a higher code gives a lower frequency), then the nearer of the last two codes."""
     measured = {}
-    above, below = -1, top_code + 1    # codes known to run at or above the target, and below it
 
-    def predicted_last_above(offset):
-        return max((code for code in range(top_code + 1) if estimate[code] + offset >= target), default=-1)
+    def at(code):
+        if code not in measured:
+            measured[code] = measure_code(code)
+        return measured[code]
 
-    code = min(range(top_code + 1), key=lambda each: abs(estimate[each] - target))
-    while below - above > 1:
-        frequency = measured[code] = measure_code(code)
-        if frequency >= target:
-            above = code
-            guess = max(predicted_last_above(frequency - estimate[code]), above + 1)
-        else:
-            below = code
-            guess = min(predicted_last_above(frequency - estimate[code]) + 1, below - 1)
-        code = guess if above < guess < below and len(measured) < GUIDED else (above + below) // 2
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | 1 << bit
+        if at(trial) >= target:
+            code = trial
 
-    ends = [(above == -1, 0), (below == top_code + 1 and measured[top_code] > target, top_code)]
-    for outside, end in ends:
-        if outside:
-            raise TrimError(f"target {target / 1e9:.4f} GHz lies outside the tuning range, "
-                            f"code {end} runs at {measured[end] / 1e9:.4f} GHz")
+    # code is the highest one still at or above the target, except at the ends of the range.
+    top_code = 2**BITS - 1
+    if code == 0 and at(0) < target or code == top_code and at(top_code) > target:
+        raise TrimError(f"target {target / 1e9:.4f} GHz lies outside the tuning range, "
+                        f"code {code} runs at {at(code) / 1e9:.4f} GHz")
 
-    candidates = [each for each in (above, below) if each in measured]
-    best = min(candidates, key=lambda each: abs(measured[each] - target))
-    return TrimResult(best, measured[best], target, dict(sorted(measured.items())), list(estimate))
+    candidates = [code] + ([code + 1] if code < top_code else [])
+    best = min(candidates, key=lambda each: abs(at(each) - target))
+    return TrimResult(best, measured[best], target, dict(sorted(measured.items())))
 
 
 def trim(setup, f_lo, temp=None):
-    estimate = resonance.resonances(setup, temp)
-    return search(f_lo, lambda code: free_running(setup, code, f_lo, temp), estimate)
+    return search(f_lo, lambda code: free_running(setup, code, f_lo, temp))
 
 
 def trim_and_report(setup):
@@ -105,10 +92,10 @@ def trim_and_report(setup):
     return f_lo, result
 
 
-def write_tuning(result, path):
-    """Every code's .ac resonance and the transients' free-running frequencies, for the datasheet."""
+def write_tuning(result, resonances, path):
+    """Every code's .ac resonance and the trim's free-running frequencies, for the datasheet."""
     lines = ["code,f_ac_ghz,f_tran_ghz"]
-    for code, f_ac in enumerate(result.estimate):
+    for code, f_ac in enumerate(resonances):
         f_tran = result.measured.get(code)
         lines.append(f"{code},{f_ac / 1e9:.5f}," + ("" if f_tran is None else f"{f_tran / 1e9:.5f}"))
     path.write_text("\n".join(lines) + "\n")

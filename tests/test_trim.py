@@ -16,10 +16,6 @@ def linear_bank(code):
 
 # SEARCH
 
-# The .ac estimate reads about 18 MHz below the transients, as the macro's does.
-ESTIMATE = [linear_bank(code) - 18e6 for code in range(64)]
-
-
 @pytest.mark.parametrize("code, offset", [(0, -0.3), (1, -0.3), (17, 0.3), (31, -0.3), (32, 0.3), (62, -0.3), (63, 0.3)])
 def test_search_finds_every_code(code, offset):
     calls = []
@@ -28,26 +24,17 @@ def test_search_finds_every_code(code, offset):
         calls.append(each)
         return linear_bank(each)
 
-    result = trim.search(linear_bank(code) + offset * STEP, measured, ESTIMATE)
+    result = trim.search(linear_bank(code) + offset * STEP, measured)
     assert result.code == code
     assert result.residual == pytest.approx(-offset * STEP)
-    assert len(calls) == len(set(calls)) <= 3
+    assert len(calls) == len(set(calls)) <= 8
 
 
 @pytest.mark.parametrize("fraction, expected", [(0.4, 10), (0.6, 11)])
 def test_search_keeps_the_nearer_neighbour(fraction, expected):
-    result = trim.search(linear_bank(10) - fraction * STEP, linear_bank, ESTIMATE)
+    result = trim.search(linear_bank(10) - fraction * STEP, linear_bank)
     assert result.code == expected
     assert abs(result.residual) == pytest.approx(min(fraction, 1 - fraction) * STEP)
-
-
-@pytest.mark.parametrize("error", [-40e6, 40e6])
-def test_search_walks_from_a_poor_estimate(error):
-    # An estimate 8 steps off in either direction still ends on the right code.
-    estimate = [linear_bank(code) + error for code in range(64)]
-    target = linear_bank(40) - 0.2 * STEP
-    result = trim.search(target, linear_bank, estimate)
-    assert result.code == 40
 
 
 def test_search_follows_an_uneven_bank():
@@ -57,7 +44,7 @@ def test_search_follows_an_uneven_bank():
 
     targets = np.linspace(uneven(63), uneven(0), 97)
     for target in targets:
-        result = trim.search(target, uneven, ESTIMATE)
+        result = trim.search(target, uneven)
         nearest = min(range(64), key=lambda code: abs(uneven(code) - target))
         assert abs(result.residual) <= abs(uneven(nearest) - target) + 1e-3
 
@@ -65,22 +52,7 @@ def test_search_follows_an_uneven_bank():
 @pytest.mark.parametrize("target", [TOP + 1e6, linear_bank(63) - 1e6])
 def test_search_rejects_a_target_outside_the_range(target):
     with pytest.raises(trim.TrimError, match="outside the tuning range"):
-        trim.search(target, linear_bank, ESTIMATE)
-
-
-def test_search_halves_the_bracket_when_the_estimate_misleads():
-    # An estimate that rises with the code points the wrong way at every step.
-    estimate = [linear_bank(63 - code) for code in range(64)]
-    for code in (1, 20, 45, 62):
-        calls = []
-
-        def measured(each):
-            calls.append(each)
-            return linear_bank(each)
-
-        result = trim.search(linear_bank(code) + 0.3 * STEP, measured, estimate)
-        assert result.code == code
-        assert len(calls) == len(set(calls)) <= 3 + 6
+        trim.search(target, linear_bank)
 
 
 # SETTLING
@@ -136,15 +108,8 @@ def test_failed_ngspice_run_stops_the_trim(signoff_environment, capsys):
     assert "ngspice failed" in capsys.readouterr().err
 
 
-def test_missing_resonances_stop_the_trim(signoff_environment, capsys):
-    signoff_environment("exit 0\n")
-    assert trim.main([]) != 0
-    assert "gave 0 resonances" in capsys.readouterr().err
-
-
 def test_missing_waveform_stops_the_trim(signoff_environment, capsys):
-    # The .ac sweep prints its 64 resonances, and the transient then writes no waveform.
-    signoff_environment("case \"$2\" in resonance.sp) i=0; while [ $i -lt 64 ]; do echo \"f_code = 2.4e9\"; i=$((i+1)); done;; esac\nexit 0\n")
+    signoff_environment("exit 0\n")
     assert trim.main([]) != 0
     assert "no waveform" in capsys.readouterr().err
 

@@ -9,12 +9,11 @@ The CI run of commit 11d6212 took about 109 minutes against the 60 we allow, and
 
 Fixes:
 
-- The trim starts from the .ac resonance of every code (about 8 s), shifts it by the offset between transient and .ac at each measured code, and stops when two adjacent codes bracket the target. After three transients it halves the bracket instead. On a monotonic bank it ends on the binary search's code. At tt it measured codes 22, 24 and 25 and chose 25, as the binary search did in the CI run of commit 11d6212.
 - Locked runs record 300 ns. The lock rule still fits its drift over the last 200 ns, which now starts about 50 ns after a typical lock.
 - The noise current comes in 50 ps samples over 10 GHz, and its hold is down by 0.2 dB at 2.4 GHz. A 50 ns free-running run at tt went from 32,749 to 28,233 points and from 60 to 45 s of CPU.
 - The .ac sweep runs 61 points from 2.1 to 2.7 GHz, still 10 MHz apart, which holds every corner's and crossing's tuning range with 100 MHz to spare.
 - quad's transient runs with a 4 ps step. I and Q share the tank's integration error, so the phase between them does not move: at tt and code 22 the I/Q lead read 87.967 degrees with a 2 ps step and 87.972 degrees with 4 ps (25 to 40 ns window), in 69 against 34 s of wall time. The frequency read 0.55 MHz lower with 4 ps, which quad does not judge.
 
-Frequency and lock phase are still measured with the 2 ps step of `doc/notes/timestep_phase_error.md`.
+Frequency and lock phase are still measured with the 2 ps step of `doc/notes/timestep_phase_error.md`. The trim keeps its binary search by transient, because that is the production procedure whose code the lock rows take: six bits and one neighbour, 100 ns each, since the amplitude settles to 1% about 50 ns after enable at tt.
 
 The figures are from runs by hand at tt on the extracted core of commit 3f6b361 (`fennel.spicerun.by_hand`), on a machine shared with other runs, so only their ratios carry.
