@@ -20,9 +20,11 @@ vlo_q vdd vdd_lo_q 0
 venable en 0 {vdd}
 
 * NBUF STAND-IN
-ibias vdd nbuf 40u
-xbias_diode nbuf nbuf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+* The bias cell's own reference device, a single 10 uA unit of the tails' mirrors. A wider diode
+* reads the tails about 20% low through the narrow-width effect of the W = 1 units.
+ibias vdd nbuf 10u
+xbias_diode nbuf nbuf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xbias_bypass vss nbuf vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 + nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
@@ -49,10 +51,17 @@ xmix_qn vss lo_qn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=5 ad=1.74 as=1.
 + nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 
 * WIRE ESTIMATE
-cwire_ip lo_ip vss 10f
-cwire_in lo_in vss 10f
-cwire_qp lo_qp vss 10f
-cwire_qn lo_qn vss 10f
+* As in spice/fennel_lock.spice
+cwire_buf_p buf_p vss 10f
+cwire_buf_n buf_n vss 10f
+cwire_ip ip vss 8f
+cwire_in in vss 8f
+cwire_qp qp vss 8f
+cwire_qn qn vss 8f
+cwire_lo_ip lo_ip vss 10f
+cwire_lo_in lo_in vss 10f
+cwire_lo_qp lo_qp vss 10f
+cwire_lo_qn lo_qn vss 10f
 
 .control
 set num_threads=1
@@ -63,7 +72,7 @@ let tank_cin_ff = 1e15 * imag(-i(vtank_p) / v(tank_p)) / (2 * pi * f_lo)
 print tank_cin_ff
 
 * TRANSIENT
-save tank_p buf_p buf_n vcm lo_ip lo_in lo_qp lo_qn xlo_i.sink i(vtank_buffer) i(vlo_i) i(vlo_q)
+save tank_p buf_p buf_n vcm lo_ip lo_in lo_qp lo_qn xlo_i.sink xlo_i.pre_sink i(vtank_buffer) i(vlo_i) i(vlo_q)
 tran 1p 15n 0 2p
 let period = 1 / f_lo
 let start = 15n - 12 * period
@@ -83,6 +92,7 @@ meas tran lo_qn_max max v(lo_qn) from=$&start to=15n
 meas tran lo_qn_min min v(lo_qn) from=$&start to=15n
 meas tran vcm_average avg v(vcm) from=$&start to=15n
 meas tran lo_mirror_vds_min min v(xlo_i.sink) from=$&start to=15n
+meas tran pre_mirror_vds_min min v(xlo_i.pre_sink) from=$&start to=15n
 meas tran idd_tank_buffer avg i(vtank_buffer) from=$&start to=15n
 meas tran idd_lo_i avg i(vlo_i) from=$&start to=15n
 meas tran idd_lo_q avg i(vlo_q) from=$&start to=15n
@@ -129,6 +139,7 @@ print iq_phase_deg
 print iq_phase_mid_deg
 print vcm_dc
 print lo_mirror_vds_min
+print pre_mirror_vds_min
 print idd_tank_buffer_ma
 print idd_lo_i_ma
 print idd_lo_q_ma
