@@ -16,11 +16,11 @@ T {INPUT COUPLING AND DC FEEDBACK} -60 -160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 W=15.66 L=15.66 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=pre_gate_p}
-T {0.5 pF: about 10% of the polyphase output lost to the gate} -20 50 0 0 0.2 0.2 {}
+T {0.5 pF: about 4% of the polyphase output lost to the gate} -20 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C2 W=15.66 L=15.66 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l3 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l4 sig_type=std_logic lab=pre_gate_n}
-T {0.5 pF: about 10% of the polyphase output lost to the gate} 580 50 0 0 0.2 0.2 {}
+T {0.5 pF: about 4% of the polyphase output lost to the gate} 580 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=R1 W=0.35 L=49.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 220 0 0 {name=l5 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 0 280 0 0 {name=l6 sig_type=std_logic lab=pre_gate_p}
@@ -36,12 +36,12 @@ C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R3 W=0.69 L=4.2 model=res_high
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l12 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {2.5 kOhm: gain of about 3, tail above 0.2 V at ss_cold} 1180 50 0 0 0.2 0.2 {}
+T {2.5 kOhm: a gain near 2.5 at 2.42 GHz, with 0.19 V left on the mirror at ss_cold} 1180 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=R4 W=0.69 L=4.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l15 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {2.5 kOhm: gain of about 3, tail above 0.2 V at ss_cold} 1780 50 0 0 0.2 0.2 {}
+T {2.5 kOhm: a gain near 2.5 at 2.42 GHz, with 0.19 V left on the mirror at ss_cold} 1780 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 250 0 0 {name=M1 W=12 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 1220 220 0 0 {name=l17 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l18 sig_type=std_logic lab=pre_gate_p}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l19 sig_type=std_logic lab=pre_tail}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {lvt, W = 12: input near 15 fF, so the polyphase stays near its pole} 1180 300 0 0 0.2 0.2 {}
+T {lvt, W = 12: a wider pair loads the polyphase about as much as it adds gain} 1180 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 250 0 0 {name=M2 W=12 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 1820 220 0 0 {name=l21 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 1780 250 0 0 {name=l22 sig_type=std_logic lab=pre_gate_n}
 C {devices/lab_pin.sym} 1820 280 0 0 {name=l23 sig_type=std_logic lab=pre_tail}
 C {devices/lab_pin.sym} 1820 250 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {lvt, W = 12: input near 15 fF, so the polyphase stays near its pole} 1780 300 0 0 0.2 0.2 {}
+T {lvt, W = 12: a wider pair loads the polyphase about as much as it adds gain} 1780 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=C3 W=1.6 L=1.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -30 0 0 {name=l25 sig_type=std_logic lab=pre_gate_p}
 C {devices/lab_pin.sym} 2400 30 0 0 {name=l26 sig_type=std_logic lab=pre_p}
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 1520 470 0 0 {name=l29 sig_type=std_logic lab=pre_tail}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l30 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1520 530 0 0 {name=l31 sig_type=std_logic lab=pre_sink}
 C {devices/lab_pin.sym} 1520 500 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {en switch: about 20 mV} 1480 550 0 0 0.2 0.2 {}
+T {en switch: about 25 mV at ss_cold} 1480 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 750 0 0 {name=M6 W=1 L=0.5 nf=1 mult=50 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -98,11 +98,11 @@ T {STAGE COUPLING AND DC FEEDBACK} 2940 -160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 0 0 0 {name=C5 W=15.66 L=15.66 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 -30 0 0 {name=l37 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 3000 30 0 0 {name=l38 sig_type=std_logic lab=gate_p}
-T {0.5 pF: the output gates biased apart from the pre-amplifier} 2980 50 0 0 0.2 0.2 {}
+T {0.5 pF: the output gates take their own bias, below the pre-amplifier's drains} 2980 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 0 0 0 {name=C6 W=15.66 L=15.66 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 -30 0 0 {name=l39 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 3600 30 0 0 {name=l40 sig_type=std_logic lab=gate_n}
-T {0.5 pF: the output gates biased apart from the pre-amplifier} 3580 50 0 0 0.2 0.2 {}
+T {0.5 pF: the output gates take their own bias, below the pre-amplifier's drains} 3580 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 250 0 0 {name=R5 W=0.35 L=49.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3000 220 0 0 {name=l41 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 3000 280 0 0 {name=l42 sig_type=std_logic lab=gate_p}
@@ -118,12 +118,12 @@ C {sky130_fd_pr/res_high_po.sym} 4200 0 0 0 {name=R7 W=1.41 L=5.8 model=res_high
 C {devices/lab_pin.sym} 4200 -30 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4200 30 0 0 {name=l48 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 4180 0 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {1.6 kOhm, 1.41 wide for less load: about 2 V of IR, so the outputs reach 1 V at 1.62 V with res low} 4180 50 0 0 0.2 0.2 {}
+T {1.6 kOhm, 1.41 wide for less capacitance: 1.3 mA gives about twice the 1 V needed, so the off side still nears vdd at res low} 4180 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4800 0 0 0 {name=R8 W=1.41 L=5.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4800 -30 0 0 {name=l50 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4800 30 0 0 {name=l51 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 4780 0 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {1.6 kOhm, 1.41 wide for less load: about 2 V of IR, so the outputs reach 1 V at 1.62 V with res low} 4780 50 0 0 0.2 0.2 {}
+T {1.6 kOhm, 1.41 wide for less capacitance: 1.3 mA gives about twice the 1 V needed, so the off side still nears vdd at res low} 4780 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4200 250 0 0 {name=M3 W=16 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 4220 220 0 0 {name=l53 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 4180 250 0 0 {name=l54 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 4220 280 0 0 {name=l55 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 4220 250 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {lvt, W = 16: switches 1.3 mA on about 0.45 V per side at ff_hot, 1.62 V} 4180 300 0 0 0.2 0.2 {}
+T {lvt, W = 16: a wider pair needs less drive but loads the pre-amplifier more, and swings less} 4180 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4800 250 0 0 {name=M4 W=16 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 4820 220 0 0 {name=l57 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 4780 250 0 0 {name=l58 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 4820 280 0 0 {name=l59 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 4820 250 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {lvt, W = 16: switches 1.3 mA on about 0.45 V per side at ff_hot, 1.62 V} 4780 300 0 0 0.2 0.2 {}
+T {lvt, W = 16: a wider pair needs less drive but loads the pre-amplifier more, and swings less} 4780 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 0 0 0 {name=C7 W=1.6 L=1.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 5400 -30 0 0 {name=l61 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 5400 30 0 0 {name=l62 sig_type=std_logic lab=outp}
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 4520 470 0 0 {name=l65 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 4480 500 0 0 {name=l66 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 4520 530 0 0 {name=l67 sig_type=std_logic lab=sink}
 C {devices/lab_pin.sym} 4520 500 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {wide en switch: about 30 mV at ss_cold} 4480 550 0 0 0.2 0.2 {}
+T {wide en switch: about 15 mV at ss_cold, where its mirror gives less current} 4480 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4500 750 0 0 {name=M8 W=1 L=0.5 nf=1 mult=130 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
