@@ -36,7 +36,7 @@ Two changes to `bench/unit/lo_chain.sp` make it read closer to the macro, and bo
 
 ## Results
 
-All figures in this section are from one commit. The deck figures are from the schematic, `bench/unit/lo_chain_corners.sh` with the tank driven at 0.38 V per side, against the single-stage buffer of commit 3f6b361 in the same deck. The swing is the smallest of the four outputs, and the I/Q phase is taken from rising crossings as the quad bench takes it.
+All figures in this section are from the netlists of commit ce35bd1, whose LO buffer later commits change in comments only. The deck figures are from the schematic, `bench/unit/lo_chain_corners.sh` with the tank driven at 0.38 V per side, against the single-stage buffer of commit 3f6b361 in the same deck. The swing is the smallest of the four outputs, and the I/Q phase is taken from rising crossings as the quad bench takes it.
 
 | Corner | Swing before (V pp) | Swing after (V pp) | I/Q phase before (deg) | I/Q phase after (deg) | Current per LO buffer after (mA) |
 |---|---|---|---|---|---|
@@ -65,4 +65,12 @@ On the whole macro we ran `signoff sim signoff/fennel_lock.toml lock --corner C 
 
 The supply current at tt stays under the specification's 7.5 mA. It exceeds the plan's total of 6.4 mA, and the LO buffers take about 0.3 mA more each out of its 1.1 mA reserve. The limiting outputs carry no amplitude modulation, so the reference spur reads lower. The lock bench's amplitude rule now also sees a limited output.
 
-`signoff sim signoff/fennel_lock.toml quad --corner tt --samples 0` reads an error of -1.57 degrees (code 22), and -2.03 degrees with the single-stage buffer in the same run. The lock and quad benches were not run at ss_cold, and quad was run without mismatch.
+`signoff sim signoff/fennel_lock.toml quad --corner C --samples 0` (no mismatch) reads a smaller quadrature error at every corner. The figures before come from the same bench with the single-stage buffer's netlist in place of the new one (`-D netlists=` a folder holding it).
+
+| Corner | Code | Error before (deg) | Error after (deg) |
+|---|---|---|---|
+| tt | 22 | -2.03 | -1.57 |
+| ss_cold | 17 | -1.90 | -0.36 |
+| ff_hot | 27 | -1.86 | -1.53 |
+
+quad was not run with mismatch on the macro.
