@@ -16,11 +16,11 @@ T {INPUT COUPLING AND DC FEEDBACK} -60 -160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 W=15.66 L=15.66 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=pre_gate_p}
-T {0.5 pF: about 4% of the polyphase output lost to the gate} -20 50 0 0 0.2 0.2 {}
+T {0.5 pF: the gate gets the polyphase output within 3%} -20 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C2 W=15.66 L=15.66 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l3 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l4 sig_type=std_logic lab=pre_gate_n}
-T {0.5 pF: about 4% of the polyphase output lost to the gate} 580 50 0 0 0.2 0.2 {}
+T {0.5 pF: the gate gets the polyphase output within 3%} 580 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=R1 W=0.35 L=49.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 220 0 0 {name=l5 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 0 280 0 0 {name=l6 sig_type=std_logic lab=pre_gate_p}
