@@ -17,4 +17,6 @@ Fix: the tank buffer's outputs go through 0.35 pF and sit at vcm on 20 kOhm, whi
 
 The polyphase alone contributes 0.13 degrees sigma.
 
+The LO buffer now has two stages (`lo_chain_swing.md`), and each keeps this coupling and loop. Over 30 samples of the kit's tt_mm section the deck reads 88.51 degrees with a sigma of 0.41 degree from rising crossings, and 0.34 degree from rising and falling.
+
 All figures here are from the schematic, in `bench/unit/lo_chain.sp` run directly in ngspice, outside signoff.
