@@ -53,15 +53,15 @@ The single-stage buffer took 1.28 mA at tt in the same deck. The I/Q phase from 
 
 With mismatch (the kit's tt_mm section, seeds 1 to 30) the deck reads an I/Q phase of 88.51 degrees with a sigma of 0.41 degree, against 88.09 and 0.37 degree for the single-stage buffer.
 
-On the whole macro we ran `signoff sim signoff/fennel_lock.toml lock --corner C --at lo_ghz=2.42` at tt and ff_hot, with the extracted core and the bank's schematic. The `--at` keeps the run to the 2.42 GHz row. The figures before are from the CI run of commit 11d6212.
+On the whole macro we ran `signoff sim signoff/fennel_lock.toml lock --corner C --at lo_ghz=2.42` at the three corners, with the extracted core and the bank's schematic. The `--at` keeps the run to the 2.42 GHz row. The figures before are from the CI run of commit 11d6212.
 
-| Figure | tt before | tt after | ff_hot before | ff_hot after |
-|---|---|---|---|---|
-| trim code | 25 | 25 | 29 | 29 |
-| lo_swing_v (V pp) | 0.83 | 1.37 | 0.60 | 1.28 |
-| idd_ma (mA) | 6.32 | 6.88 | 6.83 | 7.58 |
-| lock_ns (ns) | 44.9 | 42.0 | 47.7 | 44.8 |
-| spur_dbc (dBc) | -38.2 | -50.4 | -33.1 | -41.8 |
+| Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| trim code | 25 | 25 | 20 | 20 | 29 | 29 |
+| lo_swing_v (V pp) | 0.83 | 1.37 | 0.89 | 1.28 | 0.60 | 1.28 |
+| idd_ma (mA) | 6.32 | 6.88 | 5.69 | 6.01 | 6.83 | 7.58 |
+| lock_ns (ns) | 44.9 | 42.0 | 46.6 | 45.8 | 47.7 | 44.8 |
+| spur_dbc (dBc) | -38.2 | -50.4 | -36.2 | -38.0 | -33.1 | -41.8 |
 
 The supply current at tt stays under the specification's 7.5 mA. It exceeds the plan's total of 6.4 mA, and the LO buffers take about 0.3 mA more each out of its 1.1 mA reserve. The limiting outputs carry no amplitude modulation, so the reference spur reads lower. The lock bench's amplitude rule now also sees a limited output.
 
