@@ -1,5 +1,5 @@
 #!/bin/sh
-# lo_chain.sp at the three corners and at the crossings of supply and temperature, one run at a time
+# lo_chain.sp at the three corners and at their crossings, one run at a time
 set -e
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)

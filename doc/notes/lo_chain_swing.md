@@ -6,7 +6,7 @@ Each LO buffer was a single resistively loaded pair (nfet_01v8_lvt, W = 30, 1.35
 
 The drive is fixed ahead of the LO buffers. The tank buffer gives about 0.24 V per side and cannot give more, because its gates sit at its drain common mode: a larger output swing takes its pair into triode and adds the third harmonic that bends the I/Q phase (`lo_chain_harmonics.md`). The polyphase passes 0.707 of it at its pole, and the LO gates and the wire estimates take it down to about 0.13 V per side.
 
-A single pair cannot switch 1.35 mA on that. A wider pair needs less drive but loads the polyphase in proportion, and a narrower one the reverse. The same holds with a stage added: in a sweep of `bench/unit/lo_chain.sp` at ff, 1.62 V, 105 C with the currents held, the smallest swing fell from 0.95 to 0.88 V as the pre-amplifier grew from 12 to 36 um, and from 0.95 to 0.78 V as the output pair grew from 16 to 45 um. Neither stage gains from width, so more swing costs current.
+A single pair cannot switch 1.35 mA on that. A wider pair needs less drive but loads the polyphase in proportion, and a narrower one the reverse. The same holds with a stage added: in a sweep of `bench/unit/lo_chain.sp` at ff, 1.62 V, 105 C on an earlier sizing with the currents held, the smallest swing fell from 0.95 to 0.88 V as the pre-amplifier grew from 12 to 36 um, and from 0.95 to 0.78 V as the output pair grew from 16 to 45 um. Neither stage gains from width, so more swing costs current.
 
 ## Fix
 
@@ -32,7 +32,7 @@ Two changes to `bench/unit/lo_chain.sp` make it read closer to the macro, and bo
 - The nbuf stand-in was a W = 4 diode at 40 uA, which read the tails about 20% low through the narrow-width effect of the W = 1 mirror units. It is now the bias cell's own W = 1 unit at 10 uA.
 - The wire estimates of `spice/fennel_lock.spice` on the tank buffer's and the polyphase's outputs were missing.
 
-`bench/unit/lo_chain_corners.sh` runs the deck at the three corners and at the crossings of supply and temperature, or at the kit's mismatch sections with a seed, one ngspice run at a time, after `make netlists`.
+`bench/unit/lo_chain_corners.sh` runs the deck at the three corners and at the crossings of supply, temperature and the res and cap corners, or at the kit's mismatch sections with a seed, one ngspice run at a time, after `make netlists`.
 
 ## Results
 
