@@ -7,8 +7,8 @@ E {}
 T {INPUT COUPLING AND DC FEEDBACK} 700 560 0 0 0.4 0.4 {}
 T {0.5 pF: the gate gets the polyphase output within 3%} 560 510 0 0 0.2 0.2 {}
 T {0.5 pF: the gate gets the polyphase output within 3%} 2820 510 0 0 0.2 0.2 {}
-T {50 kOhm from the opposite output: gates at the drain common mode} 540 250 0 0 0.2 0.2 {}
-T {50 kOhm from the opposite output: gates at the drain common mode} 2740 250 0 0 0.2 0.2 {}
+T {50 kOhm from its own drain: gates at the drain common mode} 540 250 0 0 0.2 0.2 {}
+T {50 kOhm from its own drain: gates at the drain common mode} 2740 250 0 0 0.2 0.2 {}
 T {PRE-AMPLIFIER} 1600 -120 0 0 0.4 0.4 {}
 T {2.5 kOhm: a gain near 2.5 at 2.42 GHz, with 0.19 V left on the mirror at ss_cold} 1460 110 0 0 0.2 0.2 {}
 T {2.5 kOhm: a gain near 2.5 at 2.42 GHz, with 0.19 V left on the mirror at ss_cold} 1640 140 0 0 0.2 0.2 {}
@@ -21,8 +21,8 @@ T {50 units of the 10 uA nbuf reference, 0.5 mA} 1920 680 0 0 0.2 0.2 {}
 T {STAGE COUPLING AND DC FEEDBACK} 3700 560 0 0 0.4 0.4 {}
 T {0.5 pF: the output gates take their own bias, below the pre-amplifier's drains} 3560 510 0 0 0.2 0.2 {}
 T {0.5 pF: the output gates take their own bias, below the pre-amplifier's drains} 5820 510 0 0 0.2 0.2 {}
-T {50 kOhm from the opposite output: holds the duty cycle at 50% against the pair offset} 3360 250 0 0 0.2 0.2 {}
-T {50 kOhm from the opposite output: holds the duty cycle at 50% against the pair offset} 5740 250 0 0 0.2 0.2 {}
+T {50 kOhm from its own drain: dc feedback holds the duty cycle at 50% against the pair offset} 3360 250 0 0 0.2 0.2 {}
+T {50 kOhm from its own drain: dc feedback holds the duty cycle at 50% against the pair offset} 5740 250 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 4600 -120 0 0 0.4 0.4 {}
 T {1.6 kOhm, 1.41 wide for less capacitance: 1.3 mA gives about twice the 1 V needed, so the off side still nears vdd at res low} 4460 60 0 0 0.2 0.2 {}
 T {1.6 kOhm, 1.41 wide for less capacitance: 1.3 mA gives about twice the 1 V needed, so the off side still nears vdd at res low} 4460 90 0 0 0.2 0.2 {}
