@@ -1,0 +1,190 @@
+import math
+import threading
+import types
+
+import pytest
+
+import fennel
+from fennel import agreement, lockrange, spicerun
+from fennel.lockrange import Point, SearchError
+
+
+def fake_probe(edges, calls=None, fail_at=None):
+    """A lock that holds up to a known edge on each side, with the lock time growing toward it."""
+    lock = threading.Lock()
+
+    def probe(side, offset):
+        with lock:
+            if calls is not None:
+                calls.append((side, offset))
+        if fail_at is not None and (side, offset) == fail_at:
+            raise spicerun.SimulationError("ngspice failed on the fake deck")
+        locked = offset < edges[side]
+        lock_time = 40e-9 / math.sqrt(1 - (offset / edges[side]) ** 2) if locked else None
+        return Point(side, offset, locked, lock_time, 30.0 if side == "above" else -30.0, -35.0)
+    return probe
+
+
+# SEARCH
+
+@pytest.mark.parametrize("edge", [5.07e6, 6.1e6, 9.63e6, 12.2e6, 14.9e6])
+def test_finds_the_edge_within_the_bracket(edge):
+    found = lockrange.search(fake_probe({"above": edge, "below": edge}))
+    for side in ("above", "below"):
+        bracket = found.edges[side]
+        assert bracket.low < edge <= bracket.high
+        assert bracket.high - bracket.low <= 0.3e6
+        assert found.edges[side].middle == pytest.approx(edge, abs=0.15e6)
+
+
+def test_each_side_finds_its_own_edge():
+    found = lockrange.search(fake_probe({"above": 11.3e6, "below": 7.4e6}))
+    assert found.edges["above"].middle == pytest.approx(11.3e6, abs=0.15e6)
+    assert found.edges["below"].middle == pytest.approx(7.4e6, abs=0.15e6)
+
+
+@pytest.mark.parametrize("above, below", [(11.3e6, 7.4e6), (7.4e6, 11.3e6)])
+def test_smaller_side_is_the_range(above, below):
+    found = lockrange.search(fake_probe({"above": above, "below": below}))
+    assert found.smaller == pytest.approx(7.4e6, abs=0.15e6)
+    assert "lock_range_mhz = 7." in found.lines()[-1]
+
+
+def test_upper_end_is_run_and_rounds_are_fixed():
+    calls = []
+    lockrange.search(fake_probe({"above": 9.6e6, "below": 8.1e6}, calls))
+    assert ("above", lockrange.UPPER) in calls and ("below", lockrange.UPPER) in calls
+    assert len(calls) == lockrange.ROUNDS * lockrange.JOBS
+    assert len(set(calls)) == len(calls)
+
+
+def test_every_point_is_reported_in_order_of_its_round():
+    seen = []
+    found = lockrange.search(fake_probe({"above": 9.6e6, "below": 8.1e6}), report=seen.append)
+    assert len(seen) == sum(len(edge.points) for edge in found.edges.values())
+    assert all(point.locked == (point.offset < {"above": 9.6e6, "below": 8.1e6}[point.side]) for point in seen)
+
+
+@pytest.mark.parametrize("edge", [4.2e6, 5.0e6])
+def test_edge_below_the_locked_end_fails(edge):
+    with pytest.raises(SearchError, match="below the search"):
+        lockrange.search(fake_probe({"above": 9.6e6, "below": edge}))
+
+
+def test_lower_end_is_run_only_when_nothing_locked():
+    calls = []
+    with pytest.raises(SearchError):
+        lockrange.search(fake_probe({"above": 9.6e6, "below": 4.2e6}, calls))
+    assert ("below", lockrange.LOWER) in calls
+    assert ("above", lockrange.LOWER) not in calls
+
+
+def test_edge_above_the_upper_end_fails():
+    with pytest.raises(SearchError, match="above the search"):
+        lockrange.search(fake_probe({"above": 16e6, "below": 9.6e6}))
+
+
+def test_failed_simulation_fails_the_search():
+    with pytest.raises(SearchError, match="ngspice failed"):
+        lockrange.search(fake_probe({"above": 9.6e6, "below": 9.6e6}, fail_at=("below", lockrange.UPPER)))
+
+
+def test_lock_that_comes_back_fails():
+    def probe(side, offset):
+        return Point(side, offset, offset < 6e6 or 8e6 < offset < 9e6)
+    with pytest.raises(SearchError, match="not monotonic"):
+        lockrange.search(probe)
+
+
+def test_point_for_another_offset_fails():
+    def probe(side, offset):
+        return Point(side, offset + 1e3, offset < 9e6)
+    with pytest.raises(SearchError, match="answered for"):
+        lockrange.search(probe)
+
+
+def test_bad_bounds_fail():
+    probe = fake_probe({"above": 9e6, "below": 9e6})
+    with pytest.raises(SearchError):
+        lockrange.search(probe, lower=15e6, upper=5e6)
+    with pytest.raises(SearchError):
+        lockrange.search(probe, jobs=2)
+
+
+def test_points_are_written_as_they_finish(tmp_path):
+    path = tmp_path / "tt.csv"
+    write = lockrange.point_writer(path, "tt")
+    write(Point("above", 7.5e6, True, 61.25e-9, 41.0, -31.5))
+    write(Point("below", 10e6, False, None, -12.0, -22.25))
+    assert path.read_text().splitlines() == ["tt,above,7.500,1,61.25,-31.50,41.00",
+                                             "tt,below,10.000,0,,-22.25,-12.00"]
+
+
+# AGREEMENT
+
+def test_error_is_model_against_transistors():
+    assert agreement.error_pct(11e6, 10e6) == pytest.approx(10.0)
+    assert agreement.error_pct(8e6, 10e6) == pytest.approx(-20.0)
+    assert agreement.error_pct(10e6, 8e6) == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("model, transistors", [(0.0, 9e6), (9e6, 0.0), (-9e6, 9e6), (math.nan, 9e6),
+                                                (9e6, math.inf), (None, 9e6), ("9e6", 9e6), (True, 9e6)])
+def test_error_rejects_bad_ranges(model, transistors):
+    with pytest.raises(agreement.AgreementError):
+        agreement.error_pct(model, transistors)
+
+
+def stand_ins(monkeypatch, range_hz, seen):
+    blocks = types.ModuleType("fennel.blocks")
+    model = types.ModuleType("fennel.model")
+
+    def parameters(setup, f_lo):
+        seen.append((setup, f_lo))
+        return {"f_lo": f_lo}
+
+    blocks.parameters = parameters
+    model.lock_range = lambda parameters: range_hz
+    for name, module in (("blocks", blocks), ("model", model)):
+        monkeypatch.setitem(__import__("sys").modules, f"fennel.{name}", module)
+        monkeypatch.setattr(fennel, name, module, raising=False)
+
+
+def test_model_range_goes_through_the_block_parameters(monkeypatch):
+    seen = []
+    stand_ins(monkeypatch, 8.7e6, seen)
+    assert agreement.model_range("setup", 2.42e9) == 8.7e6
+    assert seen == [("setup", 2.42e9)]
+
+
+@pytest.mark.parametrize("model_hz, transistor_middle, expected", [(8.7e6, 9.5e6, -8.42), (10.45e6, 9.5e6, 10.0)])
+def test_bench_prints_the_error(monkeypatch, capsys, model_hz, transistor_middle, expected):
+    stand_ins(monkeypatch, model_hz, [])
+    monkeypatch.setattr(spicerun, "from_environment", lambda: "setup")
+    edges = {"above": lockrange.Edge("above", 11e6, 11.2e6),
+             "below": lockrange.Edge("below", transistor_middle - 0.1e6, transistor_middle + 0.1e6)}
+    monkeypatch.setattr(lockrange, "measure_range", lambda setup, f_lo: lockrange.LockRange(edges))
+    assert agreement.main() == 0
+    out = capsys.readouterr().out
+    assert f"error_pct = {expected:.2f}" in out
+    assert f"lock_range_mhz = {transistor_middle / 1e6:.3f}" in out
+    assert "below_low_mhz" in out and "cpu_s = " in out
+
+
+def test_bench_fails_without_the_model(monkeypatch):
+    monkeypatch.setitem(__import__("sys").modules, "fennel.model", None)
+    monkeypatch.setattr(spicerun, "from_environment", lambda: "setup")
+    ran = []
+    monkeypatch.setattr(lockrange, "measure_range", lambda setup, f_lo: ran.append(1))
+    assert agreement.main() == 1
+    assert not ran
+
+
+def test_bench_fails_on_a_failed_search(monkeypatch):
+    stand_ins(monkeypatch, 9e6, [])
+    monkeypatch.setattr(spicerun, "from_environment", lambda: "setup")
+
+    def failed(setup, f_lo):
+        raise SearchError("below 15.000 MHz: ngspice failed")
+    monkeypatch.setattr(lockrange, "measure_range", failed)
+    assert agreement.main() == 1
