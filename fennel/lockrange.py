@@ -4,6 +4,7 @@ import argparse
 import csv
 import math
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -81,9 +82,10 @@ class LockRange:
 def search(probe, sides=tuple(SIDES), lower=LOWER, upper=UPPER, rounds=ROUNDS, jobs=JOBS, report=None):
     """Parallel k-section of each side's lock edge between a known-locked lower and an unlocked upper offset.
 
-    probe(side, offset) returns a Point. Every round shares the jobs between the sides, and the first
-    one spends a job per side on the upper end. A lower end that no point has confirmed is run after
-    the last round, because a side with no locked point says nothing about the lower end.
+    probe(side, offset) returns a Point. Each side has its own share of the jobs and goes on to its
+    next round as soon as its own points are in, because a run near the edge can take twice as long as
+    the others. The first round spends a job per side on the upper end. A lower end that no point has
+    confirmed is run after the last round, because a side with no locked point says nothing about it.
     """
     if not 0 < lower < upper:
         raise SearchError(f"the search needs 0 < lower < upper, not {lower} and {upper}")
@@ -91,46 +93,62 @@ def search(probe, sides=tuple(SIDES), lower=LOWER, upper=UPPER, rounds=ROUNDS, j
     if share < 2 or rounds < 1:
         raise SearchError(f"{jobs} jobs for {len(sides)} sides and {rounds} rounds leave no point inside the bracket")
     edges = {side: Edge(side, lower, upper) for side in sides}
+    guard = threading.Lock()
+    failed = threading.Event()
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for _ in range(rounds):
-            trials = []
-            for edge in edges.values():
-                offsets = [] if edge.high_checked else [edge.high]
-                inside = share - len(offsets)
-                offsets += [edge.low + (edge.high - edge.low) * (k + 1) / (inside + 1) for k in range(inside)]
-                trials += [(edge.side, round(offset, -3)) for offset in offsets]
-            _settle(pool, probe, trials, edges, report)
+    def shown(point):
+        if report:
+            with guard:
+                report(point)
 
-        unchecked = [(edge.side, edge.low) for edge in edges.values() if not edge.low_checked]
-        if unchecked:
-            _settle(pool, probe, unchecked, edges, report)
+    def bisect(edge):
+        try:
+            with ThreadPoolExecutor(max_workers=share) as pool:
+                for _ in range(rounds):
+                    if failed.is_set():
+                        return
+                    offsets = [] if edge.high_checked else [edge.high]
+                    inside = share - len(offsets)
+                    offsets += [edge.low + (edge.high - edge.low) * (k + 1) / (inside + 1) for k in range(inside)]
+                    _settle(pool, probe, edge, [round(offset, -3) for offset in offsets], shown)
+                if not edge.low_checked and not failed.is_set():
+                    _settle(pool, probe, edge, [edge.low], shown)
+        except BaseException:
+            failed.set()
+            raise
+
+    # Stop the other side after its current round once one side fails
+    with ThreadPoolExecutor(max_workers=len(edges)) as pool:
+        futures = [pool.submit(bisect, edge) for edge in edges.values()]
+    errors = [str(future.exception()) for future in futures if isinstance(future.exception(), SearchError)]
+    for future in futures:
+        if future.exception() is not None and not isinstance(future.exception(), SearchError):
+            raise future.exception()
+    if errors:
+        raise SearchError("; ".join(errors))
     return LockRange(edges)
 
 
-def _settle(pool, probe, trials, edges, report):
-    """Run one round's points side by side, then narrow each bracket; any failed run fails the search."""
-    futures = {pool.submit(probe, side, offset): (side, offset) for side, offset in trials}
+def _settle(pool, probe, edge, offsets, report):
+    """Run one round's points of a side together, then narrow its bracket; any failed run fails the search."""
+    futures = {pool.submit(probe, edge.side, offset): offset for offset in offsets}
     failures = []
     for future in as_completed(futures):
-        side, offset = futures[future]
+        offset = futures[future]
         try:
             point = future.result()
         except Exception as error:
-            failures.append(f"{side} {offset / 1e6:.3f} MHz: {error}")
+            failures.append(f"{edge.side} {offset / 1e6:.3f} MHz: {error}")
             continue
-        if (point.side, point.offset) != (side, offset):
-            failures.append(f"{side} {offset / 1e6:.3f} MHz: the run answered for {point.side} "
+        if (point.side, point.offset) != (edge.side, offset):
+            failures.append(f"{edge.side} {offset / 1e6:.3f} MHz: the run answered for {point.side} "
                             f"{point.offset / 1e6:.3f} MHz")
             continue
-        edges[side].points.append(point)
-        if report:
-            report(point)
+        edge.points.append(point)
+        report(point)
     if failures:
         raise SearchError("; ".join(failures))
-
-    for edge in edges.values():
-        _narrow(edge)
+    _narrow(edge)
 
 
 def _narrow(edge):

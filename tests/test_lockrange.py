@@ -1,5 +1,6 @@
 import math
 import threading
+import time
 import types
 
 import pytest
@@ -63,6 +64,40 @@ def test_every_point_is_reported_in_order_of_its_round():
     found = lockrange.search(fake_probe({"above": 9.6e6, "below": 8.1e6}), report=seen.append)
     assert len(seen) == sum(len(edge.points) for edge in found.edges.values())
     assert all(point.locked == (point.offset < {"above": 9.6e6, "below": 8.1e6}[point.side]) for point in seen)
+
+
+def test_no_more_than_four_runs_at_once():
+    active, most = [0], [0]
+    guard = threading.Lock()
+    inner = fake_probe({"above": 9.6e6, "below": 8.1e6})
+
+    def probe(side, offset):
+        with guard:
+            active[0] += 1
+            most[0] = max(most[0], active[0])
+        time.sleep(0.01)
+        with guard:
+            active[0] -= 1
+        return inner(side, offset)
+
+    lockrange.search(probe)
+    assert most[0] == lockrange.JOBS
+
+
+def test_a_slow_side_does_not_hold_the_other_back():
+    moved_on = threading.Event()
+    calls = []
+    inner = fake_probe({"above": 9.6e6, "below": 8.1e6}, calls)
+
+    def probe(side, offset):
+        if side == "above" and len([call for call in calls if call[0] == "above"]) >= 2:
+            moved_on.set()
+        if side == "below" and offset == lockrange.UPPER and not moved_on.wait(5):
+            raise RuntimeError("the above side waited for the below side's first round")
+        return inner(side, offset)
+
+    found = lockrange.search(probe)
+    assert found.edges["below"].middle == pytest.approx(8.1e6, abs=0.15e6)
 
 
 @pytest.mark.parametrize("edge", [4.2e6, 5.0e6])
@@ -188,3 +223,12 @@ def test_bench_fails_on_a_failed_search(monkeypatch):
         raise SearchError("below 15.000 MHz: ngspice failed")
     monkeypatch.setattr(lockrange, "measure_range", failed)
     assert agreement.main() == 1
+
+
+def test_bench_fails_on_a_garbled_model_before_any_run(monkeypatch):
+    stand_ins(monkeypatch, math.nan, [])
+    monkeypatch.setattr(spicerun, "from_environment", lambda: "setup")
+    ran = []
+    monkeypatch.setattr(lockrange, "measure_range", lambda setup, f_lo: ran.append(1))
+    assert agreement.main() == 1
+    assert not ran
