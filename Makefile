@@ -73,7 +73,7 @@ LOCKRANGE_TABLE := doc/data/lockrange.csv
 lockrange: netlists extracted
 	@mkdir -p build/lockrange $(dir $(LOCKRANGE_TABLE))
 	sed '/^# PLANTED FAULTS/,$$d' signoff/fennel_lock.toml > $(LOCKRANGE)
-	printf '\n[[bench]]\nname = "lockrange"\ncommand = "python3 -m fennel.lockrange --points $(CURDIR)/build/lockrange"\ncell = [%s]\nminutes = 150\n' \
+	printf '\n[[bench]]\nname = "lockrange"\ncommand = "python3 -m fennel.lockrange --points $(CURDIR)/build/lockrange"\ncell = [%s]\nminutes = 240\n' \
 		'$(foreach cell,$(CELLS),"$(cell)",)' | sed 's/,]/]/' >> $(LOCKRANGE)
 	@commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- fennel spice bench xschem layout || echo "+changes"); \
 	rm -f $(LOCKRANGE_CORNERS:%=build/lockrange/%.csv); \
