@@ -56,6 +56,7 @@ def by_hand(folder, extracted=False):
 
     With extracted set, the drawn cells come from build/extracted as the macro's benches take them.
     """
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     if not library.exists():
