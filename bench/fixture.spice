@@ -44,4 +44,7 @@ xmixer_qn 0 lo_qn 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=5 ad=1.74 as=1.74 p
 * the pair on at tt, 5.4 times 4kTG of the tank's own losses, which over the 10 GHz band of a 50 ps
 * sample is 1.24 uA rms. Each new sample is a breakpoint, and 20 ps samples cost a quarter of the
 * run time for no difference at 2.4 GHz, where the hold's sinc is down by 0.2 dB.
-ikick xdut.tank_p xdut.tank_n dc 0 trrandom(2 50p 0 1.24u 0)
+* The samples fall on a grid of t_ref/58, half a sample away from the reference's edges. A sample
+* within femtoseconds of a reference edge stalled ngspice's step control for good.
+.param t_kick = {t_ref/58}
+ikick xdut.tank_p xdut.tank_n dc 0 trrandom(2 {t_kick} {t_kick/2} 1.24u 0)
