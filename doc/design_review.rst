@@ -102,6 +102,11 @@ The first cut (every leaf cell as a schematic, every row met at tt, ss_cold and 
      - the row reads optimistic
      - Lock also needs the I output's amplitude, averaged over each reference period, within 10% of its mean over the last 50 ns. ``make relock`` switches inj_en onto the running oscillator with the reference delayed by k/8 of an LO period.
      - ``tests/test_measure.py`` (amplitude settling after the phase, ±12% ripple per cycle), ``make relock`` (recorded in the README)
+   * - F6
+     - The LO buffers got about 0.13 V per side from the polyphase and did not limit, so the LO outputs swung 0.83 (tt), 0.89 (ss_cold) and 0.60 V (ff_hot) peak-to-peak on the extracted core, against the 1 V that the mixer switches need.
+     - mixer switches underdriven
+     - Each LO buffer has a pre-amplifier (gain about 2.5) ahead of a limiting output pair, at 0.56 mA more supply current at tt. The tank's load is unchanged.
+     - ``lock`` prints lo_swing_v and iq_ratio at every corner, ``bench/unit/lo_chain.sp`` at the crossings (doc/notes/lo_chain_swing.md)
    * - F7
      - The one-sided lock range was above 7 to 10 MHz. At ff_hot the first cut still locked with the tank 13.5 MHz above and 9.8 MHz below the harmonic, and the spur grew with the residual to -25.8 dBc two codes off the trim's choice.
      - margin on spur_ref

@@ -181,11 +181,11 @@ def prober(setup, code, f_free, record=RECORD):
     return probe
 
 
-def measure_range(setup, f_lo, report=None):
+def measure_range(setup, f_lo, report=None, rounds=ROUNDS):
     """Trim, print the trim as the tester logs it, then bisect both sides."""
     result = trim.trim(setup, f_lo)
     trim.report(result)
-    return range_at_code(setup, result.code, result.f_free, report=report)
+    return range_at_code(setup, result.code, result.f_free, rounds=rounds, report=report)
 
 
 def range_at_code(setup, code, f_free, rounds=ROUNDS, report=None):
@@ -218,11 +218,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fennel.lockrange", description=__doc__)
     parser.add_argument("--points", type=Path, help="folder for a CORNER.csv of every point")
     parser.add_argument("--extracted", action="store_true", help="the drawn core as extracted, when run by hand")
+    parser.add_argument("--rounds", type=int, default=ROUNDS, help=f"rounds of the search (default {ROUNDS})")
     arguments = parser.parse_args(argv)
     try:
         setup = spicerun.from_environment(extracted=arguments.extracted)
         writer = point_writer(arguments.points / f"{setup.corner}.csv", setup.corner) if arguments.points else None
-        found = measure_range(setup, trim.lo_frequency(), writer)
+        found = measure_range(setup, trim.lo_frequency(), writer, arguments.rounds)
     except (SearchError, *lock.ERRORS) as error:
         print(f"lockrange: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ ibias ─> bias ─ ntail, ninj, nbuf, ndelay (one branch each) ─> ilo_core, t
 en ────> tail switches in ilo_core and the buffers              tank_inductor (lumped, centre tap to vdd)
 ```
 
-The pulse slimmer makes one pulse of about T/14 per reference period, which peaks its seventh harmonic. The pulse drives a bias-defined NMOS current injector, through a cascode, on one tank node of an NMOS cross-coupled LC oscillator (nfet_01v8_lvt pair, long-channel tail, 4 nH centre-tapped inductor with a Q of 10, short-channel thick-oxide fixed capacitors). A resistively loaded buffer drives a single RC-CR polyphase stage, and two resistively loaded LO buffers drive the mixer switch gates. There is no feedback amplifier and no logic in the macro. Enable, injection enable and the trim code are static pins. Oscillator start-up is shown by the startup and core_startup rows.
+The pulse slimmer makes one pulse of about T/14 per reference period, which peaks its seventh harmonic. The pulse drives a bias-defined NMOS current injector, through a cascode, on one tank node of an NMOS cross-coupled LC oscillator (nfet_01v8_lvt pair, long-channel tail, 4 nH centre-tapped inductor with a Q of 10, short-channel thick-oxide fixed capacitors). A resistively loaded buffer drives a single RC-CR polyphase stage, and two LO buffers, each a resistively loaded pre-amplifier ahead of a limiting output pair, drive the mixer switch gates. There is no feedback amplifier and no logic in the macro. Enable, injection enable and the trim code are static pins. Oscillator start-up is shown by the startup and core_startup rows.
 
 The oscillator core is drawn and every bench of the macro runs it as extracted. The trim bank is drawn too, and passes DRC, LVS and its own row, but the macro still takes its schematic (see Drawn cells).
 
