@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from . import measure, rawfile, spicerun
 
 T_ENABLE = 5e-9
-RECORD = 300e-9
+RECORD = 400e-9
 SPUR_PERIODS = 32
 OUTPUTS = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"]
 TANK = ["v(xdut.tank_p)", "v(xdut.tank_n)"]

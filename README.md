@@ -149,7 +149,10 @@ make lock       # trim and a locked transient at tt on the extracted core: code,
 make test       # pytest, then signoff run on every configuration in signoff/, side by side
 make relock     # inj_en switched onto the running oscillator, 16 starting phases at tt (outside CI)
 make offcode    # locks at the trimmed code +-1 and +-2 at ff_hot and ss_cold (outside CI)
+make lockrange  # bisection of the lock range above and below at tt, ss_cold and ff_hot (outside CI)
 make plots      # the layout pictures in doc/
+make datasheet-data LABEL='the CI run of commit ...'   # figures for the datasheet from a sign-off run folder
+make datasheet-plots                                     # the datasheet's plots (needs doc/requirements.txt)
 ```
 
 `make netlists` writes the schematics' netlists into `build/xschem`, `make layout` the GDS into `build/layout`, and `make extracted` the extracted netlists into `build/extracted`. `make sim BENCH=tune CORNER=ss_cold` runs one bench at one corner through signoff.
@@ -174,10 +177,10 @@ make plots      # the layout pictures in doc/
 | `spice/` | the top level `fennel_lock.spice` with the estimated wire loads of the routes between cells, and the lumped `tank_inductor.spice` |
 | `layout/` | the Magic Tcl scripts of ilo_core and trim_bank, and the reduction of extracted netlists |
 | `bench/` | the deck benches (pulse, tune, tune_tran, core_startup, bank), the fixture and .ac sweep they share with the command benches, and block decks in `bench/unit/` that run directly in ngspice, outside CI |
-| `fennel/` | the production trim, the measurements, the command benches quad, lock, detune and temp_hold, and the relock and offcode runs |
+| `fennel/` | the production trim, the measurements, the Adler model (`model.py`) with its block runs (`blocks.py`), the command benches quad, lock, detune, temp_hold, model and agreement, and the relock, offcode and lockrange runs |
 | `tests/` | pytest for `fennel/` and the netlist reduction, and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the three configurations and the pending list |
-| `doc/` | the design review table, notes on design failures, and the layout pictures with their generator |
+| `doc/` | the datasheet with its plots, their generators and the figures they read (`doc/data/`), the design review table, notes on design failures, and the layout pictures with their generator |
 
 ## Benches
 

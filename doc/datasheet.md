@@ -31,4 +31,12 @@ ROWS
 
 Each plot names the run that made it. They are drawn by `doc/plots.py` from the figures in `doc/data/`, which `doc/collect_data.py` copies out of a sign-off run folder (`make datasheet-data`, then `make datasheet-plots`), and from `doc/data/lockrange.csv`, which `make lockrange` writes.
 
-PLOTS
+| Plot | What it shows |
+|---|---|
+| ![tuning](tuning.png) | Free-running frequency over the 64 codes at the three corners, by .ac (line) and by the trim's transients (dots) |
+| ![lock](lock_transient.png) | Lock at 2.42 GHz at tt: the I output's phase against the seventh harmonic and its cycle peak, each averaged over a reference period |
+| ![spectrum](lo_spectrum.png) | The I output's spectrum near the carrier, locked at 2.42 GHz at tt, with the reference spurs at ±345.7 MHz |
+| ![phase noise](phase_noise.png) | Locked phase noise at tt by the model, an estimate from .noise |
+| ![quadrature](quad_error.png) | Quadrature error of the 30 mismatch samples at each corner |
+| ![spur](spur_residual.png) | Reference spur against the detuning of the harmonic from the free-running frequency, from the lock-range bisection |
+| ![core](ilo_core.png) ![bank](trim_bank.png) | The drawn oscillator core and trim bank |
