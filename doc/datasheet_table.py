@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import math
 import re
 import sys
 import tomllib
@@ -31,9 +30,8 @@ def worst_text(spec, values):
     if not values:
         return ""
     if spec.get("samples"):
-        mean = sum(values) / len(values)
-        sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1)) if len(values) > 1 else 0.0
-        return f"{mean - 3 * sigma:.3g} to {mean + 3 * sigma:.3g} ({len(values)} samples)"
+        # signoff reports a sampled row by its statistic's two ends
+        return f"{min(values):.3g} to {max(values):.3g}"
     if "max" in spec and "min" not in spec:
         return f"{max(values):.4g}"
     if "min" in spec and "max" not in spec:
@@ -69,6 +67,8 @@ def table(limits, values_csv):
              "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for spec in specs:
         name = spec["name"] + (", stretch" if spec.get("stretch") else "")
+        if spec.get("samples"):
+            name += f", mean ± 3σ of {spec['samples']} samples"
         cells = [worst_text(spec, found.get((spec["name"], corner), [])) for corner in CORNERS]
         lines.append(f"| {name} | {spec.get('unit', '')} | {limit_text(spec)} | " + " | ".join(cells)
                      + f" | {view(spec)} |")

@@ -107,7 +107,7 @@ def spectrum(out):
 def phase_noise(out):
     rows, source = read("phase_noise_tt.csv")
     offsets = column(rows, "offset_hz")
-    fig, axes = figure("Locked phase noise at 2.42 GHz, tt (model, estimate from .noise)", source)
+    fig, axes = figure("Locked phase noise at 2.42 GHz, tt (model, .noise estimate)", source)
     for key, label in (("reference_x7_dbc", "reference + 20 log 7"), ("free_dbc", "free-running"),
                        ("locked_dbc", "locked")):
         axes.semilogx(offsets, column(rows, key), label=label)
