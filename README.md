@@ -16,47 +16,71 @@ The oscillator core is drawn and every bench of the macro runs it as extracted. 
 
 ## Results
 
-The figures below are from the CI run of commit 11d6212 (`.ci/run` on a clean clone, 8 cores, on a machine that was also running the re-lock and off-code records for its first 45 minutes), unless a row says otherwise. That run failed at one place: the detune bench at ff_hot was stopped when its first locked transient passed a 30-minute wall-clock limit in our own simulation wrapper, so detune_above and detune_below were not measured at ff_hot. The limit was removed in commit 5aa2b70, and the bench's own 75 minutes now bound the run, but the whole of CI has not been run again since. The ff_hot detune figures in the table come from `signoff sim signoff/fennel_lock.toml detune` on the schematic core with the same injection (the fixed capacitor of 48 fingers, before the core was drawn). Every bench of the macro ran the oscillator core as extracted from its layout (with its parallel fingers merged), the trim bank and the other cells as schematics, with junction areas and the estimated wire loads of the routes between cells in `spice/fennel_lock.spice`. quad_error is one run per sample of the same netlist.
+The figures below are from the CI run of commit 7bb052f (`.ci/run` on a clean clone, 8 cores), unless a row says otherwise. Every bench of the macro ran the oscillator core as extracted from its layout (with its parallel fingers merged), and the trim bank and the other cells as schematics, with junction areas and the estimated wire loads of the routes between cells in `spice/fennel_lock.spice`. The model rows take their parameters from block runs on the same netlists. quad_error is one run per sample of the same netlist.
+
+That run ended in SIGNOFF PASS for ilo_core and trim_bank and in SIGNOFF FAIL for fennel_lock, on one item: detune at ss_cold printed no lock time 5 MHz below the free-running frequency. Its locked runs recorded 300 ns, and the phase was still settling by 1.09 degrees over the last 200 ns, against the lock rule's 1 degree (doc/notes/lock_record_length.md). The locked runs record 400 ns again since commit 4bb1da3, as in the CI run of commit 11d6212, and the ss_cold figure in the table comes from that locked run repeated alone with 400 ns, with the CI run's ss_cold header, netlist, code 20 and free-running frequency (locked in 54.5 ns, drift -0.07 degrees over the last 200 ns, commit 4bb1da3). The whole of CI has not been run again on commit 4bb1da3. Both planted faults of the macro were caught in the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | pulse_width (T) | 0.05 to 0.10 | 0.0678 | 0.0744 | 0.0745 | met |
 | tune_top (GHz) | at least 2.52 | 2.5335 | 2.5331 | 2.5325 | met |
 | tune_bottom (GHz) | at most 2.33 | 2.2411 | 2.1871 | 2.2897 | met |
-| tune_step (MHz) | at most 8 | 5.82 | 7.04 | 4.76 | met |
-| tune_monotonic (MHz) | at least 0 | 3.71 | 4.26 | 3.16 | met |
-| tune_tran_top (GHz) | at least 2.52 | 2.5513 | 2.5557 | 2.5419 | met |
-| tune_tran_bottom (GHz) | at most 2.33 | 2.2518 | 2.1982 | 2.2974 | met |
-| startup (ns) | at most 100 | 9.8 | 10.9 | 11.3 | met |
-| quad_error (deg), mean ±3σ of 30 samples | -5 to 5 | -3.46 to -0.79 | -3.43 to -0.54 | -3.16 to -0.74 | met |
-| lock_2g42 (ns) | at most 200 | 44.9 | 46.6 | 47.7 | met |
-| lock_2g36 (ns) | at most 200, tt only | 39.7 | | | met |
-| lock_2g484 (ns) | at most 200, tt only | 48.8 | | | met |
-| detune_above (ns) | at most 200 | 47.7 | 33.3 | 47.6 (schematic core) | met at tt and ss_cold, not measured at ff_hot in the CI run |
-| detune_below (ns) | at most 200 | 48.7 | 54.9 | 46.1 (schematic core) | met at tt and ss_cold, not measured at ff_hot in the CI run |
-| spur_ref (dBc) | at most -26 | -38.2 | -36.2 | -33.1 | met |
-| supply_current (mA) | at most 7.5, tt only | 6.32 | | | met |
-| model_agreement (%) | -20 to 20, tt only | | | | pending: no model yet |
-| model_lock_range (MHz) | at least 5 | | | | pending: no model yet |
-| temp_hold (ns), stretch | at most 200, tt only | 50.7 | | | met |
-| phase_noise_1m (dB), stretch | at most 3 | | | | not measured: no model yet |
-| trim_yield (%), stretch | printed | | | | not measured: no model yet |
+| tune_step (MHz) | at most 8 | 5.82 | 7.03 | 4.75 | met |
+| tune_monotonic (MHz) | at least 0 | 3.71 | 4.25 | 3.17 | met |
+| tune_tran_top (GHz) | at least 2.52 | 2.551 | 2.556 | 2.542 | met |
+| tune_tran_bottom (GHz) | at most 2.33 | 2.252 | 2.198 | 2.297 | met |
+| startup (ns) | at most 100 | 9.0 | 9.3 | 9.7 | met |
+| quad_error (deg), mean ±3σ of 30 samples | -5 to 5 | -2.96 to -0.25 | -2.33 to 1.37 | -2.50 to -0.60 | met |
+| lock_2g42 (ns) | at most 200 | 42.0 | 45.8 | 44.8 | met |
+| lock_2g36 (ns) | at most 200, tt only | 36.8 | | | met |
+| lock_2g484 (ns) | at most 200, tt only | 46.4 | | | met |
+| detune_above (ns) | at most 200 | 44.8 | 24.7 | 53.4 | met |
+| detune_below (ns) | at most 200 | 45.8 | 54.5 (repeated, 400 ns) | 46.5 | met at tt and ff_hot in the CI run, at ss_cold in the repeat |
+| spur_ref (dBc) | at most -26 | -50.3 | -38.1 | -41.8 | met |
+| supply_current (mA) | at most 7.5, tt only | 6.88 | | | met |
+| model_agreement (%) | -20 to 20, tt only | +4.98 | | | met |
+| model_lock_range (MHz) | at least 5 | 11.37 | 8.12 | 12.55 | met |
+| temp_hold (ns), stretch | at most 200, tt only | 47.8 | | | met |
+| phase_noise_1m (dB), stretch | at most 3 | 6.4 | 7.4 | 6.7 | missed (see Adler model) |
+| trim_yield (%), stretch | printed | 100 | 100 | 100 | printed |
 
-The lock times now count the amplitude too, averaged over each reference period, and injection is on from the start of each run. A lock onto the running oscillator is recorded under Re-lock below. The same run printed these figures, which the plan budgets but the specification does not hold:
+The lock times count the amplitude too, averaged over each reference period, and injection is on from the start of each run. The same run printed these figures, which the plan budgets but the specification does not hold:
 
 | Figure | Plan's budget | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trim code at 2.42 GHz, residual (MHz) | residual at most 3.9 | 25, -1.73 | 20, +2.83 | 29, -0.20 |
-| one-sided lock range by the detuned phases (MHz) | 7 to 10 | 9.63 | 7.27 | 9.73 (schematic core) |
-| LO swing, smallest of the four outputs (V peak-to-peak) | at least 1 | 0.83 | 0.89 | 0.60 |
+| trim code at 2.42 GHz, residual (MHz) | residual at most 3.9 | 25, -1.75 | 20, +2.81 | 29, -0.25 |
+| one-sided lock range by the detuned phases (MHz) | 7 to 10 | 9.60 | 7.24 (with the repeat's below phase) | 10.91 |
+| LO swing, smallest of the four outputs (V peak-to-peak) | at least 1 | 1.37 | 1.28 | 1.28 |
+| I over Q amplitude | | 0.999 | 0.990 | 1.055 |
 | largest tank-node voltage, locked (V) | thick-oxide and cascoded parts only | 2.45 | 2.21 | 2.69 |
-| supply current (mA) | 6.4 at tt | 6.32 | 5.69 | 6.83 |
+| supply current (mA) | 6.4 at tt | 6.88 | 6.01 | 7.58 |
 | off bank's conductance at code 0 (µS) | under 80 | 71.5 | 71.0 | 72.8 |
 | largest gate voltage of the bank's 1.8 V devices (V) | at most 1.98 | 1.81 | 1.63 | 1.98 |
 | bias settling after a 1 ns supply step (ns) | at most 10 at ss_cold | 94 | 55 | 105 |
-| quadrature error, mean of 30 samples (deg) | at most 1 | -2.13 | -1.99 | -1.95 |
+| quadrature error, mean of 30 samples (deg) | at most 1 | -1.61 | -0.48 | -1.55 |
 
-The tank peaks at 2.69 V at ff_hot. Only the thick-oxide fixed capacitors, the pair's drains and the injector cascodes' drains see it, and bench/unit/injector.sp reads at most 1.96 V across any 1.8 V oxide of the core there (doc/notes/injector_oxide.md). The mean quadrature error doubled against the first cut (-1.03 degrees at tt), with the larger tank swing of the lossless fixed capacitor and the MIM vcm bypass. The slimmer fault (the delay capacitor doubled) was caught by pulse_width in the same run, and the layout fault by LVS of the drawn bank.
+The two-stage LO buffer (design review F6, doc/notes/lo_chain_swing.md) brought every LO output above 1 V peak-to-peak and lowered the mean quadrature error, for 0.56 mA more at tt. At ff_hot the macro draws 7.58 mA, which the specification does not limit. The tank peaks at 2.69 V at ff_hot, where only the thick-oxide fixed capacitors, the pair's drains and the injector cascodes' drains see it, and bench/unit/injector.sp reads at most 1.96 V across any 1.8 V oxide of the core (doc/notes/injector_oxide.md).
+
+## Adler model
+
+`fennel/model.py` is first-order Adler locking, and `fennel/blocks.py` takes its parameters from block runs at the corner that signoff hands the `model` bench (doc/notes/adler_model.md has the method). The one-sided lock range is f0/(2Q) times the injected seventh-harmonic current over (4/π) times the tail current. Q comes from an .ac of the tank with the pair's tail held off, the injected harmonic from a transient of the reference, bias cell, slimmer and injector into a tank held at vdd, and the tail current from a free-running transient, all at the code whose .ac resonance lies nearest 2.42 GHz. The locked phase noise is an estimate from .noise.
+
+Figures from the CI run of commit 7bb052f (model, parameters from the extracted core):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code, f0 by .ac (GHz) | 22, 2.4180 | 17, 2.4230 | 27, 2.4188 |
+| loaded Q | 9.34 | 9.30 | 9.42 |
+| injected seventh harmonic (µA) | 223.1 | 149.8 | 258.3 |
+| injector peak (mA) | 3.33 | 2.08 | 3.85 |
+| tail current (mA) | 1.994 | 1.887 | 2.076 |
+| one-sided lock range (MHz), model_lock_range | 11.37 | 8.12 | 12.55 |
+| one-sided lock range from detune's locked phases, transistors (MHz) | 9.60 | 7.24 | 10.91 |
+| locked phase noise at 1 MHz (dBc/Hz) | -121.7 | -120.7 | -121.4 |
+| pn_excess (dB), stretch row at most 3 | 6.4 | 7.4 | 6.7 |
+| trim yield (%) | 100 | 100 | 100 |
+
+The injector peaks at 3.3 mA at tt, not the 1.26 mA of its mirror ratio, because each pulse kicks ninj through the source's overlap and wiring. The model reads the range above the transistors: by 5% against the bisection at tt (model_agreement), and by 12 to 18% against the estimate from detune's locked phases, which reads low against the bisection too (9.60 against 10.83 MHz at tt). About half of that is first-order Adler against a single injected tone, and the rest is the sixth and eighth harmonics that the pulse also injects. No factor is fitted. The locked phase noise misses the stretch row by 3.4 to 4.4 dB because the slimmer's ramp current carries flicker noise at 1 MHz, which moves the pulse centre. The planted fault (the injector source at a quarter of its multiplier, in the layout and the schematic together) drops the model's range to 2.0 to 2.9 MHz and is caught by model_lock_range.
 
 ## Drawn cells
 
@@ -64,10 +88,10 @@ The oscillator core and the trim bank are drawn by short Magic Tcl scripts in `l
 
 | Cell | Area (µm²) | Matching | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| ilo_core | 11,674 | pair, fixed capacitors, injector and dummy mirrored about the tank axis; the two tank nodes load within 0.1 fF of each other | core_startup (ns, at most 100) | 8.79 | 8.98 | 9.48 |
+| ilo_core | 11,674 | pair, fixed capacitors, injector and dummy mirrored about the tank axis; the two tank nodes load within 0.1 fF of each other | core_startup (ns, at most 100) | 7.88 | 8.06 | 8.16 |
 | trim_bank | 19,858 | 10 × 18 unit MIMs, a ring of dummies, each bit common-centroid about the centre of its half | bank_monotonic (fF, at least 0, smallest of 30 samples) | 2.34 | 3.04 | 1.77 |
 
-The figures are from the extracted cells. core_startup and the tt samples of bank_monotonic come from the CI run of commit 11d6212, in which both configurations ended in SIGNOFF PASS. `signoff run` takes the row's 30 mismatch samples at tt only, so the ss_cold and ff_hot figures of bank_monotonic come from `signoff sim signoff/trim_bank.toml bank --corner C --samples 30` on the same layout. Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match in LVS. The planted layout fault (a bit-5 unit wired to bit 4's switch node) is caught by LVS. Pictures: `doc/ilo_core.png` and `doc/trim_bank.png`, rendered from the GDS by `make plots` (`doc/render_layout.py`).
+The figures are from the extracted cells. core_startup and the tt samples of bank_monotonic come from the CI run of commit 7bb052f, in which both configurations ended in SIGNOFF PASS. core_startup now runs with the noise kick sized from the model bench's .noise (1.24 µA rms), which starts the core about 1 ns sooner than the 0.52 µA of the CI run of commit 11d6212. `signoff run` takes the row's 30 mismatch samples at tt only, so the ss_cold and ff_hot figures of bank_monotonic come from `signoff sim signoff/trim_bank.toml bank --corner C --samples 30` on the same layout. Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match in LVS. The planted layout fault (a bit-5 unit wired to bit 4's switch node) is caught by LVS. Pictures: `doc/ilo_core.png` and `doc/trim_bank.png`, rendered from the GDS by `make plots` (`doc/render_layout.py`).
 
 The macro's benches run the extracted core. The extracted bank is not in the macro yet: its wiring loads every switch node with a fixed part, so the low bits lose more of their weight than the high bits, and the extracted bank alone steps between 2.35 and 13.0 fF from code to code at tt against 4.08 to 4.96 fF on the schematic (`doc/notes/trim_bank_layout.md`). The macro takes the bank's schematic until it is redrawn, and `signoff/pending` says so.
 
@@ -79,7 +103,7 @@ Both runs are outside CI, on the extracted core with the bank's schematic.
 
 `make relock` enables the free-running macro at 5 ns with injection off, switches inj_en on at 100 ns, and records 420 ns after it. The reference is delayed by k/8 of an LO period (k = 0 to 7), with the seventh harmonic 5 MHz above and 5 MHz below the free-running frequency at the code that the trim chooses at tt (code 25, 2.41827 GHz). A run that prints no lock time counts as unlocked. The starting phase is the I output's phase against the harmonic at inj_en, less its locked phase.
 
-Only three of the sixteen runs finished. Three others were stopped by a 30-minute wall-clock limit in our own simulation wrapper on a machine loaded by the CI run, and the rest were ended by hand because they could not finish within that limit (doc/notes/wrapper_time_out.md). Six more were run after the limit was removed at commit 32cd1e4, on the same circuit; two of them had finished when this record was written. The run of commit 7601b08 (trim at tt: code 25, residual -1.73 MHz) gave:
+These runs predate the fix of `doc/notes/breakpoint_stall.md`. A rerun of all sixteen was started on commit 7c94ba1 and stopped when its run at k = 0 above stalled at 76.6 ns, which is how the stall was found. It has not been run again since the fix. Of the earlier runs, only three of the sixteen finished. Three others were stopped by a 30-minute wall-clock limit in our own simulation wrapper on a machine loaded by the CI run, and the rest were ended by hand because they could not finish within that limit (doc/notes/wrapper_time_out.md). Six more were run after the limit was removed at commit 32cd1e4, on the same circuit; two of them had finished when this record was written. The run of commit 7601b08 (trim at tt: code 25, residual -1.73 MHz) gave:
 
 | Harmonic | k | Starting phase (deg) | Lock time after inj_en (ns) |
 |---|---|---|---|
@@ -119,7 +143,7 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 | ss, 1.62 V, -40 C, res and cap low | 0.0772 | -2.41 | 2.5754 / **2.3337** | 4.71 | **2.3432** | 8.1 | 83 | 0.51 |
 | ff, 1.98 V, 105 C, res and cap high | 0.0717 | -1.28 | 2.5490 / 2.1851 | 7.46 | 2.1885 | 12.7 | 115 | 0.67 |
 
-What failed: with slow transistors and low capacitors, code 63 stayed above 2.33 GHz (tune_bottom 2.3337 GHz by .ac and tune_tran_bottom 2.3432 GHz by transient). On the first cut, tune_tran_bottom had also read 2.3307 GHz at ff, 1.62 V, 105 C, which the repaired core already met. Every other row held at every crossing. LO swing and bias settling miss the plan's budgets there as they do at the locked corners (signoff/pending). The bank's largest gate voltage read 2.20 V at ff, 1.98 V, -40 C, while the fixture still threw the tank at the first step (doc/notes/enable_operating_point.md); that crossing was not run again.
+What failed: with slow transistors and low capacitors, code 63 stayed above 2.33 GHz (tune_bottom 2.3337 GHz by .ac and tune_tran_bottom 2.3432 GHz by transient). On the first cut, tune_tran_bottom had also read 2.3307 GHz at ff, 1.62 V, 105 C, which the repaired core already met. Every other row held at every crossing. Bias settling misses the plan's budget there as it does at the locked corners (signoff/pending). The LO swing column is from the single-stage LO buffer of that time. With the two-stage buffer, bench/unit/lo_chain.sp reads 1.14, 1.35, 1.05, 1.26 and 1.32 V at these five crossings in the order of the table (schematic, doc/notes/lo_chain_swing.md). The bank's largest gate voltage read 2.20 V at ff, 1.98 V, -40 C, while the fixture still threw the tank at the first step (doc/notes/enable_operating_point.md); that crossing was not run again.
 
 The fix is the fixed capacitor's retune for the drawn core, which put the band about 1% lower. On the extracted core (`signoff sim` of tune, schematic bank, `--samples 0`):
 
@@ -184,24 +208,26 @@ make datasheet-plots                                     # the datasheet's plots
 
 ## Benches
 
-Each command bench writes its own decks around the header and netlist that signoff hands it, runs one ngspice process at a time with one thread, and prints its CPU time as `cpu_s`.
+Each command bench writes its own decks around the header and netlist that signoff hands it, runs one ngspice process at a time with one thread, except agreement, which runs four, and prints its CPU time as `cpu_s`.
 
-The times are from the CI run of commit 11d6212, on a machine that was loaded by other runs for its first 45 minutes, so they are upper bounds. For the command benches they are the `cpu_s` lines summed over corners and samples. For the decks, which print no CPU time, they are the wall time of one corner's run, from its files. After that run the .ac search of tune and quad went from 1201 to 121 points, which read the same tuning to within 3 kHz in a quarter of the time.
+The times are from the CI run of commit 7bb052f, with locked runs of 300 ns (400 ns since). For the command benches they are the `cpu_s` lines summed over corners and samples. For the decks, which print no CPU time, they are the wall time of one corner's run, from its files.
 
 | Bench | Kind | Rows | Runs | Time |
 |---|---|---|---|---|
-| pulse | deck, whole macro | pulse_width | 25 ns transient | 107 s wall a corner |
-| tune | deck, whole macro | tune_top, tune_bottom, tune_step, tune_monotonic | .ac at all 64 codes, and the off bank at code 0 | 150 s wall a corner |
-| tune_tran | deck, whole macro, injection off | tune_tran_top, tune_tran_bottom, startup | two 150 ns transients, and a supply step of a second bias cell | 26 min wall a corner |
-| quad | command, whole macro free-running at the code nearest 2.42 GHz by .ac | quad_error | .ac sweep and a 40 ns transient, 30 samples at each corner | 145 CPU-min |
-| lock | command | lock_2g42, lock_2g36, lock_2g484, spur_ref, supply_current | trim (6 to 8 runs of 100 ns), then a 400 ns locked transient | 140 CPU-min |
-| detune | command | detune_above, detune_below | trim, then locks at f_free ± 5 MHz | 73 CPU-min at tt and ss_cold (ff_hot stopped, see Results) |
-| temp_hold | command | temp_hold (stretch) | trim at 27 C, locks at 0 and 85 C | 33 CPU-min |
-| core | deck, drawn core alone (signoff/ilo_core.toml) | core_startup | two transients (codes 0 and 63) | 162 s wall, three corners side by side |
-| bank | deck, drawn bank alone (signoff/trim_bank.toml) | bank_monotonic | .ac at 2.42 GHz over 64 codes, 30 samples | 142 s wall, 30 samples |
+| pulse | deck, whole macro | pulse_width | 25 ns transient | under 1 min wall a corner |
+| tune | deck, whole macro | tune_top, tune_bottom, tune_step, tune_monotonic | .ac at all 64 codes, and the off bank at code 0 | under 1 min wall a corner |
+| tune_tran | deck, whole macro, injection off | tune_tran_top, tune_tran_bottom, startup | two 150 ns transients, and a supply step of a second bias cell | 11 min wall a corner |
+| quad | command, whole macro free-running at the code nearest 2.42 GHz by .ac | quad_error | .ac sweep and a 40 ns transient with a 4 ps step, 30 samples at each corner | 53 CPU-min |
+| lock | command | lock_2g42, lock_2g36, lock_2g484, spur_ref, supply_current | trim (seven runs of 100 ns), a locked transient, and the .ac sweep for the datasheet | 100 CPU-min |
+| detune | command | detune_above, detune_below | trim, then locks at f_free ± 5 MHz | 81 CPU-min |
+| temp_hold | command | temp_hold (stretch) | trim at 27 C, locks at 0 and 85 C | 25 CPU-min |
+| model | command, block runs and the Adler model | model_lock_range, phase_noise_1m, trim_yield | .ac sweep, .ac of the tank, a free-running and an injection transient, two .noise runs | 6 CPU-min |
+| agreement | command, four ngspice at a time | model_agreement | the model's block runs, then three rounds of 500 ns locks above and below at the model's code | 125 CPU-min, 29 min wall |
+| core | deck, drawn core alone (signoff/ilo_core.toml) | core_startup | two transients (codes 0 and 63) | under 2 min wall a corner |
+| bank | deck, drawn bank alone (signoff/trim_bank.toml) | bank_monotonic | .ac at 2.42 GHz over 64 codes, 30 samples | under 1 min wall a sample |
 
-The whole run took about 109 minutes of wall time, against the 60 minutes we allow it, with the machine shared for its first 45 minutes and the .ac grid still fine, so its time on a quiet machine is not known yet (signoff/pending). The three configurations run side by side. Every transient that is measured for frequency or phase runs with a 2 ps largest step (see `doc/notes/timestep_phase_error.md`).
+The fennel_lock configuration's spec check took 67.5 minutes of wall time (4050 s), and `make test` about 71 minutes, against the 60 we allow (signoff/pending). The three configurations run side by side. In that run signoff started pulse, tune, tune_tran and the 90 quad samples first, then the eight lock and detune runs, and agreement, model and temp_hold only as slots came free, about 40 minutes in. The machine was shared with one lock-range search (four ngspice runs) for the last 23 minutes. Every transient that is measured for frequency or phase runs with a 2 ps largest step (`doc/notes/timestep_phase_error.md`), and `doc/notes/bench_run_time.md` says what was cut since the CI run of commit 11d6212.
 
 ## Open items
 
-Everything not yet met or built is listed in `signoff/pending`, which CI prints. The Adler model with its rows and fault, the datasheet, the drawn bank in the macro and the plan's budgets for bias settling, LO swing and mean quadrature error are open.
+Everything not yet met or built is listed in `signoff/pending`, which CI prints: the drawn bank in the macro, the CI time, the re-lock, off-code and lock-range records, the plan's budgets for bias settling and mean quadrature error, the bank's oxide at one crossing, and the phase-noise stretch row.

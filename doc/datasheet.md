@@ -25,7 +25,31 @@ Fennel-lock is a quadrature LO generator hard macro for the 2.36 to 2.484 GHz ba
 
 ## Figures
 
-ROWS
+Every row of the specification, with the worst value at each corner, from the CI run of commit 7bb052f (table written by `doc/datasheet_table.py` from that run's spec/values.csv). That run's locked transients recorded 300 ns, and detune at ss_cold printed no lock time below the free-running frequency, so detune_below comes from the same run's logs at tt and ff_hot, and at ss_cold from the locked run repeated alone with 400 ns, as the benches now record (README, Results). A stretch row gates nothing.
+
+| Row | Unit | Limit | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|---|---|
+| pulse_width | T | 0.05 to 0.1 | 0.06782 | 0.07443 | 0.07452 | transistors, extracted core, other cells from their schematics |
+| tune_top | GHz | at least 2.52 | 2.534 | 2.533 | 2.532 | transistors, extracted core, other cells from their schematics |
+| tune_bottom | GHz | at most 2.33 | 2.241 | 2.187 | 2.29 | transistors, extracted core, other cells from their schematics |
+| tune_step | MHz | at most 8 | 5.824 | 7.033 | 4.754 | transistors, extracted core, other cells from their schematics |
+| tune_monotonic | MHz | at least 0 | 3.711 | 4.254 | 3.166 | transistors, extracted core, other cells from their schematics |
+| tune_tran_top | GHz | at least 2.52 | 2.551 | 2.556 | 2.542 | transistors, extracted core, other cells from their schematics |
+| tune_tran_bottom | GHz | at most 2.33 | 2.252 | 2.198 | 2.297 | transistors, extracted core, other cells from their schematics |
+| startup | ns | at most 100 | 9.044 | 9.273 | 9.714 | transistors, extracted core, other cells from their schematics |
+| quad_error, mean ± 3σ of 30 samples | deg | -5 to 5 | -2.96 to -0.247 | -2.33 to 1.37 | -2.5 to -0.596 | transistors, extracted core, other cells from their schematics |
+| lock_2g42 | ns | at most 200 | 41.99 | 45.83 | 44.81 | transistors, extracted core, other cells from their schematics |
+| lock_2g36 | ns | at most 200 | 36.8 |  |  | transistors, extracted core, other cells from their schematics |
+| lock_2g484 | ns | at most 200 | 46.42 |  |  | transistors, extracted core, other cells from their schematics |
+| detune_above | ns | at most 200 | 44.84 | 24.73 | 53.4 | transistors, extracted core, other cells from their schematics |
+| detune_below | ns | at most 200 | 45.81 | 54.54 | 46.54 | transistors, extracted core, other cells from their schematics |
+| spur_ref | dBc | at most -26 | -50.31 | -38.05 | -41.84 | transistors, extracted core, other cells from their schematics |
+| supply_current | mA | at most 7.5 | 6.878 |  |  | transistors, extracted core, other cells from their schematics |
+| model_agreement | % | -20 to 20 | 4.98 |  |  | model against a transistor bisection, extracted core |
+| model_lock_range | MHz | at least 5 | 11.37 | 8.119 | 12.55 | model, parameters from block runs on the extracted core |
+| temp_hold, stretch | ns | at most 200 | 47.8 |  |  | transistors, extracted core, other cells from their schematics |
+| phase_noise_1m, stretch | dB | at most 3 | 6.435 | 7.392 | 6.745 | model, parameters from block runs on the extracted core |
+| trim_yield, stretch | % | printed | 100 | 100 | 100 | model, parameters from block runs on the extracted core |
 
 ## Plots
 
