@@ -82,6 +82,20 @@ Figures from the CI run of commit 7bb052f (model, parameters from the extracted 
 
 The injector peaks at 3.3 mA at tt, not the 1.26 mA of its mirror ratio, because each pulse kicks ninj through the source's overlap and wiring. The model reads the range above the transistors: by 5% against the bisection at tt (model_agreement), and by 12 to 18% against the estimate from detune's locked phases, which reads low against the bisection too (9.60 against 10.83 MHz at tt). About half of that is first-order Adler against a single injected tone, and the rest is the sixth and eighth harmonics that the pulse also injects. No factor is fitted. The locked phase noise misses the stretch row by 3.4 to 4.4 dB because the slimmer's ramp current carries flicker noise at 1 MHz, which moves the pulse centre. The planted fault (the injector source at a quarter of its multiplier, in the layout and the schematic together) drops the model's range to 2.0 to 2.9 MHz and is caught by model_lock_range.
 
+## Lock range
+
+`make lockrange` trims at 2.42 GHz at each corner and bisects the one-sided lock range above and below the free-running frequency, outside CI. Each point is a locked run of the whole macro with the seventh harmonic at f_free ± offset, recorded for 500 ns, in which Adler's equation still shows a lock at 96.5% of a 7.3 MHz range. A run that prints no lock time counts as unlocked. The search starts from 5 MHz (locked) and 15 MHz (run in the first round) and takes three rounds of two points a side, which leaves a bracket of 0.56 MHz. Its points, with the spur of every run, are in `doc/data/lockrange.csv`, and `doc/spur_residual.png` plots them. The corners ran side by side on commit bed3dc0 (the circuit of the CI run of commit 7bb052f, extracted core).
+
+| Corner | Trim code, residual (MHz) | Above: locks at, not at (MHz) | Below: locks at, not at (MHz) | One-sided range (MHz) | Margin over the 5 MHz detuning (MHz) | Worst spur while locked (dBc) |
+|---|---|---|---|---|---|---|
+| tt | LRTT |
+| ss_cold | 20, +2.81 | 7.78, 8.33 | 7.78, 8.33 | 8.06 | 3.06 | -32.0 (7.78 MHz below) |
+| ff_hot | LRFF |
+
+The agreement bench of the CI run of commit 7bb052f bisected tt the same way at the model's code (22, 2.43245 GHz free-running): above between 11.67 and 12.22 MHz, below between 10.56 and 11.11 MHz, so 10.83 MHz one-sided, with spurs of -29.2 to -32.0 dBc at its locked points. At ss_cold the model's 8.12 MHz lies within 1% of the bisection's 8.06 MHz. The spur rises toward the edge of the range, and every locked point so far stays below the specification's -26 dBc.
+
+An earlier run at tt (commit 3dded86, before the fix of doc/notes/breakpoint_stall.md) stopped when one of its runs stalled, after locking 10 MHz above and below.
+
 ## Drawn cells
 
 The oscillator core and the trim bank are drawn by short Magic Tcl scripts in `layout/` with the kit's device generators. `make layout` writes their GDS into `build/layout`, and `make extracted` runs Magic's extraction and the LVS match through `signoff extract`, then merges parallel fingers and units for simulation (`layout/reduce_extracted.py`, see `doc/notes/extracted_netlist_speed.md`). Each cell has a configuration of kind analog with one row on the block alone.
