@@ -88,11 +88,11 @@ The injector peaks at 3.3 mA at tt, not the 1.26 mA of its mirror ratio, because
 
 | Corner | Trim code, residual (MHz) | Above: locks at, not at (MHz) | Below: locks at, not at (MHz) | One-sided range (MHz) | Margin over the 5 MHz detuning (MHz) | Worst spur while locked (dBc) |
 |---|---|---|---|---|---|---|
-| tt | LRTT |
+| tt | 25, -1.75 | 11.11, 11.67 | 11.11, 11.67 | 11.39 | 6.39 | -29.2 (11.11 MHz below) |
 | ss_cold | 20, +2.81 | 7.78, 8.33 | 7.78, 8.33 | 8.06 | 3.06 | -32.0 (7.78 MHz below) |
-| ff_hot | LRFF |
+| ff_hot | 29, -0.25 | 12.78, 13.33 | 12.78, 13.33 | 13.06 | 8.06 | -28.1 (12.78 MHz below) |
 
-The agreement bench of the CI run of commit 7bb052f bisected tt the same way at the model's code (22, 2.43245 GHz free-running): above between 11.67 and 12.22 MHz, below between 10.56 and 11.11 MHz, so 10.83 MHz one-sided, with spurs of -29.2 to -32.0 dBc at its locked points. At ss_cold the model's 8.12 MHz lies within 1% of the bisection's 8.06 MHz. The spur rises toward the edge of the range, and every locked point so far stays below the specification's -26 dBc.
+The agreement bench of the CI run of commit 7bb052f bisected tt the same way at the model's code (22, 2.43245 GHz free-running): above between 11.67 and 12.22 MHz, below between 10.56 and 11.11 MHz, so 10.83 MHz one-sided, with spurs of -29.2 to -32.0 dBc at its locked points. The model's ranges (11.37, 8.12 and 12.55 MHz, at the .ac code) lie within 4% of these at every corner. At tt and ff_hot the range is above the plan's 7 to 10 MHz, because the injector peaks near 3.3 mA rather than the 1.26 mA of its mirror (Adler model). The spur rises toward the edge of the range, and every locked point stays below the specification's -26 dBc, the worst at -28.1 dBc 12.8 MHz below at ff_hot.
 
 An earlier run at tt (commit 3dded86, before the fix of doc/notes/breakpoint_stall.md) stopped when one of its runs stalled, after locking 10 MHz above and below.
 
@@ -244,4 +244,4 @@ The fennel_lock configuration's spec check took 67.5 minutes of wall time (4050 
 
 ## Open items
 
-Everything not yet met or built is listed in `signoff/pending`, which CI prints: the drawn bank in the macro, the CI time, the re-lock, off-code and lock-range records, the plan's budgets for bias settling and mean quadrature error, the bank's oxide at one crossing, and the phase-noise stretch row.
+Everything not yet met or built is listed in `signoff/pending`, which CI prints: the drawn bank in the macro, the CI time, the re-lock and off-code records, the plan's budgets for bias settling and mean quadrature error, the bank's oxide at one crossing, and the phase-noise stretch row.

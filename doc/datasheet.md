@@ -51,6 +51,17 @@ Every row of the specification, with the worst value at each corner, from the CI
 | phase_noise_1m, stretch | dB | at most 3 | 6.435 | 7.392 | 6.745 | model, parameters from block runs on the extracted core |
 | trim_yield, stretch | % | printed | 100 | 100 | 100 | model, parameters from block runs on the extracted core |
 
+## Lock range and LO drive
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| one-sided lock range at the trimmed code, bisection (MHz) | 11.39 | 8.06 | 13.06 | `make lockrange`, commit bed3dc0, extracted core |
+| one-sided lock range at the .ac code nearest 2.42 GHz, model (MHz) | 11.37 | 8.12 | 12.55 | model bench, CI run of commit 7bb052f |
+| trim code, residual (MHz) | 25, -1.75 | 20, +2.81 | 29, -0.25 | lock bench, CI run of commit 7bb052f |
+| LO swing, smallest of the four outputs (V peak-to-peak) | 1.37 | 1.28 | 1.28 | lock bench, CI run of commit 7bb052f |
+| I over Q amplitude | 0.999 | 0.990 | 1.055 | lock bench, CI run of commit 7bb052f |
+| supply current, locked at 2.42 GHz (mA) | 6.88 | 6.01 | 7.58 | lock bench, CI run of commit 7bb052f |
+
 ## Plots
 
 Each plot names the run that made it. They are drawn by `doc/plots.py` from the figures in `doc/data/`, which `doc/collect_data.py` copies out of a sign-off run folder (`make datasheet-data`, then `make datasheet-plots`), and from `doc/data/lockrange.csv`, which `make lockrange` writes.
