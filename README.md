@@ -117,19 +117,28 @@ Both runs are outside CI, on the extracted core with the bank's schematic.
 
 `make relock` enables the free-running macro at 5 ns with injection off, switches inj_en on at 100 ns, and records 420 ns after it. The reference is delayed by k/8 of an LO period (k = 0 to 7), with the seventh harmonic 5 MHz above and 5 MHz below the free-running frequency at the code that the trim chooses at tt (code 25, 2.41827 GHz). A run that prints no lock time counts as unlocked. The starting phase is the I output's phase against the harmonic at inj_en, less its locked phase.
 
-These runs predate the fix of `doc/notes/breakpoint_stall.md`. A rerun of all sixteen was started on commit 7c94ba1 and stopped when its run at k = 0 above stalled at 76.6 ns, which is how the stall was found. It has not been run again since the fix. Of the earlier runs, only three of the sixteen finished. Three others were stopped by a 30-minute wall-clock limit in our own simulation wrapper on a machine loaded by the CI run, and the rest were ended by hand because they could not finish within that limit (doc/notes/wrapper_time_out.md). Six more were run after the limit was removed at commit 32cd1e4, on the same circuit; two of them had finished when this record was written. The run of commit 7601b08 (trim at tt: code 25, residual -1.73 MHz) gave:
+All sixteen runs finished on commit a9a4664, after the fix of `doc/notes/breakpoint_stall.md`, with the trim's code at tt taken as 25 (`python3 -m fennel.relock --extracted --jobs 8 --code 25`, extracted core). The lock times were read from their waveforms with the bench's own lock rule. Earlier attempts on older commits were stopped by a wall-clock limit of the simulation wrapper or by the stall (doc/notes/wrapper_time_out.md).
 
 | Harmonic | k | Starting phase (deg) | Lock time after inj_en (ns) |
 |---|---|---|---|
-| 5 MHz above | 0 | +99.5 | 56.7 |
-| 5 MHz above | 4 | -80.2 | 37.1 |
-| 5 MHz above | 5 | -125.3 | 45.8 |
-| 5 MHz above | 1, 2, 3, 6, 7 | | not finished |
-| 5 MHz below | 0 | +162.7 | 52.3 (commit 32cd1e4) |
-| 5 MHz below | 6 | -107.2 | 66.3 (commit 32cd1e4) |
-| 5 MHz below | 1 to 5, 7 | | not finished |
+| 5 MHz above | 0 | +147.5 | 65.8 |
+| 5 MHz above | 1 | +102.6 | 59.7 |
+| 5 MHz above | 2 | +57.7 | 36.6 |
+| 5 MHz above | 3 | +12.7 | 10.7 |
+| 5 MHz above | 4 | -32.3 | 20.2 |
+| 5 MHz above | 5 | -77.3 | 37.2 |
+| 5 MHz above | 6 | -122.3 | 45.9 |
+| 5 MHz above | 7 | -167.4 | 52.1 |
+| 5 MHz below | 0 | -149.4 | 67.2 |
+| 5 MHz below | 1 | +165.7 | 52.8 |
+| 5 MHz below | 2 | +120.8 | 46.6 |
+| 5 MHz below | 3 | +75.8 | 38.0 |
+| 5 MHz below | 4 | +30.8 | 21.0 |
+| 5 MHz below | 5 | -14.2 | 14.0 |
+| 5 MHz below | 6 | -59.3 | 43.1 |
+| 5 MHz below | 7 | -104.4 | 63.4 |
 
-The five that finished lock within 67 ns, one of them from 163 degrees off its locked phase, close to the unstable point of G4. Eleven runs are still missing, so the re-lock figure is open in `signoff/pending`.
+Every run locks, within 67.2 ns of inj_en, from starting phases spread over the whole circle in steps of 45 degrees, including those next to the unstable point of G4.
 
 `make offcode` trims at 2.42 GHz at ff_hot and ss_cold and locks at the codes two and one below and above the trim's choice.
 
@@ -244,4 +253,4 @@ The fennel_lock configuration's spec check took 67.5 minutes of wall time (4050 
 
 ## Open items
 
-Everything not yet met or built is listed in `signoff/pending`, which CI prints: the drawn bank in the macro, the CI time, the re-lock and off-code records, the plan's budgets for bias settling and mean quadrature error, the bank's oxide at one crossing, and the phase-noise stretch row.
+Everything not yet met or built is listed in `signoff/pending`, which CI prints: the drawn bank in the macro, the CI time, the off-code record, the plan's budgets for bias settling and mean quadrature error, the bank's oxide at one crossing, and the phase-noise stretch row.
