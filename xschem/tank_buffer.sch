@@ -9,8 +9,8 @@ T {LOADS AND PAIR} 1300 -100 0 0 0.4 0.4 {}
 T {TAIL} 1450 500 0 0 0.4 0.4 {}
 T {OUTPUT COMMON MODE} 1710 -150 0 0 0.4 0.4 {}
 T {OUTPUT COUPLING} 440 100 0 0 0.4 0.4 {}
-T {24 fF into about 33 fF of gate: 40% of the tank swing, 14 fF on the tank} 560 330 0 0 0.2 0.2 {}
-T {24 fF into about 33 fF of gate: 40% of the tank swing, 14 fF on the tank} 2470 330 0 0 0.2 0.2 {}
+T {15.5 fF into about 33 fF of gate: a third of the tank swing, 10.5 fF on the tank, little third harmonic; the two-stage LO buffers restore the swing} 560 330 0 0 0.2 0.2 {}
+T {15.5 fF into about 33 fF of gate: a third of the tank swing, 10.5 fF on the tank, little third harmonic; the two-stage LO buffers restore the swing} 2470 330 0 0 0.2 0.2 {}
 T {20 kOhm: gates biased at vcm, corner near 0.1 GHz} 700 440 0 0 0.2 0.2 {}
 T {20 kOhm: gates biased at vcm, corner near 0.1 GHz} 2330 440 0 0 0.2 0.2 {}
 T {950 Ohm: its drop sets vcm, and vcm this pair's tail headroom at ss_cold} 1350 130 0 0 0.2 0.2 {}
@@ -75,9 +75,9 @@ C {devices/opin.sym} -400 200 0 0 {name=p6 lab=outn}
 C {devices/opin.sym} -400 240 0 0 {name=p7 lab=vcm}
 C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=en}
 C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=nbuf}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 3 0 {name=C1 W=3.3 L=3.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 3 0 {name=C1 W=2.6 L=2.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 810 300 0 0 {name=l1 lab=inp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 300 1 0 {name=C2 W=3.3 L=3.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 300 1 0 {name=C2 W=2.6 L=2.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2490 300 0 1 {name=l2 lab=inn}
 C {sky130_fd_pr/res_high_po.sym} 1000 370 0 0 {name=R5 W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 980 370 0 0 {name=l3 lab=vss}
