@@ -106,104 +106,58 @@ set centre [expr {$x0 + 9 * $pitch_x}]
 set bits {5 4 3 2 1 0}
 set switch_w {3 3.5 3.8 4 4 4}
 
-# Unit position in one half, rows and columns 1 to 8 counted from the array's outer side. Pairs
-# of cells mirrored through the half's centre take the same bit, nearest pairs the lowest bits.
-set pairs {}
-for {set r 1} {$r <= 8} {incr r} {
-    for {set c 1} {$c <= 8} {incr c} {
-        set mate_r [expr {9 - $r}]
-        set mate_c [expr {9 - $c}]
-        if {$r * 10 + $c < $mate_r * 10 + $mate_c} {
-            set distance [expr {($r - 4.5) ** 2 + ($c - 4.5) ** 2}]
-            lappend pairs [list $distance $r $c $mate_r $mate_c]
-        }
-    }
+# Bit of every unit in one half, rows 1 to 8 from the bottom and columns 1 to 8 from the array's
+# outer side (d: dummy). Rows 4 and 5 are the point mirror of each other about the half's centre.
+set half_rows {
+    1 {5 5 5 5 5 5 5 5}
+    2 {5 5 5 5 5 5 5 5}
+    3 {4 4 4 4 4 4 4 4}
+    4 {3 3 2 1 0 2 3 3}
+    5 {3 3 2 d 1 2 3 3}
+    6 {4 4 4 4 4 4 4 4}
+    7 {5 5 5 5 5 5 5 5}
+    8 {5 5 5 5 5 5 5 5}
 }
-set pairs [lsort -real -index 0 $pairs]
-set order {}
-lappend order {0 dummy}
-lappend order {1 1}
-foreach count {2 4 8 16} bit {2 3 4 5} {
-    for {set i 0} {$i < $count} {incr i} { lappend order [list $bit $bit] }
-}
-foreach pair $pairs assignment $order {
-    lassign $pair distance r c mate_r mate_c
-    lassign $assignment first second
-    set net($r,$c) $first
-    set net($mate_r,$mate_c) $second
+foreach {r values} $half_rows {
+    for {set c 1} {$c <= 8} {incr c} { set net($r,$c) [lindex $values [expr {$c - 1}]] }
 }
 
-# Every column has its unit on the left and its channel of tracks on the right.
+# Switch tracks of each bit, by the channel they run in, counted like the columns: channel c lies
+# between columns c and c + 1 of the half. A row segment reaches the tracks in the channels at its
+# ends or under it.
+set bit_channels {5 {3} 4 {8} 3 {1 7} 2 {2 6} 1 {4} 0 {5}}
+
 proc column_unit_x {c} {
     global x0 pitch_x
     return [expr {$x0 + $c * $pitch_x}]
-}
-proc track_x {c t} {
-    global unit_w
-    return [expr {[column_unit_x $c] + $unit_w + 0.65 + 0.6 * $t}]
 }
 proc row_y {r} {
     global y0 pitch_y
     return [expr {$y0 + $r * $pitch_y}]
 }
+proc gap_y {r} { return [expr {[row_y $r] + 3.245}] }
+proc via_x {side c} {
+    if {$side eq "a"} { return [expr {[column_unit_x $c] + 1.295}] }
+    return [expr {[column_unit_x [expr {17 - $c}]] + 1.295}]
+}
 
-# Array buses below the array, one level per bit and one for vss (level 6), 2 um apart because
-# every femtofarad on a low bit's node takes from its step.
+# Tank track in the channel right of every unit. The units are not mirrored, so a switch track sits
+# at the right of its channel in the tank_p half and at the left in the tank_n half, which keeps the
+# two halves' tracks within 6.8 um of a mirror image. The middle channel holds a4 and b4.
+proc tank_x {c} { return [expr {[column_unit_x $c] + 4.7}] }
+proc switch_x {side channel} {
+    if {$channel == 8} {
+        return [expr {[column_unit_x 8] + ($side eq "a" ? 5.1 : 9.15)}]
+    }
+    if {$side eq "a"} { return [expr {[column_unit_x $channel] + 7.6}] }
+    return [expr {[column_unit_x [expr {16 - $channel}]] + 5.1}]
+}
+
+# Array buses below the array, one level per bit and one for vss (level 6), 2 um apart
 proc bus_y {level} {
     global y0
     return [expr {$y0 - 1.5 - 2.0 * $level}]
 }
-
-# MIM ARRAY
-set track_low [dict create]
-for {set c 0} {$c < $columns} {incr c} {
-    set ux [column_unit_x $c]
-    for {set r 0} {$r < $rows} {incr r} {
-        set uy [row_y $r]
-        unit c_${r}_${c} $ux $uy
-        set ring [expr {$r == 0 || $r == 9 || $c == 0 || $c == 17}]
-        if {$ring} {
-            set level 6
-        } else {
-            if {$c <= 8} { set half_c $c } else { set half_c [expr {17 - $c}] }
-            set value $net($r,$half_c)
-            if {$value eq "dummy"} { set level 6 } else { set level $value }
-        }
-
-        # The top plate is reached by a metal4 tongue into the gap above, clear of the capacitor
-        # contact, where active units drop to metal5 and dummies turn to their bottom-plate tab.
-        rect metal4 [expr {$ux + 0.595}] [expr {$uy + 2.19}] [expr {$ux + 1.995}] [expr {$uy + 3.945}]
-        if {$ring || $level == 6} {
-            rect metal4 [expr {$ux + 1.9}] [expr {$uy + 2.6}] [expr {$ux + 4.03}] [expr {$uy + 3.0}]
-            rect metal4 [expr {$ux + 3.55}] [expr {$uy + 2.46}] [expr {$ux + 4.03}] [expr {$uy + 3.0}]
-        } else {
-            via4 [expr {$ux + 1.295}] [expr {$uy + 3.245}]
-        }
-
-        # bottom plate to its track; the ring reaches vss through its bottom row
-        if {!$ring || $r == 0} {
-            set tx [track_x $c $level]
-            rect metal3 [expr {$ux + $unit_w - 0.1}] [expr {$uy + 1.095}] [expr {$tx + 0.25}] [expr {$uy + 1.495}]
-            via2 $tx [expr {$uy + 1.295}]
-            set key $c,$level
-            if {![dict exists $track_low $key] || [dict get $track_low $key] < $uy + 1.295} {
-                dict set track_low $key [expr {$uy + 1.295}]
-            }
-        }
-    }
-}
-
-# ring: metal4 along the gaps above its rows and over the tabs of its columns
-foreach r {0 9} {
-    set uy [row_y $r]
-    hline metal4 [expr {[column_unit_x 0] + 1.9}] [expr {[column_unit_x 17] + 4.03}] [expr {$uy + 2.8}] 0.4
-}
-foreach c {0 17} {
-    set ux [column_unit_x $c]
-    rect metal4 [expr {$ux + 3.55}] [expr {[row_y 0] + 2.46}] [expr {$ux + 4.03}] [expr {[row_y 9] + 3.0}]
-}
-
-# tracks down to their buses
 set bus_span [dict create]
 proc span {key x} {
     global bus_span
@@ -214,25 +168,111 @@ proc span {key x} {
         dict set bus_span $key [list $x $x]
     }
 }
-dict for {key top} $track_low {
-    lassign [split $key ,] c level
-    set tx [track_x $c $level]
-    vline metal2 $tx [bus_y $level] $top 0.3
-    via2 $tx [bus_y $level]
-    span [expr {$c <= 8 ? "a" : "b"}],$level $tx
+
+# MIM ARRAY
+# The top plate (capm, metal4) is the switch node and the bottom plate (metal3) the tank node, so
+# the switch nodes carry only their tongues, bars and one track a bit.
+set tank_low [dict create]
+for {set c 0} {$c < $columns} {incr c} {
+    set ux [column_unit_x $c]
+    for {set r 0} {$r < $rows} {incr r} {
+        set uy [row_y $r]
+        unit c_${r}_${c} $ux $uy
+        set ring [expr {$r == 0 || $r == 9 || $c == 0 || $c == 17}]
+        set value d
+        if {!$ring} {
+            set value $net($r,[expr {$c <= 8 ? $c : 17 - $c}])
+        }
+
+        # Every unit has a metal4 tongue into the gap above, clear of the capacitor contact. Dummies
+        # join it to their bottom-plate tab: the ring sits on vss, the inner dummy on its tank.
+        rect metal4 [expr {$ux + 0.595}] [expr {$uy + 2.19}] [expr {$ux + 1.995}] [expr {$uy + 3.945}]
+        if {$value eq "d"} {
+            rect metal4 [expr {$ux + 1.9}] [expr {$uy + 2.6}] [expr {$ux + 4.03}] [expr {$uy + 3.0}]
+            rect metal4 [expr {$ux + 3.55}] [expr {$uy + 2.46}] [expr {$ux + 4.03}] [expr {$uy + 3.0}]
+        }
+        if {$value ne "d" || $r == 0 || $r == 9} {
+            via4 [expr {$ux + 1.295}] [gap_y $r]
+        }
+
+        # bottom plates of the two halves to their tank tracks
+        if {!$ring} {
+            set tx [tank_x $c]
+            rect metal3 [expr {$ux + $unit_w - 0.1}] [expr {$uy + 1.095}] [expr {$tx + 0.25}] [expr {$uy + 1.495}]
+            via2 $tx [expr {$uy + 1.295}]
+            if {![dict exists $tank_low $c]} { dict set tank_low $c [expr {$uy + 1.295}] }
+        }
+    }
 }
 
-# TANK PLATES
-# One metal5 bar a row and half, in the gap above the row, joined over the ring column.
-foreach side {p n} first {1 9} last {8 16} ring {0 17} {
-    set ring_x [expr {[column_unit_x $ring] + 1.295}]
-    set far_x [expr {[column_unit_x [expr {$side eq "p" ? $last : $first}]] + 1.295}]
-    for {set r 1} {$r <= 8} {incr r} {
-        hline metal5 $ring_x $far_x [expr {[row_y $r] + 3.245}] 1.6
-    }
-    vline metal5 $ring_x [expr {[row_y 1] + 2.445}] [expr {[row_y 8] + 4.045}] 1.6
-    set tank_pin($side) [list $ring_x [expr {[row_y 1] + 3.245}]]
+# RING
+# Metal5 along the gaps above rows 0 and 9 and metal4 over the tabs of columns 0 and 17, which
+# leaves the channels free for the switch tracks. The corner units reach the vss bus.
+foreach r {0 9} {
+    hline metal5 [via_x a 0] [via_x b 0] [gap_y $r] 1.7
 }
+foreach c {0 17} {
+    set ux [column_unit_x $c]
+    rect metal4 [expr {$ux + 3.55}] [expr {[row_y 0] + 2.46}] [expr {$ux + 4.03}] [expr {[row_y 9] + 3.0}]
+    set tx [tank_x $c]
+    set uy [row_y 0]
+    rect metal3 [expr {$ux + $unit_w - 0.1}] [expr {$uy + 1.095}] [expr {$tx + 0.25}] [expr {$uy + 1.495}]
+    via2 $tx [expr {$uy + 1.295}]
+    vline metal2 $tx [bus_y 6] [expr {$uy + 1.295}] 0.3
+    via2 $tx [bus_y 6]
+}
+
+# SWITCH BARS
+# One metal5 bar a row segment in the gap above it, reaching over to its bit's tracks
+set track_top [dict create]
+foreach side {a b} {
+    for {set r 1} {$r <= 8} {incr r} {
+        set c 1
+        while {$c <= 8} {
+            set bit $net($r,$c)
+            set last $c
+            while {$last < 8 && $net($r,[expr {$last + 1}]) eq $bit} { incr last }
+            if {$bit ne "d"} {
+                set xs [list [via_x $side $c] [via_x $side $last]]
+                foreach channel [dict get $bit_channels $bit] {
+                    if {$channel < $c - 1 || $channel > $last} { continue }
+                    set tx [switch_x $side $channel]
+                    lappend xs $tx
+                    via4 $tx [gap_y $r]
+                    set key $side,$bit,$channel
+                    if {![dict exists $track_top $key] || [dict get $track_top $key] < [gap_y $r]} {
+                        dict set track_top $key [gap_y $r]
+                    }
+                }
+                if {[llength $xs] == 2} { error "row $r columns $c to $last reach no track of bit $bit" }
+                hline metal5 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [gap_y $r] 1.7
+            }
+            set c [expr {$last + 1}]
+        }
+    }
+}
+
+# switch tracks down to their buses
+dict for {key top} $track_top {
+    lassign [split $key ,] side bit channel
+    set tx [switch_x $side $channel]
+    vline metal4 $tx [bus_y $bit] $top 0.4
+    via3 $tx [bus_y $bit]
+    span $side,$bit $tx
+}
+
+# TANK
+# One metal2 track a column up to a metal3 bus a half above the array, clear of the ring's capm
+set tank_y [expr {[row_y 9] + 5.0}]
+dict for {c low} $tank_low {
+    set tx [tank_x $c]
+    vline metal2 $tx $low $tank_y 0.3
+    via2 $tx $tank_y
+}
+hline metal3 [expr {[tank_x 1] - 0.25}] [expr {[tank_x 8] + 0.25}] $tank_y 0.5
+hline metal3 [expr {[tank_x 9] - 0.25}] [expr {[tank_x 16] + 0.25}] $tank_y 0.5
+set tank_pin(p) [list [tank_x 1] $tank_y]
+set tank_pin(n) [list [tank_x 16] $tank_y]
 
 # BIAS RESISTORS
 # The chains stand under the buses, a side left and b side right of the rows of bits 0 to 3. Each
@@ -421,8 +461,8 @@ via1 $far(a) $bias_bottom
 # PORTS
 pin vdd metal2 [expr {$m_gate + 0.5}] $bias_top
 pin vss metal3 [expr {$centre}] [bus_y 6]
-pin tank_p metal5 {*}$tank_pin(p)
-pin tank_n metal5 {*}$tank_pin(n)
+pin tank_p metal3 {*}$tank_pin(p)
+pin tank_n metal3 {*}$tank_pin(n)
 foreach bit $bits {
     pin trim$bit metal3 {*}$trim_pin($bit)
 }

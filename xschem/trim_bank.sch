@@ -163,9 +163,9 @@ C {devices/ipin.sym} -1100 -160 0 0 {name=p7 lab=trim3}
 C {devices/ipin.sym} -1100 -120 0 0 {name=p8 lab=trim2}
 C {devices/ipin.sym} -1100 -80 0 0 {name=p9 lab=trim1}
 C {devices/ipin.sym} -1100 -40 0 0 {name=p10 lab=trim0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C5P W=2.19 L=2.19 MF=32 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 2 0 {name=C5P W=2.19 L=2.19 MF=32 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 -400 0 0 {name=l1 lab=tank_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 2 0 {name=C5N W=2.19 L=2.19 MF=32 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C5N W=2.19 L=2.19 MF=32 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 200 0 0 {name=l2 lab=tank_n}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -100 0 0 {name=M5 W=4 L=0.15 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -201,8 +201,8 @@ C {devices/lab_pin.sym} 300 -200 0 1 {name=l14 lab=vbias}
 C {sky130_fd_pr/res_high_po.sym} 270 0 3 0 {name=R5B W=0.35 L=8.47 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 270 20 1 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 300 0 0 1 {name=l16 lab=vbias}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=C4P W=2.19 L=2.19 MF=16 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 100 2 0 {name=C4N W=2.19 L=2.19 MF=16 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 2 0 {name=C4P W=2.19 L=2.19 MF=16 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 100 0 0 {name=C4N W=2.19 L=2.19 MF=16 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 780 -100 0 0 {name=M4 W=4 L=0.15 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -237,8 +237,8 @@ C {devices/lab_pin.sym} 1100 -200 0 1 {name=l28 lab=vbias}
 C {sky130_fd_pr/res_high_po.sym} 1070 0 3 0 {name=R4B W=0.35 L=17.87 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1070 20 1 1 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l30 lab=vbias}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -300 0 0 {name=C3P W=2.19 L=2.19 MF=8 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 100 2 0 {name=C3N W=2.19 L=2.19 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -300 2 0 {name=C3P W=2.19 L=2.19 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 100 0 0 {name=C3N W=2.19 L=2.19 MF=8 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 -100 0 0 {name=M3 W=4 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -273,8 +273,8 @@ C {devices/lab_pin.sym} 1900 -200 0 1 {name=l42 lab=vbias}
 C {sky130_fd_pr/res_high_po.sym} 1870 0 3 0 {name=R3B W=0.35 L=36.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1870 20 1 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1900 0 0 1 {name=l44 lab=vbias}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -300 0 0 {name=C2P W=2.19 L=2.19 MF=4 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 100 2 0 {name=C2N W=2.19 L=2.19 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -300 2 0 {name=C2P W=2.19 L=2.19 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 100 0 0 {name=C2N W=2.19 L=2.19 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2380 -100 0 0 {name=M2 W=3.8 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -313,8 +313,8 @@ C {devices/lab_pin.sym} 2670 20 1 1 {name=l58 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2770 0 3 0 {name=R2B1 W=0.35 L=36.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2770 20 1 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 2800 0 0 1 {name=l60 lab=vbias}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -300 0 0 {name=C1P W=2.19 L=2.19 MF=2 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 100 2 0 {name=C1N W=2.19 L=2.19 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -300 2 0 {name=C1P W=2.19 L=2.19 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 100 0 0 {name=C1N W=2.19 L=2.19 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3180 -100 0 0 {name=M1 W=3.5 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -361,8 +361,8 @@ C {devices/lab_pin.sym} 3670 20 1 1 {name=l78 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 3770 0 3 0 {name=R1B3 W=0.35 L=36.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3770 20 1 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 3800 0 0 1 {name=l80 lab=vbias}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 -300 0 0 {name=C0P W=2.19 L=2.19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 100 2 0 {name=C0N W=2.19 L=2.19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 -300 2 0 {name=C0P W=2.19 L=2.19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 100 0 0 {name=C0N W=2.19 L=2.19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3980 -100 0 0 {name=M0 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
