@@ -25,7 +25,7 @@ proc via1 {x y} {
 }
 proc via2 {x y} { square metal2 $x $y 0.5; square metal3 $x $y 0.5; square via2 $x $y 0.4 }
 proc via3 {x y} { square metal3 $x $y 0.5; square metal4 $x $y 0.5; square via3 $x $y 0.4 }
-proc via4 {x y} { square metal4 $x $y 1.4; square metal5 $x $y 1.7; square via4 $x $y 1.2 }
+proc via4 {x y} { square metal4 $x $y 1.4; square metal5 $x $y 1.6; square via4 $x $y 1.2 }
 
 proc place {ll_x ll_y cell name args} {
     box [um $ll_x] [um $ll_y] [um $ll_x] [um $ll_y]
@@ -135,7 +135,7 @@ proc row_y {r} {
     global y0 pitch_y
     return [expr {$y0 + $r * $pitch_y}]
 }
-proc gap_y {r} { return [expr {[row_y $r] + 3.245}] }
+proc gap_y {r} { return [expr {[row_y $r] + 2.95}] }
 proc via_x {side c} {
     if {$side eq "a"} { return [expr {[column_unit_x $c] + 1.295}] }
     return [expr {[column_unit_x [expr {17 - $c}]] + 1.295}]
@@ -209,7 +209,7 @@ for {set c 0} {$c < $columns} {incr c} {
 # Metal5 along the gaps above rows 0 and 9 and metal4 over the tabs of columns 0 and 17, which
 # leaves the channels free for the switch tracks. The corner units reach the vss bus.
 foreach r {0 9} {
-    hline metal5 [via_x a 0] [via_x b 0] [gap_y $r] 1.7
+    hline metal5 [via_x a 0] [via_x b 0] [gap_y $r] 1.6
 }
 foreach c {0 17} {
     set ux [column_unit_x $c]
@@ -245,7 +245,7 @@ foreach side {a b} {
                     }
                 }
                 if {[llength $xs] == 2} { error "row $r columns $c to $last reach no track of bit $bit" }
-                hline metal5 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [gap_y $r] 1.7
+                hline metal5 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [gap_y $r] 1.6
             }
             set c [expr {$last + 1}]
         }
