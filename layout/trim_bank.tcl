@@ -135,21 +135,21 @@ proc row_y {r} {
     global y0 pitch_y
     return [expr {$y0 + $r * $pitch_y}]
 }
-proc gap_y {r} { return [expr {[row_y $r] + 2.95}] }
-proc via_x {side c} {
+proc gap_y {r} { return [expr {[row_y $r] + 3.05}] }
+proc tongue_x {side c} {
     if {$side eq "a"} { return [expr {[column_unit_x $c] + 1.295}] }
     return [expr {[column_unit_x [expr {17 - $c}]] + 1.295}]
 }
 
 # Tank track in the channel right of every unit. The units are not mirrored, so a switch track sits
 # at the right of its channel in the tank_p half and at the left in the tank_n half, which keeps the
-# two halves' tracks within 6.8 um of a mirror image. The middle channel holds a4 and b4.
+# two halves' tracks within 7.2 um of a mirror image. The middle channel holds a4 and b4.
 proc tank_x {c} { return [expr {[column_unit_x $c] + 4.7}] }
 proc switch_x {side channel} {
     if {$channel == 8} {
         return [expr {[column_unit_x 8] + ($side eq "a" ? 5.1 : 9.15)}]
     }
-    if {$side eq "a"} { return [expr {[column_unit_x $channel] + 7.6}] }
+    if {$side eq "a"} { return [expr {[column_unit_x $channel] + 7.2}] }
     return [expr {[column_unit_x [expr {16 - $channel}]] + 5.1}]
 }
 
@@ -184,15 +184,13 @@ for {set c 0} {$c < $columns} {incr c} {
             set value $net($r,[expr {$c <= 8 ? $c : 17 - $c}])
         }
 
-        # Every unit has a metal4 tongue into the gap above, clear of the capacitor contact. Dummies
-        # join it to their bottom-plate tab: the ring sits on vss, the inner dummy on its tank.
-        rect metal4 [expr {$ux + 0.595}] [expr {$uy + 2.19}] [expr {$ux + 1.995}] [expr {$uy + 3.945}]
+        # Every unit has a metal4 tongue into the gap above, clear of the capacitor contact and kept
+        # short of the next row. Dummies join it to their bottom-plate tab: the ring sits on vss, the
+        # inner dummy on its tank.
+        rect metal4 [expr {$ux + 0.595}] [expr {$uy + 2.19}] [expr {$ux + 1.995}] [expr {$uy + 3.25}]
         if {$value eq "d"} {
             rect metal4 [expr {$ux + 1.9}] [expr {$uy + 2.6}] [expr {$ux + 4.03}] [expr {$uy + 3.0}]
             rect metal4 [expr {$ux + 3.55}] [expr {$uy + 2.46}] [expr {$ux + 4.03}] [expr {$uy + 3.0}]
-        }
-        if {$value ne "d" || $r == 0 || $r == 9} {
-            via4 [expr {$ux + 1.295}] [gap_y $r]
         }
 
         # bottom plates of the two halves to their tank tracks
@@ -206,10 +204,10 @@ for {set c 0} {$c < $columns} {incr c} {
 }
 
 # RING
-# Metal5 along the gaps above rows 0 and 9 and metal4 over the tabs of columns 0 and 17, which
-# leaves the channels free for the switch tracks. The corner units reach the vss bus.
+# Metal4 along the gaps above rows 0 and 9 and over the tabs of columns 0 and 17. The corner units
+# reach the vss bus.
 foreach r {0 9} {
-    hline metal5 [via_x a 0] [via_x b 0] [gap_y $r] 1.6
+    hline metal4 [expr {[column_unit_x 0] + 1.9}] [expr {[column_unit_x 17] + 4.03}] [expr {[row_y $r] + 2.8}] 0.4
 }
 foreach c {0 17} {
     set ux [column_unit_x $c]
@@ -223,7 +221,8 @@ foreach c {0 17} {
 }
 
 # SWITCH BARS
-# One metal5 bar a row segment in the gap above it, reaching over to its bit's tracks
+# One thin metal4 bar a row segment across its tongues, 0.3 um above the tank tabs, reaching over to
+# its bit's tracks. Bars in metal5, at its 1.6 um minimum width, coupled neighbouring rows' bits.
 set track_top [dict create]
 foreach side {a b} {
     for {set r 1} {$r <= 8} {incr r} {
@@ -233,7 +232,7 @@ foreach side {a b} {
             set last $c
             while {$last < 8 && $net($r,[expr {$last + 1}]) eq $bit} { incr last }
             if {$bit ne "d"} {
-                set xs [list [via_x $side $c] [via_x $side $last]]
+                set xs [list [tongue_x $side $c] [tongue_x $side $last]]
                 foreach channel [dict get $bit_channels $bit] {
                     if {$channel < $c - 1 || $channel > $last} { continue }
                     set tx [switch_x $side $channel]
@@ -245,18 +244,19 @@ foreach side {a b} {
                     }
                 }
                 if {[llength $xs] == 2} { error "row $r columns $c to $last reach no track of bit $bit" }
-                hline metal5 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [gap_y $r] 1.6
+                hline metal4 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [gap_y $r] 0.4
             }
             set c [expr {$last + 1}]
         }
     }
 }
 
-# switch tracks down to their buses
+# switch tracks in metal5 down to their buses
 dict for {key top} $track_top {
     lassign [split $key ,] side bit channel
     set tx [switch_x $side $channel]
-    vline metal4 $tx [bus_y $bit] $top 0.4
+    vline metal5 $tx [bus_y $bit] [expr {$top + 0.8}] 1.6
+    via4 $tx [bus_y $bit]
     via3 $tx [bus_y $bit]
     span $side,$bit $tx
 }
