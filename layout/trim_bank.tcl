@@ -153,7 +153,8 @@ proc switch_x {side channel} {
     return [expr {[column_unit_x [expr {16 - $channel}]] + 5.1}]
 }
 
-# Array buses below the array, one level per bit and one for vss (level 6), 2 um apart
+# Array buses below the array, one level per bit and one for vss (level 6), 2 um apart because
+# every femtofarad on a low bit's node takes from its step.
 proc bus_y {level} {
     global y0
     return [expr {$y0 - 1.5 - 2.0 * $level}]
@@ -171,7 +172,7 @@ proc span {key x} {
 
 # MIM ARRAY
 # The top plate (capm, metal4) is the switch node and the bottom plate (metal3) the tank node, so
-# the switch nodes carry only their tongues, bars and one track a bit.
+# the switch nodes carry only their tongues, bars and tracks.
 set tank_low [dict create]
 for {set c 0} {$c < $columns} {incr c} {
     set ux [column_unit_x $c]
