@@ -108,3 +108,18 @@ The bank deck was also run outside signoff, in ngspice on a copy of the tt deck,
 Removing the couplings between bits does not help, and removing the wiring to vss does, so the fixed load to vss of bits 0 to 3 is what breaks the weighting. On the first top-plate layout (commit 8da6e3a), a wiring load in proportion to each bit's weight gave 1.28 times the mean, and a fixed 2 fF a node on top of it already gave 1.59 times. To meet 1.5 times, bits 0 to 3 must carry within about 2 fF of their share of bit 5's wiring a unit. That needs each bit's p and n units next to each other with the switch, pull-downs and bias resistor under them, so that a low bit's node is a few micrometres long.
 
 Until then the macro must not take the extracted bank for tune, tune_tran and the lock rows.
+
+### Switch widths against the wiring
+
+The switch widths can trade the weights back: a wider switch adds junction to its node and lowers the bit's weight, a narrower one raises it. With the fourth layout redrawn at widths of 2, 2, 2, 4, 5.5 and 6 µm a unit for bits 0 to 5 (`signoff sim signoff/trim_bank.toml bank --corner C --samples 0`, extracted), the bank alone stepped 1.53 to 5.93 fF at tt, 2.09 to 7.17 fF at ss_cold and 1.06 to 4.84 fF at ff_hot, within 1.57 times the mean at tt. Its range fell from 253 to 238 fF at tt, because the wider switches add to code 0.
+
+In the macro the range is what fails. Both cells drawn, `signoff sim` of tune through a scratch configuration under build/ with the bank's layout added (fixed capacitor of 43 fingers) read code 0 at 2.4202, 2.4167 and 2.4226 GHz and the largest step at 6.51, 7.80 and 5.34 MHz (tt, ss_cold, ff_hot). Retuned outside signoff, on copies of those decks with the fixed capacitor's fingers and the bank's switch widths edited in the netlist and the run's own .spiceinit, every set of widths that holds code 0 above 2.527 GHz at every corner misses one of two rows:
+
+| Bits 0 to 5 (µm a unit) | largest step tt / ss_cold / ff_hot (MHz) | code 63 at ff_hot (GHz) |
+|---|---|---|
+| 3, 3.5, 3.8, 4, 4, 4 | 6.96 / 8.42 / 5.65 | 2.3110 |
+| 2, 2, 2, 4, 5.5, 6 | 7.43 / 8.88 / 6.12 | 2.3196 |
+| 2, 2, 3.5, 5.5, 7, 7.5 | 6.59 / 7.88 / 5.45 | 2.3326 |
+| 1.5, 3.5, 5, 7, 8.5, 9 | 6.14 / 7.38 / 5.07 | 2.3459 |
+
+The ss_cold range is about 1.45 times the ff_hot range, and the steps in MHz grow with the cube of the frequency towards code 0, so the bank must step within about 1.3 times its mean in fF near code 0 to hold 8 MHz at ss_cold with 190 MHz of range at ff_hot. Widening the upper bits buys the steps with range. The widths stay at 3, 3.5, 3.8, 4, 4 and 4 µm, which suit the schematic that the macro takes, and the fix remains the low bits' wiring below the array.
