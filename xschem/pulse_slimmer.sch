@@ -11,6 +11,9 @@ T {restores ramp to vdd while ref is low} 770 -335 0 0 0.2 0.2 {}
 T {wide enough to leave the sink in saturation} 770 -155 0 0 0.2 0.2 {}
 T {120 uA, 12 units of the ndelay reference} 770 25 0 0 0.2 0.2 {}
 T {delay capacitor, about 17 fF, sets the width with the sink current} 1070 -95 0 0 0.2 0.2 {}
+T {RAMP CURRENT FILTER} 400 -20 0 0 0.3 0.3 {}
+T {about 500 kohm, with Mfilter_cap a corner near 80 kHz that keeps the bias cell's 1 MHz noise off the sink} 300 180 0 0 0.2 0.2 {}
+T {about 4 pF, settles the sink gate in microseconds after power-up} 700 240 0 0 0.2 0.2 {}
 T {TRIP AND SQUARING} 1280 -500 0 0 0.3 0.3 {}
 T {ratioed with Mtrip_n, sets the trip near the NMOS threshold} 1470 -335 0 0 0.2 0.2 {}
 T {3 um against 1 um balances the width between ss_cold and ff_hot} 1470 -155 0 0 0.2 0.2 {}
@@ -57,6 +60,9 @@ N 900 -200 900 -50 {lab=ramp}
 N 900 -50 980 -50 {lab=ramp}
 N 1300 -200 1300 -110 {lab=ramp}
 N 1300 -110 1380 -110 {lab=ramp}
+N 640 70 680 70 {lab=sink_gate}
+N 640 70 640 140 {lab=sink_gate}
+N 600 140 640 140 {lab=sink_gate}
 N 720 -80 720 -20 {lab=sink}
 N 720 -20 720 40 {lab=sink}
 N 1420 -260 1420 -200 {lab=trip}
@@ -186,9 +192,21 @@ pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
 nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 720 -20 0 1 {name=l16 lab=sink}
-C {devices/lab_pin.sym} 680 70 0 0 {name=l17 lab=ndelay}
 C {devices/lab_pin.sym} 720 100 0 1 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 720 70 0 1 {name=l19 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 110 0 0 {name=Rfilter W=0.35 L=540 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 80 0 0 {name=l68 lab=ndelay}
+C {devices/lab_pin.sym} 580 110 0 0 {name=l69 lab=vss}
+C {devices/lab_pin.sym} 640 140 3 1 {name=l73 lab=sink_gate}
+C {sky130_fd_pr/nfet_01v8.sym} 660 140 0 0 {name=Mfilter_cap W=10 L=5 nf=1 mult=10 model=nfet_01v8 spiceprefix=X
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 680 110 0 1 {name=l70 lab=vss}
+C {devices/lab_pin.sym} 680 140 0 1 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 680 170 0 1 {name=l72 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -50 0 0 {name=Mdelay_cap W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
