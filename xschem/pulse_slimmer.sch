@@ -11,9 +11,9 @@ T {restores ramp to vdd while ref is low} 770 -335 0 0 0.2 0.2 {}
 T {wide enough to leave the sink in saturation} 770 -155 0 0 0.2 0.2 {}
 T {120 uA, 12 units of the ndelay reference} 770 25 0 0 0.2 0.2 {}
 T {delay capacitor, about 17 fF, sets the width with the sink current} 1070 -95 0 0 0.2 0.2 {}
-T {RAMP CURRENT FILTER} 400 -20 0 0 0.3 0.3 {}
-T {about 500 kohm, with Mfilter_cap a corner near 80 kHz that keeps the bias cell's 1 MHz noise off the sink} 300 180 0 0 0.2 0.2 {}
-T {about 4 pF, settles the sink gate in microseconds after power-up} 700 240 0 0 0.2 0.2 {}
+T {RAMP CURRENT FILTER} 540 20 0 0 0.3 0.3 {}
+T {540 kohm, with Mfilter_cap a corner near 80 kHz that keeps the delay branch's 1 MHz noise off the sink} 560 230 0 0 0.2 0.2 {}
+T {3.7 pF. The sink gate takes about 9 us after power-up to settle within 1%, and the pulse width with it} 560 270 0 0 0.2 0.2 {}
 T {TRIP AND SQUARING} 1280 -500 0 0 0.3 0.3 {}
 T {ratioed with Mtrip_n, sets the trip near the NMOS threshold} 1470 -335 0 0 0.2 0.2 {}
 T {3 um against 1 um balances the width between ss_cold and ff_hot} 1470 -155 0 0 0.2 0.2 {}
