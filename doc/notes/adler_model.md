@@ -94,7 +94,7 @@ Attempt 1 meets the stretch row at every corner and keeps the pulse width and th
 
 Attempt 3 helps by 1.3 dB only, because the leg's thermal noise stays and becomes the largest part (47%).
 
-With the filter the width rises by 3 to 5% at every corner. The sink's gate no longer takes the ramp's kicks. On ndelay they reach 10.5 mV at each switching edge and average 1.8 mV above the mean while the pulse is high. On the filtered gate they reach 1.2 mV and average 0.3 mV (bias cell and slimmer with a 110 fF load, 30 ns at tt, run by hand). This accounts for part of the rise.
+With the filter the width rises by 3 to 5% at every corner. The sink's gate no longer takes the ramp's kicks. On ndelay they reach 10.5 mV at each switching edge and average 1.8 mV above the mean while the pulse is high. On the filtered gate they reach 1.2 mV and average 0.3 mV (bias cell and slimmer with a 110 fF load, 30 ns at tt, run by hand). This accounts for part of the rise. The planted fault that doubles the delay capacitor still breaks pulse_width with the filter in place (0.123, 0.127 and 0.132 T at tt, ss_cold and ff_hot, pulse bench on a netlist with the fault applied), and its patch was moved to the new line numbers.
 
 The filter's time constant is about 2 µs. At power-up the sink's gate takes about 9 µs to settle within 1%, and the pulse width follows it. Every bench of the macro starts from an operating point with the supply and ibias already on, so no row sees this, and the system must allow it between power-up and enable. The plan's bias settling after a supply step was not run again.
 
