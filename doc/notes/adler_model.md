@@ -87,7 +87,7 @@ We made three attempts. Each was run with `signoff sim signoff/fennel_lock.toml 
 
 The baseline pulse widths at ss_cold and ff_hot are 0.0744 and 0.0745 T. The pulse width is from the pulse bench, and every other figure is from the model bench.
 
-Attempt 1 meets the stretch row at every corner and keeps the pulse width and the model's lock range. It is the committed design. Attempt 2 reads 0.6 dB lower at tt, but we did not keep it:
+Attempt 1 meets the stretch row at every corner and keeps the pulse width and the model's lock range. It is the committed design. With it, `signoff sim -j 1 signoff/fennel_lock.toml lock --corner tt` (commit 2fe5dec, 43 CPU-minutes) locked in 42.0, 36.4 and 46.0 ns at 2.42, 2.36 and 2.484 GHz, with the spur at -50.0 dBc and the supply current at 6.886 mA. The CI run of commit 7bb052f read 42.0, 36.8 and 46.4 ns, -50.3 dBc and 6.88 mA. Attempt 2 reads 0.6 dB lower at tt, but we did not keep it:
 
 - Its ramp current moves with the corner differently from the diode's (108.7 to 127.5 µA at ss_cold), and its width at ss_cold falls to 0.0680 T. The injected harmonic at ss_cold drops from 157 to 125 µA and the model's lock range from 8.52 to 6.76 MHz, against a 5 MHz detuning row whose transistor figure at ss_cold was already 7.24 MHz.
 - A delay capacitor of 26 fF rather than 17 fF makes the ramp slower, which raises the trip inverter's own timing noise. The model leaves that noise out, so the gain in the model's figure overstates the real one.
