@@ -63,7 +63,7 @@ The voltage figures of the deck agree with tune_tran's to within 0.2 ns for ever
 
 The consumer currents tell a less favourable story than the voltages. At these bias points a 1% error in current is a much smaller step of the gate voltage than a 1% error in voltage, and the boost does not reach that accuracy. The slowest branch does reach 1% of its current sooner at every corner (97.8 against 106.1 ns at ss_cold, 88.6 against 189.9 ns at tt, 88.4 against 166.6 ns at ff_hot), but ntail, ninj and ndelay reach it later at ss_cold than with the kick capacitors alone, and ndelay later at every corner. Two things are left after the pulse, and the branches then settle at their own C/gm as before:
 
-- While the pulse is on, the copies hold the PMOS gates a few mV from their final value, mostly because the 10 um source switches of the legs drop a few mV.
+- While the pulse is on, the copies hold the PMOS gates a few mV from their final value (tail_pgate 3 mV high at ss_cold). The copies' legs see a few mV across their 10 um source switches, and their ratio to the main legs is off by that much.
 - The turn-off still moves ibias. Without Mcharge_comp ibias rose by 93, 114 and 132 mV (ss_cold, tt, ff_hot). With it ibias first falls by 71, 88 and 105 mV and then rises by 20, 35 and 51 mV, because Mcharge_comp acts on the edge of boost_on and the legs release their charge only as their sources float up. With the kick capacitors alone ibias moved by less than 0.4 mV.
 
 Supply current, from the same deck:
@@ -74,11 +74,11 @@ Supply current, from the same deck:
 | tt | 138.299 | 138.301 | 138.42 | 1.40 | 5.19 |
 | ff_hot | 140.50 | 141.45 | 141.58 | 1.90 | 6.81 |
 
-The boost adds 2 nA at tt, where the supply_current row is held, and 0.95 uA of leakage at ff_hot. After a step the cell returns to its steady current, and the 0.12 uA still left at 400 ns is Rpor carrying the tail of por. The stepped cell draws more than 0.2 mA until 72.7, 52.4 and 42.0 ns after the step (ss_cold, tt, ff_hot).
+The boost adds 2 nA at tt, where the supply_current row is held, and 0.95 uA of leakage at ff_hot. After a step the cell returns to its steady current to within 0.12 to 0.13 uA at 400 ns. That remainder has not been traced. The stepped cell draws more than 0.2 mA until 72.7, 52.4 and 42.0 ns after the step (ss_cold, tt, ff_hot).
 
-## What was not tried
+## Other changes
 
 - Splitting the gate loads from a reference diode with a resistor was not simulated. The diode's own node would settle fast, but every consumer gate still charges from the same mirror current through the resistor, so the consumers' gate voltages and currents would settle no sooner.
-- Larger source switches on the boost legs, or legs switched at their gates with the released charge taken to vss, would address the first of the two errors above. Neither has been simulated.
+- Larger source switches on the boost legs were tried on a trial netlist in the same deck. With 40 um switches the voltages settled at 12.9, 25.1 and 34.9 ns and the slowest current at 102.9, 94.1 and 92.6 ns (ss_cold, tt, ff_hot), and ndelay moved by tens of ns as Mcharge_comp was resized, so the change was not kept. Legs switched at their gates, with the released charge taken to vss, have not been simulated.
 
-The figures in the first section are from the schematic, in ngspice runs outside signoff. In the later sections the bias_settle_ns and row figures are from `signoff sim` of tune_tran with the extracted core, and the rest are from `bench/unit/bias_step.sh` on the schematic of the bias cell alone, run on this bias.sch, on the bias.sch of commit 52716c9 (kick capacitors only) and on the same boost without Mcharge_comp (`BIAS_NETLIST=...`).
+The figures in the first section are from the schematic, in ngspice runs outside signoff. In the later sections the bias_settle_ns and row figures are from `signoff sim` of tune_tran with the extracted core, and the rest are from `bench/unit/bias_step.sh` on the schematic of the bias cell alone, run on this bias.sch, on the bias.sch of commit 52716c9 (kick capacitors only) and on the same boost without Mcharge_comp (`BIAS_NETLIST=...`). The 3 mV on tail_pgate and the 40 um trial come from ngspice runs by hand of the same step circuit, on this netlist and on the trial netlist.
