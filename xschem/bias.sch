@@ -34,52 +34,6 @@ T {4 units of the PMOS diode, 20 uA} 3670 -690 0 0 0.2 0.2 {}
 T {20 uA, two 1 um units the slimmer sink copies} 3670 -345 0 0 0.2 0.2 {}
 T {bypass, about 0.4 pF} 3670 -145 0 0 0.2 0.2 {}
 T {288 fF holds the PMOS gate low at power-up, so the mirror starts on} 3150 -200 0 0 0.2 0.2 {}
-T {START-UP BOOST} -400 250 0 0 0.4 0.4 {}
-T {POWER-ON PULSE} -400 330 0 0 0.3 0.3 {}
-T {1.25 pF to vdd lifts por with the supply} -260 430 0 0 0.2 0.2 {}
-T {about 32 kohm with the 1.25 pF: the boost ends some tens of ns after the step,} -260 680 0 0 0.2 0.2 {}
-T {well before tune_tran reads the final values at 145 ns, and draws nothing once por is at vss} -260 700 0 0 0.2 0.2 {}
-T {four inverters square the slow por edge, so every switch opens within a fraction of a ns} -300 1080 0 0 0.2 0.2 {}
-T {the last one, 4 and 8 um, drives every switch gate} -300 1100 0 0 0.2 0.2 {}
-T {22 leg units as a capacitor from ibias to boost_on: its channel forms as the boost ends} -250 1160 0 0 0.2 0.2 {}
-T {and takes up the gate charge the 48 boost legs release, which would otherwise lift ibias} -250 1180 0 0 0.2 0.2 {}
-T {and every main leg current with it} -250 1200 0 0 0.2 0.2 {}
-T {TAIL BOOST} 340 330 0 0 0.3 0.3 {}
-T {8 legs and 8 PMOS diodes at the branch density: nine times the gm on the PMOS gate, same voltage} 340 360 0 0 0.2 0.2 {}
-T {W=1 switch: little channel charge left on the gate at turn-off} 700 620 0 0 0.2 0.2 {}
-T {W=10 source switch, a few mV at the boost current} 500 690 0 0 0.2 0.2 {}
-T {minimum pull-up, only holds the node at vdd} 900 480 0 0 0.2 0.2 {}
-T {fast copy of the branch at 2 uA/um, so its gates load little: 180 uA, six times the branch} 340 700 0 0 0.2 0.2 {}
-T {into 6 copies of the output diode} 340 720 0 0 0.2 0.2 {}
-T {lvt: conducts at the output voltage with a 1.62 V gate at ss_cold} 1100 920 0 0 0.2 0.2 {}
-T {half-size dummy on boost_off takes back the switch charge} 1100 1100 0 0 0.2 0.2 {}
-T {1.25 pF holds the fast gate low at the step, so the copy slews the output} 680 1170 0 0 0.2 0.2 {}
-T {INJ BOOST} 1740 330 0 0 0.3 0.3 {}
-T {8 legs and 8 PMOS diodes at the branch density: nine times the gm on the PMOS gate, same voltage} 1740 360 0 0 0.2 0.2 {}
-T {W=1 switch: little channel charge left on the gate at turn-off} 2100 620 0 0 0.2 0.2 {}
-T {W=10 source switch, a few mV at the boost current} 1900 690 0 0 0.2 0.2 {}
-T {minimum pull-up, only holds the node at vdd} 2300 480 0 0 0.2 0.2 {}
-T {fast copy of the branch at 2 uA/um, so its gates load little: 55 uA, six times the branch} 1740 700 0 0 0.2 0.2 {}
-T {into 6 copies of the output diode} 1740 720 0 0 0.2 0.2 {}
-T {lvt: conducts at the output voltage with a 1.62 V gate at ss_cold} 2500 920 0 0 0.2 0.2 {}
-T {half-size dummy on boost_off takes back the switch charge} 2500 1100 0 0 0.2 0.2 {}
-T {0.45 pF holds the fast gate low at the step, so the copy slews the output} 2080 1170 0 0 0.2 0.2 {}
-T {BUF BOOST} 3140 330 0 0 0.3 0.3 {}
-T {8 legs and 8 PMOS diodes at the branch density: nine times the gm on the PMOS gate, same voltage} 3140 360 0 0 0.2 0.2 {}
-T {W=1 switch: little channel charge left on the gate at turn-off} 3500 620 0 0 0.2 0.2 {}
-T {W=10 source switch, a few mV at the boost current} 3300 690 0 0 0.2 0.2 {}
-T {minimum pull-up, only holds the node at vdd} 3700 480 0 0 0.2 0.2 {}
-T {fast copy of the branch at 2 uA/um, so its gates load little: 100 uA, ten times the branch} 3140 700 0 0 0.2 0.2 {}
-T {into 10 copies of the output diode} 3140 720 0 0 0.2 0.2 {}
-T {lvt: conducts at the output voltage with a 1.62 V gate at ss_cold} 3900 920 0 0 0.2 0.2 {}
-T {half-size dummy on boost_off takes back the switch charge} 3900 1100 0 0 0.2 0.2 {}
-T {0.97 pF holds the fast gate low at the step, so the copy slews the output} 3480 1170 0 0 0.2 0.2 {}
-T {DELAY BOOST} 4540 330 0 0 0.3 0.3 {}
-T {8 legs and 8 PMOS diodes at the branch density: nine times the gm on the PMOS gate, same voltage} 4540 360 0 0 0.2 0.2 {}
-T {W=1 switch: little channel charge left on the gate at turn-off} 4900 620 0 0 0.2 0.2 {}
-T {W=10 source switch, a few mV at the boost current} 4700 690 0 0 0.2 0.2 {}
-T {minimum pull-up, only holds the node at vdd} 5100 480 0 0 0.2 0.2 {}
-T {The pulls hold every boost PMOS gate at vdd once boost_on is low, so the boost draws no current after the pulse} -400 1350 0 0 0.2 0.2 {}
 N 20 -450 20 -400 {lab=ibias}
 N 20 -400 20 -330 {lab=ibias}
 N 20 -400 -50 -400 {lab=ibias}
@@ -362,549 +316,3 @@ C {devices/lab_pin.sym} 3620 -70 0 1 {name=l57 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3020 -150 0 0 {name=Ckick_delay W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -450 0 0 {name=l58 lab=delay_pgate}
 C {devices/lab_pin.sym} 3020 -120 0 1 {name=l59 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 500 0 0 {name=Cpor W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} -300 470 0 1 {name=l60 lab=por}
-C {devices/lab_pin.sym} -300 530 0 1 {name=l61 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} -300 700 0 0 {name=Rpor W=0.35 L=35 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -300 670 0 1 {name=l62 lab=por}
-C {devices/lab_pin.sym} -300 730 0 1 {name=l63 lab=vss}
-C {devices/lab_pin.sym} -320 700 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -300 850 0 0 {name=Mpor_p1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -280 820 0 1 {name=l65 lab=vdd}
-C {devices/lab_pin.sym} -280 880 0 1 {name=l66 lab=por_inverted}
-C {devices/lab_pin.sym} -320 850 0 0 {name=l67 lab=por}
-C {devices/lab_pin.sym} -280 850 0 1 {name=l68 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -300 1000 0 0 {name=Mpor_n1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -280 970 0 1 {name=l69 lab=por_inverted}
-C {devices/lab_pin.sym} -280 1030 0 1 {name=l70 lab=vss}
-C {devices/lab_pin.sym} -320 1000 0 0 {name=l71 lab=por}
-C {devices/lab_pin.sym} -280 1000 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -100 850 0 0 {name=Mpor_p2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -80 820 0 1 {name=l73 lab=vdd}
-C {devices/lab_pin.sym} -80 880 0 1 {name=l74 lab=por_buffered}
-C {devices/lab_pin.sym} -120 850 0 0 {name=l75 lab=por_inverted}
-C {devices/lab_pin.sym} -80 850 0 1 {name=l76 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -100 1000 0 0 {name=Mpor_n2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -80 970 0 1 {name=l77 lab=por_buffered}
-C {devices/lab_pin.sym} -80 1030 0 1 {name=l78 lab=vss}
-C {devices/lab_pin.sym} -120 1000 0 0 {name=l79 lab=por_inverted}
-C {devices/lab_pin.sym} -80 1000 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 850 0 0 {name=Mpor_p3 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 820 0 1 {name=l81 lab=vdd}
-C {devices/lab_pin.sym} 120 880 0 1 {name=l82 lab=boost_off}
-C {devices/lab_pin.sym} 80 850 0 0 {name=l83 lab=por_buffered}
-C {devices/lab_pin.sym} 120 850 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1000 0 0 {name=Mpor_n3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 970 0 1 {name=l85 lab=boost_off}
-C {devices/lab_pin.sym} 120 1030 0 1 {name=l86 lab=vss}
-C {devices/lab_pin.sym} 80 1000 0 0 {name=l87 lab=por_buffered}
-C {devices/lab_pin.sym} 120 1000 0 1 {name=l88 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 850 0 0 {name=Mpor_p4 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 820 0 1 {name=l89 lab=vdd}
-C {devices/lab_pin.sym} 320 880 0 1 {name=l90 lab=boost_on}
-C {devices/lab_pin.sym} 280 850 0 0 {name=l91 lab=boost_off}
-C {devices/lab_pin.sym} 320 850 0 1 {name=l92 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=Mpor_n4 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 970 0 1 {name=l93 lab=boost_on}
-C {devices/lab_pin.sym} 320 1030 0 1 {name=l94 lab=vss}
-C {devices/lab_pin.sym} 280 1000 0 0 {name=l95 lab=boost_off}
-C {devices/lab_pin.sym} 320 1000 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 1200 0 0 {name=Mcharge_comp W=2 L=2 nf=1 mult=22 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -280 1170 0 1 {name=l97 lab=boost_on}
-C {devices/lab_pin.sym} -280 1230 0 1 {name=l98 lab=boost_on}
-C {devices/lab_pin.sym} -320 1200 0 0 {name=l99 lab=ibias}
-C {devices/lab_pin.sym} -280 1200 0 1 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 440 500 0 0 {name=Mboost_leg_tail W=2 L=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 460 470 0 1 {name=l101 lab=tail_pboost}
-C {devices/lab_pin.sym} 460 530 0 1 {name=l102 lab=tail_pboost_source}
-C {devices/lab_pin.sym} 420 500 0 0 {name=l103 lab=ibias}
-C {devices/lab_pin.sym} 460 500 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 440 650 0 0 {name=Mboost_leg_switch_tail W=10 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 460 620 0 1 {name=l105 lab=tail_pboost_source}
-C {devices/lab_pin.sym} 460 680 0 1 {name=l106 lab=vss}
-C {devices/lab_pin.sym} 420 650 0 0 {name=l107 lab=boost_on}
-C {devices/lab_pin.sym} 460 650 0 1 {name=l108 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 640 420 0 0 {name=Mboost_pdiode_tail W=5 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 660 390 0 1 {name=l109 lab=vdd}
-C {devices/lab_pin.sym} 660 450 0 1 {name=l110 lab=tail_pboost}
-C {devices/lab_pin.sym} 620 420 0 0 {name=l111 lab=tail_pboost}
-C {devices/lab_pin.sym} 660 420 0 1 {name=l112 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 640 580 0 0 {name=Mboost_pgate_switch_tail W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 660 550 0 1 {name=l113 lab=tail_pgate}
-C {devices/lab_pin.sym} 660 610 0 1 {name=l114 lab=tail_pboost}
-C {devices/lab_pin.sym} 620 580 0 0 {name=l115 lab=boost_on}
-C {devices/lab_pin.sym} 660 580 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 840 420 0 0 {name=Mboost_pgate_pull_tail W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 860 390 0 1 {name=l117 lab=vdd}
-C {devices/lab_pin.sym} 860 450 0 1 {name=l118 lab=tail_pboost}
-C {devices/lab_pin.sym} 820 420 0 0 {name=l119 lab=boost_on}
-C {devices/lab_pin.sym} 860 420 0 1 {name=l120 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 440 800 0 0 {name=Mfast_leg_tail W=2 L=2 nf=1 mult=6 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 460 770 0 1 {name=l121 lab=tail_fast_pgate}
-C {devices/lab_pin.sym} 460 830 0 1 {name=l122 lab=tail_fast_source}
-C {devices/lab_pin.sym} 420 800 0 0 {name=l123 lab=ibias}
-C {devices/lab_pin.sym} 460 800 0 1 {name=l124 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 440 950 0 0 {name=Mfast_leg_switch_tail W=10 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 460 920 0 1 {name=l125 lab=tail_fast_source}
-C {devices/lab_pin.sym} 460 980 0 1 {name=l126 lab=vss}
-C {devices/lab_pin.sym} 420 950 0 0 {name=l127 lab=boost_on}
-C {devices/lab_pin.sym} 460 950 0 1 {name=l128 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 640 760 0 0 {name=Mfast_pdiode_tail W=2.5 L=1 nf=1 mult=6 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 660 730 0 1 {name=l129 lab=vdd}
-C {devices/lab_pin.sym} 660 790 0 1 {name=l130 lab=tail_fast_pgate}
-C {devices/lab_pin.sym} 620 760 0 0 {name=l131 lab=tail_fast_pgate}
-C {devices/lab_pin.sym} 660 760 0 1 {name=l132 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 840 760 0 0 {name=Mfast_pmirror_tail W=2.5 L=1 nf=1 mult=36 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 860 730 0 1 {name=l133 lab=vdd}
-C {devices/lab_pin.sym} 860 790 0 1 {name=l134 lab=tail_fast_out}
-C {devices/lab_pin.sym} 820 760 0 0 {name=l135 lab=tail_fast_pgate}
-C {devices/lab_pin.sym} 860 760 0 1 {name=l136 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 760 0 0 {name=Mfast_pgate_pull_tail W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1060 730 0 1 {name=l137 lab=vdd}
-C {devices/lab_pin.sym} 1060 790 0 1 {name=l138 lab=tail_fast_pgate}
-C {devices/lab_pin.sym} 1020 760 0 0 {name=l139 lab=boost_on}
-C {devices/lab_pin.sym} 1060 760 0 1 {name=l140 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 840 950 0 0 {name=Mfast_ref_tail W=6 L=1 nf=1 mult=6 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 860 920 0 1 {name=l141 lab=tail_fast_out}
-C {devices/lab_pin.sym} 860 980 0 1 {name=l142 lab=vss}
-C {devices/lab_pin.sym} 820 950 0 0 {name=l143 lab=tail_fast_out}
-C {devices/lab_pin.sym} 860 950 0 1 {name=l144 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 950 0 0 {name=Mfast_out_switch_tail W=20 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1060 920 0 1 {name=l145 lab=ntail}
-C {devices/lab_pin.sym} 1060 980 0 1 {name=l146 lab=tail_fast_out}
-C {devices/lab_pin.sym} 1020 950 0 0 {name=l147 lab=boost_on}
-C {devices/lab_pin.sym} 1060 950 0 1 {name=l148 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1100 0 0 {name=Mfast_out_dummy_tail W=10 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1060 1070 0 1 {name=l149 lab=ntail}
-C {devices/lab_pin.sym} 1060 1130 0 1 {name=l150 lab=ntail}
-C {devices/lab_pin.sym} 1020 1100 0 0 {name=l151 lab=boost_off}
-C {devices/lab_pin.sym} 1060 1100 0 1 {name=l152 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1100 0 0 {name=Cfast_kick_tail W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 640 1070 0 1 {name=l153 lab=tail_fast_pgate}
-C {devices/lab_pin.sym} 640 1130 0 1 {name=l154 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 500 0 0 {name=Mboost_leg_inj W=2 L=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1860 470 0 1 {name=l155 lab=inj_pboost}
-C {devices/lab_pin.sym} 1860 530 0 1 {name=l156 lab=inj_pboost_source}
-C {devices/lab_pin.sym} 1820 500 0 0 {name=l157 lab=ibias}
-C {devices/lab_pin.sym} 1860 500 0 1 {name=l158 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 650 0 0 {name=Mboost_leg_switch_inj W=10 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1860 620 0 1 {name=l159 lab=inj_pboost_source}
-C {devices/lab_pin.sym} 1860 680 0 1 {name=l160 lab=vss}
-C {devices/lab_pin.sym} 1820 650 0 0 {name=l161 lab=boost_on}
-C {devices/lab_pin.sym} 1860 650 0 1 {name=l162 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 420 0 0 {name=Mboost_pdiode_inj W=5 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2060 390 0 1 {name=l163 lab=vdd}
-C {devices/lab_pin.sym} 2060 450 0 1 {name=l164 lab=inj_pboost}
-C {devices/lab_pin.sym} 2020 420 0 0 {name=l165 lab=inj_pboost}
-C {devices/lab_pin.sym} 2060 420 0 1 {name=l166 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 580 0 0 {name=Mboost_pgate_switch_inj W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2060 550 0 1 {name=l167 lab=inj_pgate}
-C {devices/lab_pin.sym} 2060 610 0 1 {name=l168 lab=inj_pboost}
-C {devices/lab_pin.sym} 2020 580 0 0 {name=l169 lab=boost_on}
-C {devices/lab_pin.sym} 2060 580 0 1 {name=l170 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 420 0 0 {name=Mboost_pgate_pull_inj W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2260 390 0 1 {name=l171 lab=vdd}
-C {devices/lab_pin.sym} 2260 450 0 1 {name=l172 lab=inj_pboost}
-C {devices/lab_pin.sym} 2220 420 0 0 {name=l173 lab=boost_on}
-C {devices/lab_pin.sym} 2260 420 0 1 {name=l174 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 800 0 0 {name=Mfast_leg_inj W=2 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1860 770 0 1 {name=l175 lab=inj_fast_pgate}
-C {devices/lab_pin.sym} 1860 830 0 1 {name=l176 lab=inj_fast_source}
-C {devices/lab_pin.sym} 1820 800 0 0 {name=l177 lab=ibias}
-C {devices/lab_pin.sym} 1860 800 0 1 {name=l178 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 950 0 0 {name=Mfast_leg_switch_inj W=10 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1860 920 0 1 {name=l179 lab=inj_fast_source}
-C {devices/lab_pin.sym} 1860 980 0 1 {name=l180 lab=vss}
-C {devices/lab_pin.sym} 1820 950 0 0 {name=l181 lab=boost_on}
-C {devices/lab_pin.sym} 1860 950 0 1 {name=l182 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 760 0 0 {name=Mfast_pdiode_inj W=2.5 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2060 730 0 1 {name=l183 lab=vdd}
-C {devices/lab_pin.sym} 2060 790 0 1 {name=l184 lab=inj_fast_pgate}
-C {devices/lab_pin.sym} 2020 760 0 0 {name=l185 lab=inj_fast_pgate}
-C {devices/lab_pin.sym} 2060 760 0 1 {name=l186 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 760 0 0 {name=Mfast_pmirror_inj W=2.5 L=1 nf=1 mult=11 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2260 730 0 1 {name=l187 lab=vdd}
-C {devices/lab_pin.sym} 2260 790 0 1 {name=l188 lab=inj_fast_out}
-C {devices/lab_pin.sym} 2220 760 0 0 {name=l189 lab=inj_fast_pgate}
-C {devices/lab_pin.sym} 2260 760 0 1 {name=l190 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2440 760 0 0 {name=Mfast_pgate_pull_inj W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2460 730 0 1 {name=l191 lab=vdd}
-C {devices/lab_pin.sym} 2460 790 0 1 {name=l192 lab=inj_fast_pgate}
-C {devices/lab_pin.sym} 2420 760 0 0 {name=l193 lab=boost_on}
-C {devices/lab_pin.sym} 2460 760 0 1 {name=l194 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 950 0 0 {name=Mfast_ref_inj W=1 L=0.5 nf=1 mult=6 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2260 920 0 1 {name=l195 lab=inj_fast_out}
-C {devices/lab_pin.sym} 2260 980 0 1 {name=l196 lab=vss}
-C {devices/lab_pin.sym} 2220 950 0 0 {name=l197 lab=inj_fast_out}
-C {devices/lab_pin.sym} 2260 950 0 1 {name=l198 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2440 950 0 0 {name=Mfast_out_switch_inj W=20 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2460 920 0 1 {name=l199 lab=ninj}
-C {devices/lab_pin.sym} 2460 980 0 1 {name=l200 lab=inj_fast_out}
-C {devices/lab_pin.sym} 2420 950 0 0 {name=l201 lab=boost_on}
-C {devices/lab_pin.sym} 2460 950 0 1 {name=l202 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2440 1100 0 0 {name=Mfast_out_dummy_inj W=10 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2460 1070 0 1 {name=l203 lab=ninj}
-C {devices/lab_pin.sym} 2460 1130 0 1 {name=l204 lab=ninj}
-C {devices/lab_pin.sym} 2420 1100 0 0 {name=l205 lab=boost_off}
-C {devices/lab_pin.sym} 2460 1100 0 1 {name=l206 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 1100 0 0 {name=Cfast_kick_inj W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 1070 0 1 {name=l207 lab=inj_fast_pgate}
-C {devices/lab_pin.sym} 2040 1130 0 1 {name=l208 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3240 500 0 0 {name=Mboost_leg_buf W=2 L=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3260 470 0 1 {name=l209 lab=buf_pboost}
-C {devices/lab_pin.sym} 3260 530 0 1 {name=l210 lab=buf_pboost_source}
-C {devices/lab_pin.sym} 3220 500 0 0 {name=l211 lab=ibias}
-C {devices/lab_pin.sym} 3260 500 0 1 {name=l212 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3240 650 0 0 {name=Mboost_leg_switch_buf W=10 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3260 620 0 1 {name=l213 lab=buf_pboost_source}
-C {devices/lab_pin.sym} 3260 680 0 1 {name=l214 lab=vss}
-C {devices/lab_pin.sym} 3220 650 0 0 {name=l215 lab=boost_on}
-C {devices/lab_pin.sym} 3260 650 0 1 {name=l216 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3440 420 0 0 {name=Mboost_pdiode_buf W=5 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3460 390 0 1 {name=l217 lab=vdd}
-C {devices/lab_pin.sym} 3460 450 0 1 {name=l218 lab=buf_pboost}
-C {devices/lab_pin.sym} 3420 420 0 0 {name=l219 lab=buf_pboost}
-C {devices/lab_pin.sym} 3460 420 0 1 {name=l220 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3440 580 0 0 {name=Mboost_pgate_switch_buf W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3460 550 0 1 {name=l221 lab=buf_pgate}
-C {devices/lab_pin.sym} 3460 610 0 1 {name=l222 lab=buf_pboost}
-C {devices/lab_pin.sym} 3420 580 0 0 {name=l223 lab=boost_on}
-C {devices/lab_pin.sym} 3460 580 0 1 {name=l224 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3640 420 0 0 {name=Mboost_pgate_pull_buf W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3660 390 0 1 {name=l225 lab=vdd}
-C {devices/lab_pin.sym} 3660 450 0 1 {name=l226 lab=buf_pboost}
-C {devices/lab_pin.sym} 3620 420 0 0 {name=l227 lab=boost_on}
-C {devices/lab_pin.sym} 3660 420 0 1 {name=l228 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3240 800 0 0 {name=Mfast_leg_buf W=2 L=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3260 770 0 1 {name=l229 lab=buf_fast_pgate}
-C {devices/lab_pin.sym} 3260 830 0 1 {name=l230 lab=buf_fast_source}
-C {devices/lab_pin.sym} 3220 800 0 0 {name=l231 lab=ibias}
-C {devices/lab_pin.sym} 3260 800 0 1 {name=l232 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3240 950 0 0 {name=Mfast_leg_switch_buf W=10 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3260 920 0 1 {name=l233 lab=buf_fast_source}
-C {devices/lab_pin.sym} 3260 980 0 1 {name=l234 lab=vss}
-C {devices/lab_pin.sym} 3220 950 0 0 {name=l235 lab=boost_on}
-C {devices/lab_pin.sym} 3260 950 0 1 {name=l236 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3440 760 0 0 {name=Mfast_pdiode_buf W=2.5 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3460 730 0 1 {name=l237 lab=vdd}
-C {devices/lab_pin.sym} 3460 790 0 1 {name=l238 lab=buf_fast_pgate}
-C {devices/lab_pin.sym} 3420 760 0 0 {name=l239 lab=buf_fast_pgate}
-C {devices/lab_pin.sym} 3460 760 0 1 {name=l240 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3640 760 0 0 {name=Mfast_pmirror_buf W=2.5 L=1 nf=1 mult=20 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3660 730 0 1 {name=l241 lab=vdd}
-C {devices/lab_pin.sym} 3660 790 0 1 {name=l242 lab=buf_fast_out}
-C {devices/lab_pin.sym} 3620 760 0 0 {name=l243 lab=buf_fast_pgate}
-C {devices/lab_pin.sym} 3660 760 0 1 {name=l244 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3840 760 0 0 {name=Mfast_pgate_pull_buf W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3860 730 0 1 {name=l245 lab=vdd}
-C {devices/lab_pin.sym} 3860 790 0 1 {name=l246 lab=buf_fast_pgate}
-C {devices/lab_pin.sym} 3820 760 0 0 {name=l247 lab=boost_on}
-C {devices/lab_pin.sym} 3860 760 0 1 {name=l248 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3640 950 0 0 {name=Mfast_ref_buf W=1 L=0.5 nf=1 mult=10 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3660 920 0 1 {name=l249 lab=buf_fast_out}
-C {devices/lab_pin.sym} 3660 980 0 1 {name=l250 lab=vss}
-C {devices/lab_pin.sym} 3620 950 0 0 {name=l251 lab=buf_fast_out}
-C {devices/lab_pin.sym} 3660 950 0 1 {name=l252 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3840 950 0 0 {name=Mfast_out_switch_buf W=20 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3860 920 0 1 {name=l253 lab=nbuf}
-C {devices/lab_pin.sym} 3860 980 0 1 {name=l254 lab=buf_fast_out}
-C {devices/lab_pin.sym} 3820 950 0 0 {name=l255 lab=boost_on}
-C {devices/lab_pin.sym} 3860 950 0 1 {name=l256 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3840 1100 0 0 {name=Mfast_out_dummy_buf W=10 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3860 1070 0 1 {name=l257 lab=nbuf}
-C {devices/lab_pin.sym} 3860 1130 0 1 {name=l258 lab=nbuf}
-C {devices/lab_pin.sym} 3820 1100 0 0 {name=l259 lab=boost_off}
-C {devices/lab_pin.sym} 3860 1100 0 1 {name=l260 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3440 1100 0 0 {name=Cfast_kick_buf W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 3440 1070 0 1 {name=l261 lab=buf_fast_pgate}
-C {devices/lab_pin.sym} 3440 1130 0 1 {name=l262 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4640 500 0 0 {name=Mboost_leg_delay W=2 L=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4660 470 0 1 {name=l263 lab=delay_pboost}
-C {devices/lab_pin.sym} 4660 530 0 1 {name=l264 lab=delay_pboost_source}
-C {devices/lab_pin.sym} 4620 500 0 0 {name=l265 lab=ibias}
-C {devices/lab_pin.sym} 4660 500 0 1 {name=l266 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4640 650 0 0 {name=Mboost_leg_switch_delay W=10 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4660 620 0 1 {name=l267 lab=delay_pboost_source}
-C {devices/lab_pin.sym} 4660 680 0 1 {name=l268 lab=vss}
-C {devices/lab_pin.sym} 4620 650 0 0 {name=l269 lab=boost_on}
-C {devices/lab_pin.sym} 4660 650 0 1 {name=l270 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4840 420 0 0 {name=Mboost_pdiode_delay W=5 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4860 390 0 1 {name=l271 lab=vdd}
-C {devices/lab_pin.sym} 4860 450 0 1 {name=l272 lab=delay_pboost}
-C {devices/lab_pin.sym} 4820 420 0 0 {name=l273 lab=delay_pboost}
-C {devices/lab_pin.sym} 4860 420 0 1 {name=l274 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4840 580 0 0 {name=Mboost_pgate_switch_delay W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4860 550 0 1 {name=l275 lab=delay_pgate}
-C {devices/lab_pin.sym} 4860 610 0 1 {name=l276 lab=delay_pboost}
-C {devices/lab_pin.sym} 4820 580 0 0 {name=l277 lab=boost_on}
-C {devices/lab_pin.sym} 4860 580 0 1 {name=l278 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 5040 420 0 0 {name=Mboost_pgate_pull_delay W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 5060 390 0 1 {name=l279 lab=vdd}
-C {devices/lab_pin.sym} 5060 450 0 1 {name=l280 lab=delay_pboost}
-C {devices/lab_pin.sym} 5020 420 0 0 {name=l281 lab=boost_on}
-C {devices/lab_pin.sym} 5060 420 0 1 {name=l282 lab=vdd}

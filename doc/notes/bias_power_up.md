@@ -32,7 +32,7 @@ The steady currents of the branches and their device sizes are those of the kick
 
 ## Results
 
-We simulated two versions: the boost without Mcharge_comp, and the boost with it, which is the one in xschem/bias.sch. bias_settle_ns from `signoff sim signoff/fennel_lock.toml tune_tran` (extracted core, the other cells as schematics):
+We simulated two versions: the boost without Mcharge_comp, and the boost with it (xschem/bias.sch of commit 18b26f5). bias_settle_ns from `signoff sim signoff/fennel_lock.toml tune_tran` (extracted core, the other cells as schematics):
 
 | Design | ss_cold | tt | ff_hot |
 |---|---|---|---|
@@ -76,9 +76,17 @@ Supply current, from the same deck:
 
 The boost adds 2 nA at tt, where the supply_current row is held, and 0.95 uA of leakage at ff_hot. After a step the cell returns to its steady current to within 0.12 to 0.13 uA at 400 ns. That remainder has not been traced. The stepped cell draws more than 0.2 mA until 72.7, 52.4 and 42.0 ns after the step (ss_cold, tt, ff_hot).
 
+## Not taken into the macro
+
+xschem/bias.sch keeps the kick capacitors alone, and the boost stays on record in commit 18b26f5. It shortens the voltage figure that tune_tran reads, but not the consumer currents, which are what the budget is about, and it brings three hazards of its own:
+
+- The power-on pulse comes from Cpor charging with vdd. It fires on the 1 ns step of the bench, but a supply that ramps over microseconds would give little or no pulse, so the boost would not act where it is most needed.
+- Its turn-off moves ibias by up to 105 mV, which the kick capacitors alone never did.
+- ntail, ninj and ndelay reach 1% of their current later at ss_cold than without it.
+
 ## Other changes
 
 - Splitting the gate loads from a reference diode with a resistor was not simulated. The diode's own node would settle fast, but every consumer gate still charges from the same mirror current through the resistor, so the consumers' gate voltages and currents would settle no sooner.
 - Larger source switches on the boost legs were tried on a trial netlist in the same deck. With 40 um switches the voltages settled at 12.9, 25.1 and 34.9 ns and the slowest current at 102.9, 94.1 and 92.6 ns (ss_cold, tt, ff_hot), and ndelay moved by tens of ns as Mcharge_comp was resized, so the change was not kept. Legs switched at their gates, with the released charge taken to vss, have not been simulated.
 
-The figures in the first section are from the schematic, in ngspice runs outside signoff. In the later sections the bias_settle_ns and row figures are from `signoff sim` of tune_tran with the extracted core, and the rest are from `bench/unit/bias_step.sh` on the schematic of the bias cell alone, run on this bias.sch, on the bias.sch of commit 52716c9 (kick capacitors only) and on the same boost without Mcharge_comp (`BIAS_NETLIST=...`). The 3 mV on tail_pgate and the 40 um trial come from ngspice runs by hand of the same step circuit, on this netlist and on the trial netlist.
+The figures in the first section are from the schematic, in ngspice runs outside signoff. In the later sections the bias_settle_ns and row figures are from `signoff sim` of tune_tran with the extracted core, and the rest are from `bench/unit/bias_step.sh` on the schematic of the bias cell alone, run on the boost's bias.sch, on the bias.sch of commit 52716c9 (kick capacitors only) and on the same boost without Mcharge_comp (`BIAS_NETLIST=...`). The 3 mV on tail_pgate and the 40 um trial come from ngspice runs by hand of the same step circuit, on this netlist and on the trial netlist.
