@@ -13,7 +13,7 @@ T {120 uA, 12 units of the ndelay reference} 770 25 0 0 0.2 0.2 {}
 T {delay capacitor, about 17 fF, sets the width with the sink current} 1070 -95 0 0 0.2 0.2 {}
 T {RAMP CURRENT FILTER} 540 20 0 0 0.3 0.3 {}
 T {540 kohm, with Mfilter_cap a corner near 80 kHz that keeps the delay branch's 1 MHz noise off the sink} 560 230 0 0 0.2 0.2 {}
-T {3.7 pF. The sink gate takes about 9 us after power-up to settle within 1%, and the pulse width with it} 560 270 0 0 0.2 0.2 {}
+T {3.7 pF. After power-up the sink gate settles within 1% in 0.2 to 0.35 us with inj_en low, and in 7.5 to 8.5 us with inj_en already high (bench/unit/slimmer_power_up.sp)} 560 270 0 0 0.2 0.2 {}
 T {TRIP AND SQUARING} 1280 -500 0 0 0.3 0.3 {}
 T {ratioed with Mtrip_n, sets the trip near the NMOS threshold} 1470 -335 0 0 0.2 0.2 {}
 T {3 um against 1 um balances the width between ss_cold and ff_hot} 1470 -155 0 0 0.2 0.2 {}
@@ -369,3 +369,41 @@ nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3720 -80 0 1 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 3720 -110 0 1 {name=l66 lab=vss}
 C {devices/lab_pin.sym} 3820 -200 0 1 {name=l67 lab=pulse}
+T {FILTER BYPASS} 220 380 0 0 0.3 0.3 {}
+T {shorts the filter while inj_en is low, so the sink gate has settled before injection starts} 520 480 0 0 0.2 0.2 {}
+T {lvt, 4 um: still on at ss_cold, where its gate is only 0.74 V over the sink gate; about 1 mV of channel charge on the 3.7 pF when it opens} 520 505 0 0 0.2 0.2 {}
+T {minimum inverter for the bypass gate} 120 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 480 0 0 {name=Mbypass W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 480 450 0 1 {name=l74 lab=ndelay}
+C {devices/lab_pin.sym} 440 480 0 0 {name=l75 lab=inj_en_b}
+C {devices/lab_pin.sym} 480 510 0 1 {name=l76 lab=sink_gate}
+C {devices/lab_pin.sym} 480 480 0 1 {name=l77 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 480 0 0 {name=Minv_p W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 450 0 1 {name=l78 lab=vdd}
+C {devices/lab_pin.sym} 320 480 0 1 {name=l79 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 580 0 0 {name=Minv_n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 580 0 1 {name=l80 lab=vss}
+C {devices/lab_pin.sym} 320 610 0 1 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 240 530 0 0 {name=l82 lab=inj_en}
+C {devices/lab_pin.sym} 360 530 0 1 {name=l83 lab=inj_en_b}
+N 320 510 320 550 {lab=inj_en_b}
+N 320 530 360 530 {lab=inj_en_b}
+N 280 480 260 480 {lab=inj_en}
+N 260 480 260 580 {lab=inj_en}
+N 260 580 280 580 {lab=inj_en}
+N 240 530 260 530 {lab=inj_en}

@@ -96,7 +96,7 @@ Attempt 3 helps by 1.3 dB only, because the leg's thermal noise stays and become
 
 With the filter the width rises by 3 to 5% at every corner. The sink's gate no longer takes the ramp's kicks. On ndelay they reach 10.5 mV at each switching edge and average 1.8 mV above the mean while the pulse is high. On the filtered gate they reach 1.2 mV and average 0.3 mV (bias cell and slimmer with a 110 fF load, 30 ns at tt, run by hand). This accounts for part of the rise. The planted fault that doubles the delay capacitor still breaks pulse_width with the filter in place (0.123, 0.127 and 0.132 T at tt, ss_cold and ff_hot, pulse bench on a netlist with the fault applied), and its patch was moved to the new line numbers.
 
-The filter's time constant is about 2 µs. At power-up the sink's gate takes about 9 µs to settle within 1%, and the pulse width follows it. Every bench of the macro starts from an operating point with the supply and ibias already on, so no row sees this, and the system must allow it between power-up and enable. The plan's bias settling after a supply step was not run again.
+The filter's time constant is about 2 µs, and at power-up the sink's gate would take 7.5 to 8.3 µs to settle within 1%, with the pulse width following it. An lvt switch of 4 µm (Mbypass) therefore shorts the filter resistor while inj_en is low, driven by a minimum inverter. With inj_en low from power-up, the sink's gate settles within 1% in 339 (ss_cold), 198 (tt) and 231 ns (ff_hot), most of it the ndelay branch charging the filter capacitor, and it stays within 0.5% of its final value when inj_en rises at 1 µs. With inj_en already high at power-up the slow settling remains (`bench/unit/slimmer_power_up.sh`, schematic, supply stepped from 0 in 1 ns with the reference held low). A plain nfet_01v8 of 4 µm as the switch was still 2.3% away 1 µs after power-up at ss_cold, because its gate is only 0.74 V over the sink gate there. Every bench of the macro starts from an operating point with the supply and ibias already on and inj_en high, so the switch is off in every row. The plan's bias settling after a supply step was not run again.
 
 ## Injector fault
 
