@@ -122,4 +122,13 @@ In the macro the range is what fails. Both cells drawn, `signoff sim` of tune th
 | 2, 2, 3.5, 5.5, 7, 7.5 | 6.59 / 7.88 / 5.45 | 2.3326 |
 | 1.5, 3.5, 5, 7, 8.5, 9 | 6.14 / 7.38 / 5.07 | 2.3459 |
 
+Two of these sets were then redrawn, extracted and run in the macro the same way (`signoff sim` of tune with both cells drawn, then retuned on copies of its decks):
+
+| Bits 0 to 5, redrawn (µm a unit) | fixed capacitor (units of 5 µm a node) | code 0 tt / ss_cold / ff_hot (GHz) | largest step tt / ss_cold / ff_hot (MHz) | code 63 at ff_hot (GHz) |
+|---|---|---|---|---|
+| 2, 2.5, 4.5, 4.5, 5, 5.5 | 150 | 2.5356 / 2.5300 / 2.5401 | 7.42 / 8.73 / 6.17 | 2.3196 |
+| 2, 2.5, 4, 5, 6, 6 | 149 | 2.5331 / 2.5261 / 2.5388 | 6.21 / 7.54 / 5.05 | 2.3239 |
+
+The second set meets every tune row by .ac, by 6 MHz at code 0 at ss_cold, 6 MHz at code 63 at ff_hot and 0.46 MHz on the step at ss_cold. It does not hold tune_tran_bottom, because the transient reads code 63 about 7 MHz above the .ac at ff_hot (2.297 against 2.2897 GHz in the CI run of commit 7bb052f), which would put it at about 2.331 GHz.
+
 The ss_cold range is about 1.45 times the ff_hot range, and the steps in MHz grow with the cube of the frequency towards code 0, so the bank must step within about 1.3 times its mean in fF near code 0 to hold 8 MHz at ss_cold with 190 MHz of range at ff_hot. Widening the upper bits buys the steps with range. The widths stay at 3, 3.5, 3.8, 4, 4 and 4 µm, which suit the schematic that the macro takes, and the fix remains the low bits' wiring below the array.
