@@ -140,18 +140,22 @@ All sixteen runs finished on commit a9a4664, after the fix of `doc/notes/breakpo
 
 Every run locks, within 67.2 ns of inj_en, from starting phases spread over the whole circle in steps of 45 degrees, including those next to the unstable point of G4.
 
-`make offcode` trims at 2.42 GHz at ff_hot and ss_cold and locks at the codes two and one below and above the trim's choice.
+`make offcode` trims at 2.42 GHz at ff_hot and ss_cold and locks at the codes two and one below and above the trim's choice. The run below is of commit 52716c9 (extracted core, schematic bank, 400 ns records), each corner about 35 CPU-minutes:
 
-| Corner | Code | Residual (MHz) | Locked | Lock time (ns) | Reference spur (dBc) |
-|---|---|---|---|---|---|
-| ff_hot | 29 (trim) | -0.20 | | | |
-| ff_hot | 28 | +3.55 | yes | 48.5 | -31.5 |
-| ff_hot | 27 | +7.68 | yes | 57.1 | -29.4 |
-| ss_cold | 20 (trim) | +2.83 | | | |
-| ss_cold | 19 | +9.23 | no, the phase slips | | -29.8 |
-| ss_cold | 18 | +15.15 | no | | -19.8 (not locked) |
+| Corner | Code | Residual (MHz) | Locked | Lock time (ns) | Reference spur (dBc) | Largest tank-node voltage (V) |
+|---|---|---|---|---|---|---|
+| ff_hot | 29 (trim) | -0.25 | | | | |
+| ff_hot | 27 | +7.65 | yes | 54.3 | -31.5 | 2.700 |
+| ff_hot | 28 | +3.51 | yes | 45.6 | -35.8 | 2.695 |
+| ff_hot | 30 | -4.14 | yes | 50.6 | -38.3 | 2.686 |
+| ff_hot | 31 | -7.86 | yes | 62.2 | -33.1 | 2.682 |
+| ss_cold | 20 (trim) | +2.81 | | | | |
+| ss_cold | 18 | +15.13 | no | | -23.4 (not locked) | 2.220 |
+| ss_cold | 19 | +9.20 | no | | -30.8 (not locked) | 2.216 |
+| ss_cold | 21 | -3.02 | yes | 33.5 | -44.6 | 2.206 |
+| ss_cold | 22 | -9.06 | no | | -31.0 (not locked) | 2.201 |
 
-The residual is the free-running frequency less 2.42 GHz. The codes above the trim's choice (ff_hot 30 and 31, ss_cold 21 and 22) did not finish: they were ended by hand when the same wall-clock limit would have stopped them, and they have not been run again. The lock times and spurs were read from the finished runs' waveforms with the lock bench's own measurement. At ss_cold the tank no longer locks 9.2 MHz above the harmonic, which agrees with the one-sided lock range of 8.8 MHz that detune reads there from its locked phases. At ff_hot the spur stays below -29 dBc with the tank 7.7 MHz above.
+The residual is the free-running frequency less 2.42 GHz. At ff_hot every code within two of the trim's choice locks, with the spur below -31 dBc, because the lock range there is about 13 MHz. At ss_cold the tank locks 3 MHz from the harmonic but not 9 MHz away on either side, which agrees with the one-sided lock range of 8.06 MHz that `make lockrange` found there. In an earlier run the codes above the trim's choice were ended by hand before they finished, which may have been the breakpoint stall of doc/notes/breakpoint_stall.md. In this run every code finished.
 
 
 ## Crossed corners
