@@ -105,6 +105,7 @@ set rows 10
 set centre [expr {$x0 + 9 * $pitch_x}]
 set bits {5 4 3 2 1 0}
 set switch_w {3 3.5 3.8 4 4 4}
+set pull_l 2
 
 # Bit of every unit in one half, rows 1 to 8 from the bottom and columns 1 to 8 from the array's
 # outer side (d: dummy). Rows 4 and 5 are the point mirror of each other about the half's centre.
@@ -280,6 +281,7 @@ set tank_pin(n) [list [tank_x 16] $tank_y]
 # chain's first segment rises from its top straight to its bit's bus, which keeps the low bits'
 # switch nodes short.
 set long 36.68
+set chain_start 28.0
 set resistor_top [expr {[bus_y 6] - 1.5}]
 set resistor_base [expr {$resistor_top - $long - 5.3}]
 set resistor_floor [expr {$resistor_base - 0.4}]
@@ -312,7 +314,7 @@ foreach side {a b} direction {-1 1} {
         lassign $chain bit count length
         set previous {}
         for {set j 0} {$j < $count} {incr j} {
-            set x [expr {$centre + $direction * (20.0 + 2.0 * $slot)}]
+            set x [expr {$centre + $direction * ($chain_start + 2.0 * $slot)}]
             lassign [resistor r${side}${bit}_$j $x $length] bottom top
             if {$j == 0} {
                 rise $x $top [bus_y $bit]
@@ -338,7 +340,7 @@ foreach side {a b} direction {-1 1} {
     if {$side eq "a"} {
         set previous {}
         for {set j 0} {$j < 3} {incr j} {
-            set x [expr {$centre + $direction * (20.0 + 2.0 * $slot)}]
+            set x [expr {$centre + $direction * ($chain_start + 2.0 * $slot)}]
             lassign [resistor bleed_$j $x $long] bottom top
             if {$j == 0} {
                 vline metal1 $x $resistor_floor $bottom 0.3
@@ -354,7 +356,7 @@ foreach side {a b} direction {-1 1} {
             incr slot
         }
     }
-    set far($side) [expr {$centre + $direction * (2.0 * $slot + 19.2)}]
+    set far($side) [expr {$centre + $direction * (2.0 * $slot + $chain_start - 0.8)}]
 }
 
 # vbias lines over and under the chains, joined at both ends
@@ -386,14 +388,14 @@ foreach bit [lreverse $bits] {
 
     set sw_half [expr {$weight * 0.48 / 2.0 + 0.57}]
     if {$weight == 1} { set sw_half [expr {0.22 + 0.57}] }
-    set pd_half [expr {$weight * 1.29 / 2.0 + 0.57}]
+    set pd_half [expr {$weight * ($pull_l + 0.29) / 2.0 + 0.57}]
     set pd_a_x [expr {$centre - $sw_half - 1.6 - $pd_half}]
     set pd_b_x [expr {$centre + $sw_half + 1.6 + $pd_half}]
     set widest [expr {max($widest, $sw_half + 1.6 + 2 * $pd_half + 0.5)}]
 
-    lassign [nfet pull_a$bit $pd_a_x $cy 0.42 1 $weight $ytop $ybot] a_first a_last a_gate
+    lassign [nfet pull_a$bit $pd_a_x $cy 0.42 $pull_l $weight $ytop $ybot] a_first a_last a_gate
     lassign [nfet switch$bit $centre $cy $sw 0.15 $weight $ytop $ybot] s_first s_last s_gate
-    lassign [nfet pull_b$bit $pd_b_x $cy 0.42 1 $weight $ytop $ybot] b_first b_last b_gate
+    lassign [nfet pull_b$bit $pd_b_x $cy 0.42 $pull_l $weight $ytop $ybot] b_first b_last b_gate
     if {$bit == 5} { set tie [list $pd_a_x $cy $ybot] }
 
     # lanes: a_k and b_k first, vss 0.8 um further out
@@ -445,7 +447,9 @@ dict for {key extent} $bus_span {
     if {$level == 6} { continue }
     hline metal3 [expr {$low - 0.25}] [expr {$high + 0.25}] [bus_y $level] 0.3
 }
-hline metal3 [expr {[column_unit_x 0] + 4.0}] [expr {[column_unit_x 17] + $pitch_x}] [bus_y 6] 0.5
+set vss_low [expr {min([column_unit_x 0] + 4.0, [lindex [dict get $bus_span a,6] 0] - 0.25)}]
+set vss_high [expr {max([column_unit_x 17] + $pitch_x, [lindex [dict get $bus_span b,6] 1] + 0.25)}]
+hline metal3 $vss_low $vss_high [bus_y 6] 0.5
 
 # BIAS DEVICE
 # Diode-connected from vdd beside the a-side chains, its source is the vbias rail.

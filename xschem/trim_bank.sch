@@ -11,42 +11,42 @@ T {32 units of 2.19 um square} 120 -320 0 0 0.15 0.15 {}
 T {a unit tunes 8.5 fF a node} 120 -295 0 0 0.15 0.15 {}
 T {4 um a unit: about 1 fF more junction a unit than bit 0, its bias line share} 110 -120 0 0 0.15 0.15 {}
 T {on resistance near 200 to 260 ohm a unit, branch Q above 40} 110 -95 0 0 0.15 0.15 {}
-T {long and weak: the bias current lifts an on node above its swing, keeping it off the gate oxide} 170 90 0 0 0.15 0.15 {}
+T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 170 90 0 0 0.15 0.15 {}
 T {9.38 kohm, 300 kohm a unit} 240 -45 0 0 0.15 0.15 {}
 T {BIT 4, 16 units} 740 -520 0 0 0.3 0.3 {}
 T {16 units of 2.19 um square} 920 -320 0 0 0.15 0.15 {}
 T {a unit tunes 8.5 fF a node} 920 -295 0 0 0.15 0.15 {}
 T {4 um a unit: about 1 fF more junction a unit than bit 0, its bias line share} 910 -120 0 0 0.15 0.15 {}
 T {on resistance near 200 to 260 ohm a unit, branch Q above 40} 910 -95 0 0 0.15 0.15 {}
-T {long and weak: the bias current lifts an on node above its swing, keeping it off the gate oxide} 970 90 0 0 0.15 0.15 {}
+T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 970 90 0 0 0.15 0.15 {}
 T {18.75 kohm, 300 kohm a unit} 1040 -45 0 0 0.15 0.15 {}
 T {BIT 3, 8 units} 1540 -520 0 0 0.3 0.3 {}
 T {8 units of 2.19 um square} 1720 -320 0 0 0.15 0.15 {}
 T {a unit tunes 8.5 fF a node} 1720 -295 0 0 0.15 0.15 {}
 T {4 um a unit: about 1 fF more junction a unit than bit 0, its bias line share} 1710 -120 0 0 0.15 0.15 {}
 T {on resistance near 200 to 260 ohm a unit, branch Q above 40} 1710 -95 0 0 0.15 0.15 {}
-T {long and weak: the bias current lifts an on node above its swing, keeping it off the gate oxide} 1770 90 0 0 0.15 0.15 {}
+T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 1770 90 0 0 0.15 0.15 {}
 T {37.5 kohm, 300 kohm a unit} 1840 -45 0 0 0.15 0.15 {}
 T {BIT 2, 4 units} 2340 -520 0 0 0.3 0.3 {}
 T {4 units of 2.19 um square} 2520 -320 0 0 0.15 0.15 {}
 T {a unit tunes 8.5 fF a node} 2520 -295 0 0 0.15 0.15 {}
 T {3.8 um a unit: wider than bit 0 by the bias line load that its own line lacks} 2510 -120 0 0 0.15 0.15 {}
 T {on resistance near 200 to 260 ohm a unit, branch Q above 40} 2510 -95 0 0 0.15 0.15 {}
-T {long and weak: the bias current lifts an on node above its swing, keeping it off the gate oxide} 2570 90 0 0 0.15 0.15 {}
+T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 2570 90 0 0 0.15 0.15 {}
 T {75.0 kohm, 300 kohm a unit, in 2 segments so that its poly capacitance lies along the line} 2640 -45 0 0 0.15 0.15 {}
 T {BIT 1, 2 units} 3140 -520 0 0 0.3 0.3 {}
 T {2 units of 2.19 um square} 3320 -320 0 0 0.15 0.15 {}
 T {a unit tunes 8.5 fF a node} 3320 -295 0 0 0.15 0.15 {}
 T {3.5 um a unit: wider than bit 0 by the bias line load that its own line lacks} 3310 -120 0 0 0.15 0.15 {}
 T {on resistance near 200 to 260 ohm a unit, branch Q above 40} 3310 -95 0 0 0.15 0.15 {}
-T {long and weak: the bias current lifts an on node above its swing, keeping it off the gate oxide} 3370 90 0 0 0.15 0.15 {}
+T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 3370 90 0 0 0.15 0.15 {}
 T {150.0 kohm, 300 kohm a unit, in 4 segments so that its poly capacitance lies along the line} 3440 -45 0 0 0.15 0.15 {}
 T {BIT 0, 1 unit} 3940 -520 0 0 0.3 0.3 {}
 T {1 unit of 2.19 um square} 4120 -320 0 0 0.15 0.15 {}
 T {a unit tunes 8.5 fF a node} 4120 -295 0 0 0.15 0.15 {}
 T {3 um a unit: the reference: its node also carries the long bias line} 4110 -120 0 0 0.15 0.15 {}
 T {on resistance near 200 to 260 ohm a unit, branch Q above 40} 4110 -95 0 0 0.15 0.15 {}
-T {long and weak: the bias current lifts an on node above its swing, keeping it off the gate oxide} 4170 90 0 0 0.15 0.15 {}
+T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 4170 90 0 0 0.15 0.15 {}
 T {300.0 kohm, 300 kohm a unit, in 8 segments so that its poly capacitance lies along the line} 4240 -45 0 0 0.15 0.15 {}
 T {OFF-NODE BIAS} -860 -420 0 0 0.3 0.3 {}
 T {diode from vdd, its body effect holds vbias 0.6 to 1.2 V at every corner and code} -860 -120 0 0 0.15 0.15 {}
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} -40 -100 0 0 {name=l3 lab=trim5}
 C {devices/lab_pin.sym} 0 -100 0 1 {name=l4 lab=vss}
 C {devices/lab_pin.sym} 0 -200 0 0 {name=l5 lab=a5}
 C {devices/lab_pin.sym} 0 0 0 0 {name=l6 lab=b5}
-C {sky130_fd_pr/nfet_01v8.sym} 120 -170 0 0 {name=M5DA W=0.42 L=1 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 120 -170 0 0 {name=M5DA W=0.42 L=2 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -186,7 +186,7 @@ nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 100 -170 0 0 {name=l7 lab=trim5}
 C {devices/lab_pin.sym} 140 -170 0 1 {name=l8 lab=vss}
 C {devices/lab_pin.sym} 140 -140 0 1 {name=l9 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 120 30 0 0 {name=M5DB W=0.42 L=1 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 120 30 0 0 {name=M5DB W=0.42 L=2 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 760 -100 0 0 {name=l17 lab=trim4}
 C {devices/lab_pin.sym} 800 -100 0 1 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 800 -200 0 0 {name=l19 lab=a4}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l20 lab=b4}
-C {sky130_fd_pr/nfet_01v8.sym} 920 -170 0 0 {name=M4DA W=0.42 L=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 920 -170 0 0 {name=M4DA W=0.42 L=2 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -222,7 +222,7 @@ nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 900 -170 0 0 {name=l21 lab=trim4}
 C {devices/lab_pin.sym} 940 -170 0 1 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 940 -140 0 1 {name=l23 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 920 30 0 0 {name=M4DB W=0.42 L=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 920 30 0 0 {name=M4DB W=0.42 L=2 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 1560 -100 0 0 {name=l31 lab=trim3}
 C {devices/lab_pin.sym} 1600 -100 0 1 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 1600 -200 0 0 {name=l33 lab=a3}
 C {devices/lab_pin.sym} 1600 0 0 0 {name=l34 lab=b3}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 -170 0 0 {name=M3DA W=0.42 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1720 -170 0 0 {name=M3DA W=0.42 L=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -258,7 +258,7 @@ nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 -170 0 0 {name=l35 lab=trim3}
 C {devices/lab_pin.sym} 1740 -170 0 1 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 1740 -140 0 1 {name=l37 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 30 0 0 {name=M3DB W=0.42 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1720 30 0 0 {name=M3DB W=0.42 L=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -285,7 +285,7 @@ C {devices/lab_pin.sym} 2360 -100 0 0 {name=l45 lab=trim2}
 C {devices/lab_pin.sym} 2400 -100 0 1 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 2400 -200 0 0 {name=l47 lab=a2}
 C {devices/lab_pin.sym} 2400 0 0 0 {name=l48 lab=b2}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 -170 0 0 {name=M2DA W=0.42 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2520 -170 0 0 {name=M2DA W=0.42 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -294,7 +294,7 @@ nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2500 -170 0 0 {name=l49 lab=trim2}
 C {devices/lab_pin.sym} 2540 -170 0 1 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 2540 -140 0 1 {name=l51 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 30 0 0 {name=M2DB W=0.42 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2520 30 0 0 {name=M2DB W=0.42 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -325,7 +325,7 @@ C {devices/lab_pin.sym} 3160 -100 0 0 {name=l61 lab=trim1}
 C {devices/lab_pin.sym} 3200 -100 0 1 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 3200 -200 0 0 {name=l63 lab=a1}
 C {devices/lab_pin.sym} 3200 0 0 0 {name=l64 lab=b1}
-C {sky130_fd_pr/nfet_01v8.sym} 3320 -170 0 0 {name=M1DA W=0.42 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3320 -170 0 0 {name=M1DA W=0.42 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -334,7 +334,7 @@ nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3300 -170 0 0 {name=l65 lab=trim1}
 C {devices/lab_pin.sym} 3340 -170 0 1 {name=l66 lab=vss}
 C {devices/lab_pin.sym} 3340 -140 0 1 {name=l67 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3320 30 0 0 {name=M1DB W=0.42 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3320 30 0 0 {name=M1DB W=0.42 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -373,7 +373,7 @@ C {devices/lab_pin.sym} 3960 -100 0 0 {name=l81 lab=trim0}
 C {devices/lab_pin.sym} 4000 -100 0 1 {name=l82 lab=vss}
 C {devices/lab_pin.sym} 4000 -200 0 0 {name=l83 lab=a0}
 C {devices/lab_pin.sym} 4000 0 0 0 {name=l84 lab=b0}
-C {sky130_fd_pr/nfet_01v8.sym} 4120 -170 0 0 {name=M0DA W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4120 -170 0 0 {name=M0DA W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -382,7 +382,7 @@ nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 4100 -170 0 0 {name=l85 lab=trim0}
 C {devices/lab_pin.sym} 4140 -170 0 1 {name=l86 lab=vss}
 C {devices/lab_pin.sym} 4140 -140 0 1 {name=l87 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4120 30 0 0 {name=M0DB W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4120 30 0 0 {name=M0DB W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
