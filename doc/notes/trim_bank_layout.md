@@ -22,7 +22,8 @@ Rows 4 and 5 are point mirrors of each other about the half's centre, so every b
 - The units are not mirrored, so a track sits at the right of its channel in the tank_p half and at the left in the tank_n half. The two halves' tracks are within 7.2 µm of a mirror image.
 - Each bottom plate leaves on metal3, on the side of its tab, to a metal2 tank track right of its column. The tracks rise to one metal3 bus a half, 2.4 µm above the ring's capm, where tank_p and tank_n are labelled.
 - The ring is joined in metal4 along the gaps above rows 0 and 9 and over the tabs of columns 0 and 17, and its two bottom corners reach the vss bus.
-- Below the array nothing has changed from the third layout. There is one metal3 bus a bit and side and one for vss, 2 µm apart. The bias resistors stand under the buses in 2 µm slots, each chain's first segment rising in metal4 to its bus. Rows of a-side pull-down, switch and b-side pull-down follow, one a bit with the LSB on top, bits 0 to 3 between the two resistor blocks, each reaching the buses through metal4 lanes.
+- Below the array there is one metal3 bus a bit and side and one for vss, 2 µm apart. The bias resistors stand under the buses in 2 µm slots, the two blocks starting 28 µm either side of the centre, each chain's first segment rising in metal4 to its bus. Rows of a-side pull-down, switch and b-side pull-down follow, one a bit with the LSB on top, bits 0 to 3 between the two resistor blocks and bits 4 and 5 under them, each reaching the buses through metal4 lanes.
+- The pull-downs are L = 2 µm at a 2.29 µm finger pitch, so bit 5's row is about 172 µm wide and its lanes fall under the ring columns. The vss bus runs out to every vss lane.
 - The only substrate tie is the bit-5 a-side pull-down's guard ring, on vss.
 
 ## Failures met while drawing
@@ -34,6 +35,9 @@ Rows 4 and 5 are point mirrors of each other about the half's centre, so every b
 - The first tank_n tracks sat at the same place in their channels as the tank_p tracks. b3's track then fell 0.12 µm from bit 0's lane, and LVS found b0's unit on b3. The lanes and risers of every lower bit pass the level where a track drops to its bus, so every track is now at least 1.2 µm from them.
 - Metal5 bars of 1.6 µm ending on 1.7 µm via4 pads left notches narrower than the 1.6 µm metal5 spacing wherever a pad sat near the next unit's via (m5.2 in KLayout, met5.2 in Magic). Bars and pads then had the same width.
 - Switch bars in metal5, at its 1.6 µm minimum width in gaps 3.9 µm apart, coupled neighbouring rows. A Magic extraction of the array alone, labelled at the track ends and run outside signoff, read 12.2 fF from a4 to a5 and 1.17 fF from a0 to a4 inside the array. The bars were moved to metal4, the tracks to metal5 and the tongues cut back to the bar, which dropped a4's coupling to the other switch nodes (b4 included) from 40.1 to 28.2 fF in the full extraction.
+- The pull-downs went from L = 1 to 2 µm to hold the bias lift on an on node at ff, 1.98 V, -40 C. The rows of bits 0 to 3 then reached about 24 µm from the centre, into the resistor blocks at 20 µm, and LVS found vss and trim3 shorted through the substrate. The blocks now start at 28 µm.
+- With the blocks at 27 µm, b0's riser (45 µm from the centre) crossed the via stack where b5's track drops to its bus (44.3 µm), which put b0's unit and resistor chain on b5. At 28 µm the riser clears the via pad by 0.8 µm, and no riser or lane comes within 1.7 µm of the track of a bit whose bus it passes (worked out from the script's coordinates).
+- Bit 5's lanes moved out to 85.8 µm from the centre, past the end of the vss bus, so the a-side vss lane and the substrate tie on it were cut off from vss (LVS: untied substrate). The vss bus is now drawn to the outermost vss lane on each side.
 
 ## Extracted node loading
 
@@ -46,6 +50,7 @@ Rows 4 and 5 are point mirrors of each other about the half's centre, so every b
 | rows of bits 0 to 3 between the resistor blocks | 16 | 173 | 2.35 | 13.0 | 156 |
 | switch nodes on the top plates, metal5 bars (commit 2011830) | 15.6 | 131 | 2.55 | 10.7 | 158 |
 | switch nodes on the top plates, metal4 bars, metal5 tracks | 15.5 | 113 | 2.54 | 11.7 | 157 |
+| pull-downs at L = 2 µm, resistor blocks 28 µm from the centre | 16.4 | 118 | 2.47 | 11.2 | 159 |
 | schematic | | | 4.08 | 4.96 | 76 |
 
 The fourth layout at the three corners, `--samples 0`:
@@ -67,6 +72,23 @@ bank_monotonic on the extracted bank, 30 mismatch samples a corner:
 | ff_hot | 1.946 to 1.961 | `signoff sim -j 1 signoff/trim_bank.toml bank --corner ff_hot --samples 30` |
 
 The row's mismatch samples run at tt alone in `signoff run`, so the two other corners come from `signoff sim`.
+
+### Pull-downs at L = 2 µm
+
+The pull-downs are drawn at L = 2 µm because at ff, 1.98 V and -40 C a shorter channel pulls an on node too low, and the bank's 1.8 V gates see more than 1.98 V. The macro's tune_tran, run on the bank's schematic with `signoff sim ... tune_tran --corner ff_hot --at temp=-40`, printed bank_vgd_max_v of 1.9894 V at L = 1 µm, 1.9809 V at 1.5 µm and 1.9800 V at 2 µm. The macro's benches have not been run with the drawn bank at L = 2 µm.
+
+The longer pull-downs widen every row, which moved the resistor blocks out from 20 to 28 µm (see the failures above). The array did not change. `signoff sim signoff/trim_bank.toml bank --corner C --samples 0` on the extracted bank, before (L = 1 µm, the fourth layout) and after:
+
+| Corner | L (µm) | code 0 (fF) | code 63 (fF) | mean step (fF) | smallest step (fF) | largest step (fF) | smallest / mean | largest / mean |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 157.23 | 410.30 | 4.02 | 2.544 | 11.67 | 0.63 | 2.91 |
+| tt | 2 | 159.00 | 410.20 | 3.99 | 2.466 | 11.19 | 0.62 | 2.81 |
+| ss_cold | 1 | 168.33 | 481.65 | 4.97 | 3.270 | 13.79 | 0.66 | 2.77 |
+| ss_cold | 2 | 170.25 | 481.59 | 4.94 | 3.175 | 13.29 | 0.64 | 2.69 |
+| ff_hot | 1 | 146.29 | 347.95 | 3.20 | 1.955 | 9.71 | 0.61 | 3.03 |
+| ff_hot | 2 | 147.90 | 347.87 | 3.17 | 1.889 | 9.27 | 0.60 | 2.92 |
+
+Code 0 rises by 1.6 to 1.9 fF, and a5, whose row and lanes grew most, carries 118 fF of extracted wiring against 113 fF. The smallest step falls by about 3% at every corner. bank_monotonic in `signoff run signoff/trim_bank.toml` read 2.454 to 2.478 fF over 30 samples at tt. The 30-sample runs at ss_cold and ff_hot have not been repeated at L = 2 µm.
 
 ### Switch nodes and tank nodes
 
