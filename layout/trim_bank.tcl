@@ -281,6 +281,8 @@ set tank_pin(n) [list [tank_x 16] $tank_y]
 # chain's first segment rises from its top straight to its bit's bus, which keeps the low bits'
 # switch nodes short.
 set long 36.68
+# The blocks start 28 um out. Bit 3's row reaches 24 um, and at 27 um b0's riser lands on the via
+# stack where b5's track drops to its bus.
 set chain_start 28.0
 set resistor_top [expr {[bus_y 6] - 1.5}]
 set resistor_base [expr {$resistor_top - $long - 5.3}]
@@ -447,6 +449,7 @@ dict for {key extent} $bus_span {
     if {$level == 6} { continue }
     hline metal3 [expr {$low - 0.25}] [expr {$high + 0.25}] [bus_y $level] 0.3
 }
+# vss bus, out to bit 5's lanes under the ring columns
 set vss_low [expr {min([column_unit_x 0] + 4.0, [lindex [dict get $bus_span a,6] 0] - 0.25)}]
 set vss_high [expr {max([column_unit_x 17] + $pitch_x, [lindex [dict get $bus_span b,6] 1] + 0.25)}]
 hline metal3 $vss_low $vss_high [bus_y 6] 0.5
