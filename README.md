@@ -180,6 +180,8 @@ The fix is the fixed capacitor's retune for the drawn core, which put the band a
 | ff, 1.98 V, 105 C, res and cap high | 2.5234 / 2.1688 | 7.25 / 4.32 | |
 | ff, 1.98 V, -40 C, res and cap low | 2.5276 / 2.2857 | 4.74 / 3.15 | |
 
+At ff, 1.98 V, -40 C the switch nodes of the bank's on bits rang a few mV below vss with the tank, so tune_tran printed a largest gate-to-drain voltage of 1.9894 V on the bank's 1.8 V switches, over the 1.98 V they may see. The pull-downs' bias current lifts an on node above its swing, and longer pull-downs lift it further: 1.9809 V at L = 1.5 µm and 1.9800 V at L = 2 µm, which the bank now has (`signoff sim signoff/fennel_lock.toml tune_tran --corner ff_hot --at temp=-40 --samples 0`, extracted core, schematic bank, the pull-down length edited in the netlist, commit 1163fbf). At 1.9800 V the drain no longer goes below vss, and the gate sees the supply.
+
 ## Pulse width under mismatch
 
 `signoff sim signoff/fennel_lock.toml pulse --corner C --samples 30`, outside CI, on the schematic with the repairs of commits 579cdda and 38613c2, before the slimmer's driver was widened for the drawn core. Every sample lies within 0.05 to 0.10 T.
