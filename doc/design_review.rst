@@ -125,8 +125,8 @@ The first cut (every leaf cell as a schematic, every row met at tt, ss_cold and 
    * - G3
      - Off plates at vdd reach 2.24 V at ff_hot while the switch gates sit at 0 V.
      - reliability
-     - Off plates sit on a rail between 0.5 V and vdd - 0.4 V.
-     - ``tune_tran`` prints the largest gate-to-drain voltage of the bank's 1.8 V devices
+     - Off plates sit on a rail between 0.5 V and vdd - 0.4 V. An on node is held above its own swing by the bias current through pull-downs of L = 2 µm, so the switches see at most the supply, also at ff, 1.98 V, -40 C.
+     - ``tune_tran`` prints the largest gate-to-drain voltage of the bank's 1.8 V devices; the crossing run is in the README (Crossed corners)
    * - G4
      - Eight inj_en instants within one reference period start the same oscillator within a few degrees, so a re-lock figure taken that way repeats one case.
      - re-lock figure passes falsely
