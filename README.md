@@ -16,71 +16,78 @@ The oscillator core is drawn and every bench of the macro runs it as extracted. 
 
 ## Results
 
-The figures below are from the CI run of commit 7bb052f (`.ci/run` on a clean clone, 8 cores), unless a row says otherwise. Every bench of the macro ran the oscillator core as extracted from its layout (with its parallel fingers merged), and the trim bank and the other cells as schematics, with junction areas and the estimated wire loads of the routes between cells in `spice/fennel_lock.spice`. The model rows take their parameters from block runs on the same netlists. quad_error is one run per sample of the same netlist.
+The figures below are from the local CI run of commit beab26a (`.ci/run` on a clean clone with an empty HOME, 8 cores), unless a row says otherwise. Every bench of the macro ran the oscillator core as extracted from its layout (with its parallel fingers merged), and the trim bank and the other cells as schematics, with junction areas and the estimated wire loads of the routes between cells in `spice/fennel_lock.spice`. The model rows take their parameters from block runs on the same netlists. quad_error is one run per sample of the same netlist.
 
-That run ended in SIGNOFF PASS for ilo_core and trim_bank and in SIGNOFF FAIL for fennel_lock, on one item: detune at ss_cold printed no lock time 5 MHz below the free-running frequency. Its locked runs recorded 300 ns, and the phase was still settling by 1.09 degrees over the last 200 ns, against the lock rule's 1 degree (doc/notes/lock_record_length.md). The locked runs record 400 ns again since commit 4bb1da3, as in the CI run of commit 11d6212, and the ss_cold figure in the table comes from that locked run repeated alone with 400 ns, with the CI run's ss_cold header, netlist, code 20 and free-running frequency (locked in 54.5 ns, drift -0.07 degrees over the last 200 ns, commit 4bb1da3). The whole of CI has not been run again on commit 4bb1da3. Both planted faults of the macro were caught in the same run.
+That run ended in SIGNOFF PASS for fennel_lock, ilo_core and trim_bank, and all three planted faults were caught. `make test` took 4117 s, over the 60 minutes we allow (see Benches).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| pulse_width (T) | 0.05 to 0.10 | 0.0678 | 0.0744 | 0.0745 | met |
-| tune_top (GHz) | at least 2.52 | 2.5335 | 2.5331 | 2.5325 | met |
-| tune_bottom (GHz) | at most 2.33 | 2.2411 | 2.1871 | 2.2897 | met |
-| tune_step (MHz) | at most 8 | 5.82 | 7.03 | 4.75 | met |
-| tune_monotonic (MHz) | at least 0 | 3.71 | 4.25 | 3.17 | met |
-| tune_tran_top (GHz) | at least 2.52 | 2.551 | 2.556 | 2.542 | met |
-| tune_tran_bottom (GHz) | at most 2.33 | 2.252 | 2.198 | 2.297 | met |
+| pulse_width (T) | 0.05 to 0.10 | 0.0707 | 0.0766 | 0.0785 | met |
+| tune_top (GHz) | at least 2.52 | 2.5358 | 2.5355 | 2.5347 | met |
+| tune_bottom (GHz) | at most 2.33 | 2.2428 | 2.1887 | 2.2914 | met |
+| tune_step (MHz) | at most 8 | 5.83 | 7.05 | 4.76 | met |
+| tune_monotonic (MHz) | at least 0 | 3.72 | 4.27 | 3.17 | met |
+| tune_tran_top (GHz) | at least 2.52 | 2.553 | 2.558 | 2.544 | met |
+| tune_tran_bottom (GHz) | at most 2.33 | 2.253 | 2.200 | 2.299 | met |
 | startup (ns) | at most 100 | 9.0 | 9.3 | 9.7 | met |
-| quad_error (deg), mean ±3σ of 30 samples | -5 to 5 | -2.96 to -0.25 | -2.33 to 1.37 | -2.50 to -0.60 | met |
-| lock_2g42 (ns) | at most 200 | 42.0 | 45.8 | 44.8 | met |
-| lock_2g36 (ns) | at most 200, tt only | 36.8 | | | met |
-| lock_2g484 (ns) | at most 200, tt only | 46.4 | | | met |
-| detune_above (ns) | at most 200 | 44.8 | 24.7 | 53.4 | met |
-| detune_below (ns) | at most 200 | 45.8 | 54.5 (repeated, 400 ns) | 46.5 | met at tt and ff_hot in the CI run, at ss_cold in the repeat |
-| spur_ref (dBc) | at most -26 | -50.3 | -38.1 | -41.8 | met |
-| supply_current (mA) | at most 7.5, tt only | 6.88 | | | met |
-| model_agreement (%) | -20 to 20, tt only | +4.98 | | | met |
-| model_lock_range (MHz) | at least 5 | 11.37 | 8.12 | 12.55 | met |
-| temp_hold (ns), stretch | at most 200, tt only | 47.8 | | | met |
-| phase_noise_1m (dB), stretch | at most 3 | 6.4 | 7.4 | 6.7 | missed (see Adler model) |
+| quad_error (deg), mean ±3σ of 30 samples | -5 to 5 | -1.70 to 0.41 | -0.88 to 1.81 | -1.50 to -0.03 | met |
+| lock_2g42 (ns) | at most 200 | 41.2 | 36.4 | 44.8 | met |
+| lock_2g36 (ns) | at most 200, tt only | 34.3 | | | met |
+| lock_2g484 (ns) | at most 200, tt only | 47.2 | | | met |
+| detune_above (ns) | at most 200 | 44.8 | 27.7 | 53.4 | met |
+| detune_below (ns) | at most 200 | 45.8 | 49.3 | 48.6 | met |
+| spur_ref (dBc) | at most -26 | -42.4 | -51.9 | -36.1 | met |
+| supply_current (mA) | at most 7.5, tt only | 6.87 | | | met |
+| model_agreement (%) | -20 to 20, tt only | +0.60 | | | met |
+| model_lock_range (MHz) | at least 5 | 11.46 | 8.50 | 12.38 | met |
+| temp_hold (ns), stretch | at most 200, tt only | 44.9 | | | met |
+| phase_noise_1m (dB), stretch | at most 3 | 2.17 | 2.49 | 2.44 | met |
 | trim_yield (%), stretch | printed | 100 | 100 | 100 | printed |
 
 The lock times count the amplitude too, averaged over each reference period, and injection is on from the start of each run. The same run printed these figures, which the plan budgets but the specification does not hold:
 
 | Figure | Plan's budget | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trim code at 2.42 GHz, residual (MHz) | residual at most 3.9 | 25, -1.75 | 20, +2.81 | 29, -0.25 |
-| one-sided lock range by the detuned phases (MHz) | 7 to 10 | 9.60 | 7.24 (with the repeat's below phase) | 10.91 |
-| LO swing, smallest of the four outputs (V peak-to-peak) | at least 1 | 1.37 | 1.28 | 1.28 |
-| I over Q amplitude | | 0.999 | 0.990 | 1.055 |
-| largest tank-node voltage, locked (V) | thick-oxide and cascoded parts only | 2.45 | 2.21 | 2.69 |
-| supply current (mA) | 6.4 at tt | 6.88 | 6.01 | 7.58 |
+| trim code at 2.42 GHz, residual (MHz) | residual at most 3.9 | 25, +0.19 | 21, -1.12 | 29, +1.65 |
+| one-sided lock range by the detuned phases (MHz) | 7 to 10 | 9.71 | 7.54 | 10.92 |
+| LO swing, smallest of the four outputs (V peak-to-peak) | at least 1 | 1.37 | 1.28 | 1.22 |
+| I over Q amplitude | | 1.002 | 0.990 | 1.072 |
+| largest tank-node voltage, locked (V) | thick-oxide and cascoded parts only | 2.46 | 2.21 | 2.70 |
+| supply current (mA) | 6.4 at tt | 6.87 | 6.01 | 7.58 |
 | off bank's conductance at code 0 (µS) | under 80 | 71.5 | 71.0 | 72.8 |
-| largest gate voltage of the bank's 1.8 V devices (V) | at most 1.98 | 1.81 | 1.63 | 1.98 |
+| largest gate voltage of the bank's 1.8 V devices (V) | at most 1.98 | 1.80 | 1.62 | 1.98 |
 | bias settling after a 1 ns supply step (ns) | at most 10 at ss_cold | 94 | 55 | 105 |
-| quadrature error, mean of 30 samples (deg) | at most 1 | -1.61 | -0.48 | -1.55 |
+| quadrature error, mean of 30 samples (deg) | at most 1 | -0.65 | +0.46 | -0.76 |
 
-The two-stage LO buffer (design review F6, doc/notes/lo_chain_swing.md) brought every LO output above 1 V peak-to-peak and lowered the mean quadrature error, for 0.56 mA more at tt. At ff_hot the macro draws 7.58 mA, which the specification does not limit. The tank peaks at 2.69 V at ff_hot, where only the thick-oxide fixed capacitors, the pair's drains and the injector cascodes' drains see it, and bench/unit/injector.sp reads at most 1.96 V across any 1.8 V oxide of the core (doc/notes/injector_oxide.md).
+Since the CI run of commit 7bb052f, three changes moved these figures:
+
+- The tank buffer's coupling capacitors were cut from 24 to 15.5 fF, so the polyphase sees less third harmonic. The mean quadrature error fell from -1.61, -0.48 and -1.55 degrees to within 0.8 degrees at every corner, and the smallest LO swing at ff_hot from 1.28 to 1.22 V, because the two-stage LO buffers restore the swing (doc/notes/lo_chain_harmonics.md).
+- The slimmer's ramp sink takes its gate through an RC filter of about 80 kHz, which keeps the delay branch's flicker noise off the pulse centre, so phase_noise_1m is met. The pulse widens by 3 to 5%. An lvt switch shorts the filter while inj_en is low (doc/notes/adler_model.md).
+- The bank's pull-downs are 2 µm long, which keeps the switches' gate-to-drain voltage at the supply at ff, 1.98 V, -40 C (Crossed corners).
+
+At ff_hot the macro draws 7.58 mA, which the specification does not limit. The tank peaks at 2.70 V at ff_hot, where only the thick-oxide fixed capacitors, the pair's drains and the injector cascodes' drains see it, and bench/unit/injector.sp reads at most 1.96 V across any 1.8 V oxide of the core (doc/notes/injector_oxide.md).
 
 ## Adler model
 
 `fennel/model.py` is first-order Adler locking, and `fennel/blocks.py` takes its parameters from block runs at the corner that signoff hands the `model` bench (doc/notes/adler_model.md has the method). The one-sided lock range is f0/(2Q) times the injected seventh-harmonic current over (4/π) times the tail current. Q comes from an .ac of the tank with the pair's tail held off, the injected harmonic from a transient of the reference, bias cell, slimmer and injector into a tank held at vdd, and the tail current from a free-running transient, all at the code whose .ac resonance lies nearest 2.42 GHz. The locked phase noise is an estimate from .noise.
 
-Figures from the CI run of commit 7bb052f (model, parameters from the extracted core):
+Figures from the local CI run of commit beab26a (model, parameters from the extracted core):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code, f0 by .ac (GHz) | 22, 2.4180 | 17, 2.4230 | 27, 2.4188 |
-| loaded Q | 9.34 | 9.30 | 9.42 |
-| injected seventh harmonic (µA) | 223.1 | 149.8 | 258.3 |
-| injector peak (mA) | 3.33 | 2.08 | 3.85 |
+| code, f0 by .ac (GHz) | 22, 2.4201 | 18, 2.4191 | 27, 2.4208 |
+| loaded Q | 9.37 | 9.31 | 9.45 |
+| injected seventh harmonic (µA) | 225.4 | 157.1 | 255.3 |
+| injector peak (mA) | 3.33 | 2.18 | 3.85 |
 | tail current (mA) | 1.994 | 1.887 | 2.076 |
-| one-sided lock range (MHz), model_lock_range | 11.37 | 8.12 | 12.55 |
-| one-sided lock range from detune's locked phases, transistors (MHz) | 9.60 | 7.24 | 10.91 |
-| locked phase noise at 1 MHz (dBc/Hz) | -121.7 | -120.7 | -121.4 |
-| pn_excess (dB), stretch row at most 3 | 6.4 | 7.4 | 6.7 |
+| one-sided lock range (MHz), model_lock_range | 11.46 | 8.50 | 12.38 |
+| one-sided lock range from detune's locked phases, transistors (MHz) | 9.71 | 7.54 | 10.92 |
+| slimmer's part at 1 MHz (dBc/Hz) | -130.4 | -129.7 | -129.8 |
+| locked phase noise at 1 MHz (dBc/Hz) | -125.9 | -125.6 | -125.7 |
+| pn_excess (dB), stretch row at most 3 | 2.17 | 2.49 | 2.44 |
 | trim yield (%) | 100 | 100 | 100 |
 
-The injector peaks at 3.3 mA at tt, not the 1.26 mA of its mirror ratio, because each pulse kicks ninj through the source's overlap and wiring. The model reads the range above the transistors: by 5% against the bisection at tt (model_agreement), and by 12 to 18% against the estimate from detune's locked phases, which reads low against the bisection too (9.60 against 10.83 MHz at tt). About half of that is first-order Adler against a single injected tone, and the rest is the sixth and eighth harmonics that the pulse also injects. No factor is fitted. The locked phase noise misses the stretch row by 3.4 to 4.4 dB because the slimmer's ramp current carries flicker noise at 1 MHz, which moves the pulse centre. The planted fault (the injector source at a quarter of its multiplier, in the layout and the schematic together) drops the model's range to 2.0 to 2.9 MHz and is caught by model_lock_range.
+The injector peaks at 3.3 mA at tt, not the 1.26 mA of its mirror ratio, because each pulse kicks ninj through the source's overlap and wiring. The model reads the range 0.6% above the transistor bisection at tt (model_agreement: 11.46 against 11.39 MHz at code 22), and 13 to 18% above the estimate from detune's locked phases, which reads low against the bisection too. About half of that is first-order Adler against a single injected tone, and the rest is the sixth and eighth harmonics that the pulse also injects. No factor is fitted. In the CI run of commit 7bb052f the locked phase noise missed the stretch row by 3.4 to 4.4 dB, because the slimmer's ramp current carried flicker noise at 1 MHz from the delay branch of the bias cell, which moved the pulse centre. The RC filter on the sink's gate took the slimmer's part from -122.8 to -130.4 dBc/Hz at tt. Two other changes were tried and are recorded in doc/notes/adler_model.md. The planted fault (the injector source at a quarter of its multiplier, in the layout and the schematic together) drops the model's range to 2.1 to 2.8 MHz and is caught by model_lock_range.
 
 ## Lock range
 
@@ -92,7 +99,7 @@ The injector peaks at 3.3 mA at tt, not the 1.26 mA of its mirror ratio, because
 | ss_cold | 20, +2.81 | 7.78, 8.33 | 7.78, 8.33 | 8.06 | 3.06 | -32.0 (7.78 MHz below) |
 | ff_hot | 29, -0.25 | 12.78, 13.33 | 12.78, 13.33 | 13.06 | 8.06 | -28.1 (12.78 MHz below) |
 
-The agreement bench of the CI run of commit 7bb052f bisected tt the same way at the model's code (22, 2.43245 GHz free-running): above between 11.67 and 12.22 MHz, below between 10.56 and 11.11 MHz, so 10.83 MHz one-sided, with spurs of -29.2 to -32.0 dBc at its locked points. The model's ranges (11.37, 8.12 and 12.55 MHz, at the .ac code) lie within 4% of these at every corner. At tt and ff_hot the range is above the plan's 7 to 10 MHz, because the injector peaks near 3.3 mA rather than the 1.26 mA of its mirror (Adler model). The spur rises toward the edge of the range, and every locked point stays below the specification's -26 dBc, the worst at -28.1 dBc 12.8 MHz below at ff_hot.
+The agreement bench of the CI run of commit 7bb052f bisected tt the same way at the model's code (22, 2.43245 GHz free-running): above between 11.67 and 12.22 MHz, below between 10.56 and 11.11 MHz, so 10.83 MHz one-sided, with spurs of -29.2 to -32.0 dBc at its locked points. In the local CI run of commit beab26a, with the filtered slimmer and the smaller buffer coupling, it read above between 11.67 and 12.22 MHz and below between 11.11 and 11.67 MHz at code 22 (2.43441 GHz), so 11.39 MHz one-sided. The model's ranges of the earlier run (11.37, 8.12 and 12.55 MHz, at the .ac code) lie within 4% of the bisected ranges in the table at every corner. At tt and ff_hot the range is above the plan's 7 to 10 MHz, because the injector peaks near 3.3 mA rather than the 1.26 mA of its mirror (Adler model). The spur rises toward the edge of the range, and every locked point stays below the specification's -26 dBc, the worst at -28.1 dBc 12.8 MHz below at ff_hot.
 
 An earlier run at tt (commit 3dded86, before the fix of doc/notes/breakpoint_stall.md) stopped when one of its runs stalled, after locking 10 MHz above and below.
 
@@ -103,11 +110,11 @@ The oscillator core and the trim bank are drawn by short Magic Tcl scripts in `l
 | Cell | Area (µm²) | Matching | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | ilo_core | 11,674 | pair, fixed capacitors, injector and dummy mirrored about the tank axis; the two tank nodes load within 0.1 fF of each other | core_startup (ns, at most 100) | 7.88 | 8.06 | 8.16 |
-| trim_bank | 19,858 | 10 × 18 unit MIMs, a ring of dummies, each bit common-centroid about the centre of its half | bank_monotonic (fF, at least 0, smallest of 30 samples) | 2.34 | 3.04 | 1.77 |
+| trim_bank | 20,088 | 10 × 18 unit MIMs, a ring of dummies, each bit common-centroid about the centre of its half, switch nodes on the top plates | bank_monotonic (fF, at least 0, smallest of 30 samples) | 2.45 | 3.16 | 1.88 |
 
-The figures are from the extracted cells. core_startup and the tt samples of bank_monotonic come from the CI run of commit 7bb052f, in which both configurations ended in SIGNOFF PASS. core_startup now runs with the noise kick sized from the model bench's .noise (1.24 µA rms), which starts the core about 1 ns sooner than the 0.52 µA of the CI run of commit 11d6212. `signoff run` takes the row's 30 mismatch samples at tt only, so the ss_cold and ff_hot figures of bank_monotonic come from `signoff sim signoff/trim_bank.toml bank --corner C --samples 30` on the same layout. Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match in LVS. The planted layout fault (a bit-5 unit wired to bit 4's switch node) is caught by LVS. Pictures: `doc/ilo_core.png` and `doc/trim_bank.png`, rendered from the GDS by `make plots` (`doc/render_layout.py`).
+The figures are from the extracted cells. core_startup and the tt samples of bank_monotonic come from the local CI run of commit beab26a, in which both configurations ended in SIGNOFF PASS. core_startup runs with the noise kick sized from the model bench's .noise (1.24 µA rms). `signoff run` takes the row's 30 mismatch samples at tt only. The ss_cold and ff_hot figures of bank_monotonic come from `signoff sim signoff/trim_bank.toml bank --corner C --samples 30` on the same layout (commit beab26a). Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match in LVS. The planted layout fault (a bit-5 unit wired to bit 4's switch node) is caught by LVS. Pictures: `doc/ilo_core.png` and `doc/trim_bank.png`, rendered from the GDS by `make plots` (`doc/render_layout.py`).
 
-The macro's benches run the extracted core. The extracted bank is not in the macro yet: its wiring loads every switch node with a fixed part, so the low bits lose more of their weight than the high bits, and the extracted bank alone steps between 2.35 and 13.0 fF from code to code at tt against 4.08 to 4.96 fF on the schematic (`doc/notes/trim_bank_layout.md`). The macro takes the bank's schematic until it is redrawn, and `signoff/pending` says so.
+The macro's benches run the extracted core. The extracted bank is not in the macro yet. Its wiring loads every switch node with a fixed part, so the low bits lose more of their weight than the high bits. The fourth layout puts the switch nodes on the MIMs' top plates and gives each bit whole row segments, which takes a third of the wiring off bits 4 and 5, but bits 0 to 3 keep 9 to 17 fF each below the array. The bank alone then steps between 2.47 and 11.19 fF from code to code at tt, against 4.08 to 4.96 fF on the schematic. Switch widths chosen to trade the weights back meet every tune row by .ac in the macro, but leave tune_tran_bottom at ff_hot without margin (`doc/notes/trim_bank_layout.md`). The macro takes the bank's schematic until the low bits' wiring is cut, and `signoff/pending` says so.
 
 The core's wiring adds about 195 fF to each tank node, so its fixed capacitor was cut from 48 to 43 fingers a row once it was drawn (`doc/notes/extracted_core_tank.md`).
 
@@ -239,24 +246,24 @@ make datasheet-plots                                     # the datasheet's plots
 
 Each command bench writes its own decks around the header and netlist that signoff hands it, runs one ngspice process at a time with one thread, except agreement, which runs four, and prints its CPU time as `cpu_s`.
 
-The times are from the CI run of commit 7bb052f, with locked runs of 300 ns (400 ns since). For the command benches they are the `cpu_s` lines summed over corners and samples. For the decks, which print no CPU time, they are the wall time of one corner's run, from its files.
+The times are from the local CI run of commit beab26a, with locked runs of 400 ns. For the command benches they are the `cpu_s` lines summed over corners and samples. For the decks, which print no CPU time, they are the wall time of one corner's run, from its files.
 
 | Bench | Kind | Rows | Runs | Time |
 |---|---|---|---|---|
 | pulse | deck, whole macro | pulse_width | 25 ns transient | under 1 min wall a corner |
 | tune | deck, whole macro | tune_top, tune_bottom, tune_step, tune_monotonic | .ac at all 64 codes, and the off bank at code 0 | under 1 min wall a corner |
-| tune_tran | deck, whole macro, injection off | tune_tran_top, tune_tran_bottom, startup | two 150 ns transients, and a supply step of a second bias cell | 11 min wall a corner |
-| quad | command, whole macro free-running at the code nearest 2.42 GHz by .ac | quad_error | .ac sweep and a 40 ns transient with a 4 ps step, 30 samples at each corner | 53 CPU-min |
-| lock | command | lock_2g42, lock_2g36, lock_2g484, spur_ref, supply_current | trim (seven runs of 100 ns), a locked transient, and the .ac sweep for the datasheet | 100 CPU-min |
-| detune | command | detune_above, detune_below | trim, then locks at f_free ± 5 MHz | 81 CPU-min |
-| temp_hold | command | temp_hold (stretch) | trim at 27 C, locks at 0 and 85 C | 25 CPU-min |
-| model | command, block runs and the Adler model | model_lock_range, phase_noise_1m, trim_yield | .ac sweep, .ac of the tank, a free-running and an injection transient, two .noise runs | 6 CPU-min |
-| agreement | command, four ngspice at a time | model_agreement | the model's block runs, then three rounds of 500 ns locks above and below at the model's code | 125 CPU-min, 29 min wall |
+| tune_tran | deck, whole macro, injection off | tune_tran_top, tune_tran_bottom, startup | two 150 ns transients, and a supply step of a second bias cell | 9.4 min wall a corner |
+| quad | command, whole macro free-running at the code nearest 2.42 GHz by .ac | quad_error | .ac sweep and a 40 ns transient with a 4 ps step, 30 samples at each corner | 51 CPU-min |
+| lock | command | lock_2g42, lock_2g36, lock_2g484, spur_ref, supply_current | trim (seven runs of 100 ns), a locked transient, and the .ac sweep for the datasheet | 114 CPU-min |
+| detune | command | detune_above, detune_below | trim, then locks at f_free ± 5 MHz | 99 CPU-min |
+| temp_hold | command | temp_hold (stretch) | trim at 27 C, locks at 0 and 85 C | 28 CPU-min |
+| model | command, block runs and the Adler model | model_lock_range, phase_noise_1m, trim_yield | .ac sweep, .ac of the tank, a free-running and an injection transient, two .noise runs | 5 CPU-min |
+| agreement | command, four ngspice at a time | model_agreement | the model's block runs, then three rounds of 500 ns locks above and below at the model's code | 116 CPU-min, 31 min wall |
 | core | deck, drawn core alone (signoff/ilo_core.toml) | core_startup | two transients (codes 0 and 63) | under 2 min wall a corner |
 | bank | deck, drawn bank alone (signoff/trim_bank.toml) | bank_monotonic | .ac at 2.42 GHz over 64 codes, 30 samples | under 1 min wall a sample |
 
-The fennel_lock configuration's spec check took 67.5 minutes of wall time (4050 s), and `make test` about 71 minutes, against the 60 we allow (signoff/pending). The three configurations run side by side. In that run signoff started pulse, tune, tune_tran and the 90 quad samples first, then the eight lock and detune runs, and agreement, model and temp_hold only as slots came free, about 40 minutes in. The machine was shared with one lock-range search (four ngspice runs) for the last 23 minutes. Every transient that is measured for frequency or phase runs with a 2 ps largest step (`doc/notes/timestep_phase_error.md`), and `doc/notes/bench_run_time.md` says what was cut since the CI run of commit 11d6212.
+The fennel_lock configuration's spec check took 66.6 minutes of wall time (3994 s), and `make test` 4117 s (68.6 minutes), against the 60 we allow (signoff/pending), on a machine that ran nothing else. The three configurations run side by side. Signoff starts the benches in the order of the locked rows: pulse, tune, tune_tran and the 90 quad samples first, then the eight lock and detune runs, and agreement, model and temp_hold only when lock and detune end, about 36 minutes in. The macro's benches take about 445 CPU-minutes, which eight cores could run in 56 minutes, but agreement's three rounds of four locked runs then take 31 minutes after that point. The CI of commit 52716c9, with the same benches, passed in 3405 s for the whole of `.ci/run`. Every transient that is measured for frequency or phase runs with a 2 ps largest step (`doc/notes/timestep_phase_error.md`), and `doc/notes/bench_run_time.md` says what was cut since the CI run of commit 11d6212.
 
 ## Open items
 
-Everything not yet met or built is listed in `signoff/pending`, which CI prints: the drawn bank in the macro, the CI time, the off-code record, the plan's budgets for bias settling and mean quadrature error, the bank's oxide at one crossing, and the phase-noise stretch row.
+Everything not yet met or built is listed in `signoff/pending`, which CI prints: the drawn bank in the macro, the CI time and the plan's budget for bias settling.

@@ -25,30 +25,30 @@ Fennel-lock is a quadrature LO generator hard macro for the 2.36 to 2.484 GHz ba
 
 ## Figures
 
-Every row of the specification, with the worst value at each corner, from the CI run of commit 7bb052f (table written by `doc/datasheet_table.py` from that run's spec/values.csv). That run's locked transients recorded 300 ns, and detune at ss_cold printed no lock time below the free-running frequency, so detune_below comes from the same run's logs at tt and ff_hot, and at ss_cold from the locked run repeated alone with 400 ns, as the benches now record (README, Results). A stretch row gates nothing.
+Every row of the specification, with the worst value at each corner, from the local CI run of commit beab26a (table written by `doc/datasheet_table.py` from that run's spec/values.csv). In that run all three configurations ended in SIGNOFF PASS. A stretch row gates nothing.
 
 | Row | Unit | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
-| pulse_width | T | 0.05 to 0.1 | 0.06782 | 0.07443 | 0.07452 | transistors, extracted core, other cells from their schematics |
-| tune_top | GHz | at least 2.52 | 2.534 | 2.533 | 2.532 | transistors, extracted core, other cells from their schematics |
-| tune_bottom | GHz | at most 2.33 | 2.241 | 2.187 | 2.29 | transistors, extracted core, other cells from their schematics |
-| tune_step | MHz | at most 8 | 5.824 | 7.033 | 4.754 | transistors, extracted core, other cells from their schematics |
-| tune_monotonic | MHz | at least 0 | 3.711 | 4.254 | 3.166 | transistors, extracted core, other cells from their schematics |
-| tune_tran_top | GHz | at least 2.52 | 2.551 | 2.556 | 2.542 | transistors, extracted core, other cells from their schematics |
-| tune_tran_bottom | GHz | at most 2.33 | 2.252 | 2.198 | 2.297 | transistors, extracted core, other cells from their schematics |
-| startup | ns | at most 100 | 9.044 | 9.273 | 9.714 | transistors, extracted core, other cells from their schematics |
-| quad_error, mean ± 3σ of 30 samples | deg | -5 to 5 | -2.96 to -0.247 | -2.33 to 1.37 | -2.5 to -0.596 | transistors, extracted core, other cells from their schematics |
-| lock_2g42 | ns | at most 200 | 41.99 | 45.83 | 44.81 | transistors, extracted core, other cells from their schematics |
-| lock_2g36 | ns | at most 200 | 36.8 |  |  | transistors, extracted core, other cells from their schematics |
-| lock_2g484 | ns | at most 200 | 46.42 |  |  | transistors, extracted core, other cells from their schematics |
-| detune_above | ns | at most 200 | 44.84 | 24.73 | 53.4 | transistors, extracted core, other cells from their schematics |
-| detune_below | ns | at most 200 | 45.81 | 54.54 | 46.54 | transistors, extracted core, other cells from their schematics |
-| spur_ref | dBc | at most -26 | -50.31 | -38.05 | -41.84 | transistors, extracted core, other cells from their schematics |
-| supply_current | mA | at most 7.5 | 6.878 |  |  | transistors, extracted core, other cells from their schematics |
-| model_agreement | % | -20 to 20 | 4.98 |  |  | model against a transistor bisection, extracted core |
-| model_lock_range | MHz | at least 5 | 11.37 | 8.119 | 12.55 | model, parameters from block runs on the extracted core |
-| temp_hold, stretch | ns | at most 200 | 47.8 |  |  | transistors, extracted core, other cells from their schematics |
-| phase_noise_1m, stretch | dB | at most 3 | 6.435 | 7.392 | 6.745 | model, parameters from block runs on the extracted core |
+| pulse_width | T | 0.05 to 0.1 | 0.07068 | 0.07658 | 0.0785 | transistors, extracted core, other cells from their schematics |
+| tune_top | GHz | at least 2.52 | 2.536 | 2.535 | 2.535 | transistors, extracted core, other cells from their schematics |
+| tune_bottom | GHz | at most 2.33 | 2.243 | 2.189 | 2.291 | transistors, extracted core, other cells from their schematics |
+| tune_step | MHz | at most 8 | 5.833 | 7.054 | 4.764 | transistors, extracted core, other cells from their schematics |
+| tune_monotonic | MHz | at least 0 | 3.716 | 4.267 | 3.172 | transistors, extracted core, other cells from their schematics |
+| tune_tran_top | GHz | at least 2.52 | 2.553 | 2.558 | 2.544 | transistors, extracted core, other cells from their schematics |
+| tune_tran_bottom | GHz | at most 2.33 | 2.253 | 2.2 | 2.299 | transistors, extracted core, other cells from their schematics |
+| startup | ns | at most 100 | 9.034 | 9.264 | 9.704 | transistors, extracted core, other cells from their schematics |
+| quad_error, mean ± 3σ of 30 samples | deg | -5 to 5 | -1.7 to 0.41 | -0.884 to 1.81 | -1.5 to -0.0294 | transistors, extracted core, other cells from their schematics |
+| lock_2g42 | ns | at most 200 | 41.16 | 36.36 | 44.8 | transistors, extracted core, other cells from their schematics |
+| lock_2g36 | ns | at most 200 | 34.28 |  |  | transistors, extracted core, other cells from their schematics |
+| lock_2g484 | ns | at most 200 | 47.22 |  |  | transistors, extracted core, other cells from their schematics |
+| detune_above | ns | at most 200 | 44.8 | 27.67 | 53.36 | transistors, extracted core, other cells from their schematics |
+| detune_below | ns | at most 200 | 45.77 | 49.25 | 48.58 | transistors, extracted core, other cells from their schematics |
+| spur_ref | dBc | at most -26 | -42.38 | -51.9 | -36.13 | transistors, extracted core, other cells from their schematics |
+| supply_current | mA | at most 7.5 | 6.872 |  |  | transistors, extracted core, other cells from their schematics |
+| model_agreement | % | -20 to 20 | 0.6 |  |  | model against a transistor bisection, extracted core |
+| model_lock_range | MHz | at least 5 | 11.46 | 8.498 | 12.38 | model, parameters from block runs on the extracted core |
+| temp_hold, stretch | ns | at most 200 | 44.9 |  |  | transistors, extracted core, other cells from their schematics |
+| phase_noise_1m, stretch | dB | at most 3 | 2.167 | 2.491 | 2.435 | model, parameters from block runs on the extracted core |
 | trim_yield, stretch | % | printed | 100 | 100 | 100 | model, parameters from block runs on the extracted core |
 
 ## Lock range and LO drive
@@ -56,11 +56,11 @@ Every row of the specification, with the worst value at each corner, from the CI
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | one-sided lock range at the trimmed code, bisection (MHz) | 11.39 | 8.06 | 13.06 | `make lockrange`, commit bed3dc0, extracted core |
-| one-sided lock range at the .ac code nearest 2.42 GHz, model (MHz) | 11.37 | 8.12 | 12.55 | model bench, CI run of commit 7bb052f |
-| trim code, residual (MHz) | 25, -1.75 | 20, +2.81 | 29, -0.25 | lock bench, CI run of commit 7bb052f |
-| LO swing, smallest of the four outputs (V peak-to-peak) | 1.37 | 1.28 | 1.28 | lock bench, CI run of commit 7bb052f |
-| I over Q amplitude | 0.999 | 0.990 | 1.055 | lock bench, CI run of commit 7bb052f |
-| supply current, locked at 2.42 GHz (mA) | 6.88 | 6.01 | 7.58 | lock bench, CI run of commit 7bb052f |
+| one-sided lock range at the .ac code nearest 2.42 GHz, model (MHz) | 11.46 | 8.50 | 12.38 | model bench, local CI run of commit beab26a |
+| trim code, residual (MHz) | 25, +0.19 | 21, -1.12 | 29, +1.65 | lock bench, local CI run of commit beab26a |
+| LO swing, smallest of the four outputs (V peak-to-peak) | 1.37 | 1.28 | 1.22 | lock bench, local CI run of commit beab26a |
+| I over Q amplitude | 1.002 | 0.990 | 1.072 | lock bench, local CI run of commit beab26a |
+| supply current, locked at 2.42 GHz (mA) | 6.87 | 6.01 | 7.58 | lock bench, local CI run of commit beab26a |
 
 ## Plots
 
