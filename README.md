@@ -191,13 +191,15 @@ At ff, 1.98 V, -40 C the switch nodes of the bank's on bits rang a few mV below 
 
 ## Pulse width under mismatch
 
-`signoff sim signoff/fennel_lock.toml pulse --corner C --samples 30`, outside CI, on the schematic with the repairs of commits 579cdda and 38613c2, before the slimmer's driver was widened for the drawn core. Every sample lies within 0.05 to 0.10 T.
+`signoff sim signoff/fennel_lock.toml pulse --corner C --samples 30`, outside CI, on commit beab26a with the filtered slimmer. The row takes the nominal run only, so the samples' widths were read from their run logs. Every sample lies within 0.05 to 0.10 T.
 
 | Corner | Mean (T) | Sigma (T) | Least (T) | Greatest (T) |
 |---|---|---|---|---|
-| tt | 0.0684 | 0.0026 | 0.0643 | 0.0736 |
-| ss_cold | 0.0777 | 0.0039 | 0.0720 | 0.0849 |
-| ff_hot | 0.0720 | 0.0026 | 0.0673 | 0.0769 |
+| tt | 0.0707 | 0.0042 | 0.0601 | 0.0777 |
+| ss_cold | 0.0760 | 0.0073 | 0.0592 | 0.0897 |
+| ff_hot | 0.0786 | 0.0039 | 0.0682 | 0.0850 |
+
+The same runs on the schematic with the repairs of commits 579cdda and 38613c2, before the slimmer's driver was widened for the drawn core and before the ramp filter, read sigmas of 0.0026, 0.0039 and 0.0026 T. Which of the two changes widened the spread has not been run apart.
 
 ## Set-up
 
