@@ -199,7 +199,7 @@ At ff, 1.98 V, -40 C the switch nodes of the bank's on bits rang a few mV below 
 | ss_cold | 0.0760 | 0.0073 | 0.0592 | 0.0897 |
 | ff_hot | 0.0786 | 0.0039 | 0.0682 | 0.0850 |
 
-The same runs on the schematic with the repairs of commits 579cdda and 38613c2, before the slimmer's driver was widened for the drawn core and before the ramp filter, read sigmas of 0.0026, 0.0039 and 0.0026 T. Which of the two changes widened the spread has not been run apart.
+The same runs on the schematic with the repairs of commits 579cdda and 38613c2, before the slimmer's driver was widened for the drawn core and before the ramp filter, read sigmas of 0.0026, 0.0039 and 0.0026 T. With the filter taken out of the netlist (resistor shorted, capacitor and switch removed), ss_cold read a sigma of 0.0064 T over 30 samples (least 0.0653, greatest 0.0858 T), so most of the wider spread came with the driver. The two netlists do not draw the same mismatch samples, and 30 samples leave a sigma uncertain by about 13%.
 
 ## Set-up
 
