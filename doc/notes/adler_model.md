@@ -70,7 +70,7 @@ Everything upstream of the sink is mirrored up to the ramp, so it carries 91 to 
 
 We made three attempts. Each was run with `signoff sim signoff/fennel_lock.toml BENCH --corner C` on the extracted core, with the bias cell and slimmer as schematics. The baseline is the same bench at commit 52716c9: pn_excess 6.435 dB, lock range 11.373 MHz, slimmer -122.84 dBc/Hz and ramp noise 76.49 pA/√Hz at tt.
 
-1. An RC low-pass on the sink's gate inside the slimmer (commit 2fe5dec). Rfilter is a res_high_po of W 0.35 and L 540 (538 kΩ at tt) from ndelay to the sink's gate, and Mfilter_cap is ten nfet_01v8 of W 10 and L 5 as a capacitor to vss (3.70 pF at 0.835 V, tt). The corner is 80 kHz, so the delay branch's noise falls by a factor of 12.9 in amplitude at 1 MHz. What is left is the sink's own flicker noise (84%) and the resistor's thermal noise (10%), 23.8 pA/√Hz in all at tt. This attempt is kept.
+1. An RC low-pass on the sink's gate inside the slimmer (commit 2fe5dec). Rfilter is a res_high_po of W 0.35 and L 540 (538 kΩ at tt) from ndelay to the sink's gate, and Mfilter_cap is ten nfet_01v8 of W 10 and L 5 as a capacitor to vss (3.70 pF at 0.835 V, tt). The corner is 80 kHz, so the delay branch's noise falls by a factor of 12.9 in amplitude at 1 MHz. What is left is the sink's own flicker noise (84%) and the resistor's thermal noise (10%), 23.8 pA/√Hz in all at tt. This attempt is kept. The kit's MOS model leaves out the capacitor's channel resistance. By hand, at 0.83 V on the gate (about 0.33 V over threshold, µnCox near 270 µA/V²) the channel is near 11 kΩ a square, about 0.46 kΩ a device from both ends and 46 Ω for the ten, far below the 538 kΩ that feeds it, so the filter holds from 80 kHz up to the reference's edges.
 2. The filter of attempt 1 with a sink of 5.3 times the gate area: 8 units of W 2 and L 1 (120 µA at tt) instead of 12 units of W 1 and L 0.5. With the delay capacitor unchanged the width fell to 0.029 T at tt, because the larger sink loads the ramp through the switch. The delay capacitor had to grow to W 3 and L 1 (0.0692, 0.0680 and 0.0847 T). Two units of W 2 gave 0.096 T and three gave 0.140 T, so the width moves steeply with it. This attempt ran as an edit of the netlist (`-D netlists=` a patched copy) and the schematic was not changed.
 3. A larger ndelay diode in the bias cell without the filter: Mref_delay 8 units instead of 2, fed 80 µA by Mpmirror_delay at 16 units instead of 4, so the sink's ratio to the diode keeps the same unit and the ramp current stays at 116.5 µA. It costs 60 µA of supply current. This attempt also ran as an edit of the netlist. A first try with 2 diode units of W 2 and L 1 lowered the ramp current to 71 µA and left the relative noise unchanged (6.60e-7 against 6.57e-7 per √Hz, .noise by hand at tt only).
 
