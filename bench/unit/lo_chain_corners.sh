@@ -40,12 +40,7 @@ for item in $cases; do
             sed -i "/^\.lib /a .param vdd=$vdd\n.temp $temp" "$deck"
         fi ;;
     esac
-    if (cd "$out" && ngspice -b "$name.sp" > "$name.log" 2>&1) && ! grep -qi "error" "$out/$name.log"; then
-        echo "== $item"
-        grep -E '^(lo_.._pp|iq_phase(_mid)?_deg|lo_mirror_vds_min|pre_mirror_vds_min|idd_lo_[iq]_ma|tank_cin_ff) ' "$out/$name.log"
-    else
-        echo "== $item: ngspice failed, see $out/$name.log" >&2
-        status=1
-    fi
+    sh "$here/run_deck.sh" "$out" "$name" "$item" \
+        'lo_.._pp|iq_phase(_mid)?_deg|lo_mirror_vds_min|pre_mirror_vds_min|idd_lo_[iq]_ma|tank_cin_ff' || status=1
 done
 exit $status

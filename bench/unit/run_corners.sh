@@ -10,12 +10,6 @@ cp "$here/corners.lib" "$out/corners.lib"
 status=0
 for corner in ${*:-ss_cold tt ff_hot}; do
     sed "s/^\.lib corners\.lib .*/.lib corners.lib $corner/" "$here/$deck" > "$out/$corner.sp"
-    if (cd "$out" && ngspice -b "$corner.sp" > "$corner.log" 2>&1) && ! grep -qi "error" "$out/$corner.log"; then
-        echo "== $corner"
-        grep -E "^($pattern) " "$out/$corner.log"
-    else
-        echo "== $corner: ngspice failed, see $out/$corner.log" >&2
-        status=1
-    fi
+    sh "$here/run_deck.sh" "$out" "$corner" "$corner" "$pattern" || status=1
 done
 exit $status

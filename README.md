@@ -62,7 +62,7 @@ The lock times count the amplitude too, averaged over each reference period, and
 Since the CI run of commit 7bb052f, three changes moved these figures:
 
 - The tank buffer's coupling capacitors were cut from 24 to 15.5 fF, so the polyphase sees less third harmonic. The mean quadrature error fell from -1.61, -0.48 and -1.55 degrees to within 0.8 degrees at every corner, and the smallest LO swing at ff_hot from 1.28 to 1.22 V, because the two-stage LO buffers restore the swing (doc/notes/lo_chain_harmonics.md).
-- The slimmer's ramp sink takes its gate through an RC filter of about 80 kHz, which keeps the delay branch's flicker noise off the pulse centre, so phase_noise_1m is met. The pulse widens by 3 to 5%. An lvt switch shorts the filter while inj_en is low (doc/notes/adler_model.md).
+- The slimmer's ramp sink takes its gate through an RC filter of about 80 kHz, which keeps the delay branch's flicker noise off the pulse centre, so phase_noise_1m is met. The pulse widens by 3 to 5%. An lvt switch shorts the filter while inj_en is low, so after a supply step the sink's gate settles within 1% in 0.2 to 0.35 µs, but in 7.5 to 8.3 µs if inj_en is already high (`bench/unit/slimmer_power_up.sh`, schematic, commit 272d63c, doc/notes/adler_model.md). The bias-settling figure of tune_tran still loads ndelay with the sink gates of before the filter, so it does not show this (signoff/pending).
 - The bank's pull-downs are 2 µm long, which keeps the switches' gate-to-drain voltage at the supply at ff, 1.98 V, -40 C (Crossed corners).
 
 At ff_hot the macro draws 7.58 mA, which the specification does not limit. The tank peaks at 2.70 V at ff_hot, where only the thick-oxide fixed capacitors, the pair's drains and the injector cascodes' drains see it, and bench/unit/injector.sp reads at most 1.96 V across any 1.8 V oxide of the core (doc/notes/injector_oxide.md).

@@ -22,6 +22,6 @@ With the two-stage LO buffer in place, the tank buffer no longer needs 40% of th
 | 2.6 um, 15.5 fF | 89.51 | 90.32 | 89.87 | 1.07 |
 | 2.4 um | 89.67 | 90.55 | 90.03 | 1.03 |
 
-In the macro, quad without mismatch (`signoff sim signoff/fennel_lock.toml quad --corner C --samples 0`, extracted core, schematic bank) read errors of -0.61 (tt), +0.54 (ss_cold) and -0.74 degrees (ff_hot) with 2.6 um, against means of -1.61, -0.48 and -1.55 degrees over 30 samples with 3.3 um in the CI run of commit 7bb052f. The 2.4 um size would centre the error better at tt, but leaves the ff_hot swing too close to 1 V.
+In the macro, quad without mismatch (`signoff sim signoff/fennel_lock.toml quad --corner C --samples 0`, extracted core, schematic bank, the circuit of commit bc0a51f) read errors of -0.61 (tt), +0.54 (ss_cold) and -0.74 degrees (ff_hot) with 2.6 um, against means of -1.61, -0.48 and -1.55 degrees over 30 samples with 3.3 um in the CI run of commit 7bb052f. The 2.4 um size would centre the error better at tt, but leaves the ff_hot swing too close to 1 V.
 
 In the local CI run of commit beab26a, quad read means of -0.65 (tt), +0.46 (ss_cold) and -0.76 degrees (ff_hot) over 30 samples each, within the plan's 1 degree, and the lock bench read the smallest LO swing at 1.37, 1.28 and 1.22 V peak-to-peak.

@@ -133,7 +133,7 @@ Until then the macro must not take the extracted bank for tune, tune_tran and th
 
 ### Switch widths against the wiring
 
-The switch widths can trade the weights back: a wider switch adds junction to its node and lowers the bit's weight, a narrower one raises it. With the fourth layout redrawn at widths of 2, 2, 2, 4, 5.5 and 6 µm a unit for bits 0 to 5 (`signoff sim signoff/trim_bank.toml bank --corner C --samples 0`, extracted), the bank alone stepped 1.53 to 5.93 fF at tt, 2.09 to 7.17 fF at ss_cold and 1.06 to 4.84 fF at ff_hot, within 1.57 times the mean at tt. Its range fell from 253 to 238 fF at tt, because the wider switches add to code 0.
+The switch widths can trade the weights back: a wider switch adds junction to its node and lowers the bit's weight, a narrower one raises it. With the fourth layout redrawn at widths of 2, 2, 2, 4, 5.5 and 6 µm a unit for bits 0 to 5 (`signoff sim signoff/trim_bank.toml bank --corner C --samples 0`, extracted, commit 426b3a7 with `switch_w` edited and not committed), the bank alone stepped 1.53 to 5.93 fF at tt, 2.09 to 7.17 fF at ss_cold and 1.06 to 4.84 fF at ff_hot, within 1.57 times the mean at tt. Its range fell from 253 to 238 fF at tt, because the wider switches add to code 0.
 
 In the macro the range is what fails. Both cells drawn, `signoff sim` of tune through a scratch configuration under build/ with the bank's layout added (fixed capacitor of 43 fingers) read code 0 at 2.4202, 2.4167 and 2.4226 GHz and the largest step at 6.51, 7.80 and 5.34 MHz (tt, ss_cold, ff_hot). Retuned outside signoff, on copies of those decks with the fixed capacitor's fingers and the bank's switch widths edited in the netlist and the run's own .spiceinit, every set of widths that holds code 0 above 2.527 GHz at every corner misses one of two rows:
 
@@ -144,7 +144,7 @@ In the macro the range is what fails. Both cells drawn, `signoff sim` of tune th
 | 2, 2, 3.5, 5.5, 7, 7.5 | 6.59 / 7.88 / 5.45 | 2.3326 |
 | 1.5, 3.5, 5, 7, 8.5, 9 | 6.14 / 7.38 / 5.07 | 2.3459 |
 
-Two of these sets were then redrawn, extracted and run in the macro the same way (`signoff sim` of tune with both cells drawn, then retuned on copies of its decks):
+Two of these sets were then redrawn from the same commit, extracted and run in the macro the same way (`signoff sim` of tune with both cells drawn, then retuned on copies of its decks):
 
 | Bits 0 to 5, redrawn (µm a unit) | fixed capacitor (units of 5 µm a node) | code 0 tt / ss_cold / ff_hot (GHz) | largest step tt / ss_cold / ff_hot (MHz) | code 63 at ff_hot (GHz) |
 |---|---|---|---|---|
