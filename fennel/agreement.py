@@ -7,8 +7,21 @@ import sys
 from . import lock, lockrange, spicerun, trim
 
 
-# Three rounds leave a bracket of 0.56 MHz, 6% of a 9 MHz range, against the row's 20%.
-ROUNDS = 3
+# The bisection is bracketed about the model's range, a little wider than the row's 20% on either
+# side, so that an edge outside the bracket fails the row either way. The first round runs 0.9 and
+# 1.1 times the model's range; an edge between them is bracketed to 0.8 MHz, 7% of 11 MHz, in a
+# second round. An edge outside them takes a round or two more. An edge within 3.3% of the model's
+# range has the model's own value as the middle of its bracket, so the error's bounds are printed too.
+BRACKET = (1 / 1.25, 1 / 0.75)
+FIRST = (0.9, 1.1)
+RESOLUTION = 0.8e6
+ROUNDS = 4
+
+
+def bracket(model_hz):
+    """Search settings about the model's range, for lockrange.search."""
+    return {"lower": BRACKET[0] * model_hz, "upper": BRACKET[1] * model_hz,
+            "first": [ratio * model_hz for ratio in FIRST], "resolution": RESOLUTION}
 
 
 class AgreementError(RuntimeError):
@@ -44,15 +57,19 @@ def main():
         checked(model_hz, "model")
         print(f"code = {code}")
         print(f"f_free_ghz = {f_free / 1e9:.5f}")
-        found = lockrange.range_at_code(setup, code, f_free, rounds=ROUNDS)
+        found = lockrange.range_at_code(setup, code, f_free, rounds=ROUNDS, **bracket(model_hz))
         difference = error_pct(model_hz, found.smaller)
+        lowest, highest = found.smaller_bounds
+        bounds = (error_pct(model_hz, highest), error_pct(model_hz, lowest))
     except (AgreementError, lockrange.SearchError, ImportError, *lock.ERRORS) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
     for line in found.lines():
         print(line)
     print(f"model_range_mhz = {model_hz / 1e6:.3f}")
-    print(f"error_pct = {difference:.2f}")
+    print(f"error_pct = {difference + 0.0:.2f}")
+    print(f"error_min_pct = {bounds[0]:.2f}")
+    print(f"error_max_pct = {bounds[1]:.2f}")
     print(spicerun.cpu_line())
     return 0
 

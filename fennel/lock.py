@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import locking, measure, rawfile, resonance, spicerun, trim
+from . import locking, measure, rawfile, spicerun, trim
 
 ERRORS = (trim.TrimError, spicerun.SimulationError, rawfile.RawFileError, measure.MeasureError)
 
@@ -20,7 +20,7 @@ def main(argv=None):
         if arguments.code is None:
             result = trim.trim(setup, f_lo)
             trim.report(result)
-            trim.write_tuning(result, resonance.resonances(setup), setup.folder / "tuning.csv")
+            trim.write_tuning(result, result.resonances, setup.folder / "tuning.csv")
             code = result.code
         else:
             code = arguments.code

@@ -67,6 +67,11 @@ class LockRange:
     def smaller(self):
         return min(edge.middle for edge in self.edges.values())
 
+    @property
+    def smaller_bounds(self):
+        """The smaller one-sided range lies between these two offsets."""
+        return (min(edge.low for edge in self.edges.values()), min(edge.high for edge in self.edges.values()))
+
     def lines(self):
         found = []
         for side, edge in self.edges.items():
@@ -79,19 +84,25 @@ class LockRange:
 
 # SEARCH
 
-def search(probe, sides=tuple(SIDES), lower=LOWER, upper=UPPER, rounds=ROUNDS, jobs=JOBS, report=None):
+def search(probe, sides=tuple(SIDES), lower=LOWER, upper=UPPER, rounds=ROUNDS, jobs=JOBS, report=None,
+           first=None, resolution=0.0):
     """Parallel k-section of each side's lock edge between a known-locked lower and an unlocked upper offset.
 
     probe(side, offset) returns a Point. Each side has its own share of the jobs and goes on to its
     next round as soon as its own points are in, because a run near the edge can take twice as long as
-    the others. The first round spends a job per side on the upper end. A lower end that no point has
-    confirmed is run after the last round, because a side with no locked point says nothing about it.
+    the others. The first round spends a job per side on the upper end, or runs the offsets in first
+    when they are given. A side stops before its rounds are spent once both ends of its bracket have
+    been run and it is no wider than the resolution. A lower end that no point has confirmed is run
+    after the last round, because a side with no locked point says nothing about it.
     """
     if not 0 < lower < upper:
         raise SearchError(f"the search needs 0 < lower < upper, not {lower} and {upper}")
     share = jobs // len(sides)
     if share < 2 or rounds < 1:
         raise SearchError(f"{jobs} jobs for {len(sides)} sides and {rounds} rounds leave no point inside the bracket")
+    if first is not None and (not 0 < len(first) <= share or not all(lower < offset < upper for offset in first)):
+        raise SearchError(f"the first round needs 1 to {share} offsets inside {lower / 1e6:.3f} to "
+                          f"{upper / 1e6:.3f} MHz, not {first}")
     edges = {side: Edge(side, lower, upper) for side in sides}
     guard = threading.Lock()
     failed = threading.Event()
@@ -104,12 +115,18 @@ def search(probe, sides=tuple(SIDES), lower=LOWER, upper=UPPER, rounds=ROUNDS, j
     def bisect(edge):
         try:
             with ThreadPoolExecutor(max_workers=share) as pool:
-                for _ in range(rounds):
+                for number in range(rounds):
                     if failed.is_set():
                         return
-                    offsets = [] if edge.high_checked else [edge.high]
-                    inside = share - len(offsets)
-                    offsets += [edge.low + (edge.high - edge.low) * (k + 1) / (inside + 1) for k in range(inside)]
+                    narrow = edge.high - edge.low <= resolution
+                    if narrow and edge.low_checked and edge.high_checked:
+                        break
+                    if number == 0 and first is not None:
+                        offsets = list(first)
+                    else:
+                        offsets = [] if edge.high_checked else [edge.high]
+                        inside = share - len(offsets)
+                        offsets += [edge.low + (edge.high - edge.low) * (k + 1) / (inside + 1) for k in range(inside)]
                     _settle(pool, probe, edge, [round(offset, -3) for offset in offsets], shown)
                 if not edge.low_checked and not failed.is_set():
                     _settle(pool, probe, edge, [edge.low], shown)
@@ -188,7 +205,7 @@ def measure_range(setup, f_lo, report=None, rounds=ROUNDS):
     return range_at_code(setup, result.code, result.f_free, rounds=rounds, report=report)
 
 
-def range_at_code(setup, code, f_free, rounds=ROUNDS, report=None):
+def range_at_code(setup, code, f_free, rounds=ROUNDS, report=None, **bracket):
     """Bisect both sides about the free-running frequency at one code, printing every point."""
     print(HEADING, flush=True)
 
@@ -197,7 +214,7 @@ def range_at_code(setup, code, f_free, rounds=ROUNDS, report=None):
         if report:
             report(point)
 
-    return search(prober(setup, code, f_free), rounds=rounds, report=shown)
+    return search(prober(setup, code, f_free), rounds=rounds, report=shown, **bracket)
 
 
 def point_writer(path, corner):

@@ -1,12 +1,13 @@
-"""Production trim: binary-search the bank code that puts the free-running tank nearest the target."""
+"""Production trim: the bank code that puts the free-running tank nearest the target."""
 
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import measure, rawfile, spicerun
+from . import measure, rawfile, resonance, spicerun
 
 T_ENABLE = 5e-9
 RECORD = 100e-9
@@ -25,6 +26,7 @@ class TrimResult:
     f_free: float
     target: float
     measured: dict = field(default_factory=dict)    # code: free-running frequency
+    resonances: list | None = None    # .ac resonance at every code, when the search started from it
 
     @property
     def residual(self):
@@ -80,7 +82,65 @@ def search(target, measure_code):
     return TrimResult(best, measured[best], target, dict(sorted(measured.items())))
 
 
+def search_from_estimate(target, measure_codes, estimate):
+    """The binary search's code, found by transients near the code that an estimate of every code predicts.
+
+    measure_codes(codes) runs a batch of codes together and returns their frequencies. The estimate
+    (the .ac resonances) is shifted by its error at the measured code nearest the target, and each
+    batch runs the predicted code and the one after it inside the bracket still open. Whenever the
+    frequency falls with the code, the bracket closes on the highest code at or above the target,
+    which is where the binary search ends.
+    """
+    if len(estimate) != 2**BITS:
+        raise TrimError(f"the estimate holds {len(estimate)} codes, not {2**BITS}")
+    top_code = 2**BITS - 1
+    measured = {}
+    batch = [max(code for code in range(top_code + 1) if estimate[code] >= target)
+             if estimate[0] >= target else 0]
+    while True:
+        found = measure_codes(batch)
+        if sorted(found) != sorted(batch):
+            raise TrimError(f"codes {batch} were run, but {sorted(found)} came back")
+        measured.update(found)
+
+        # Highest code known at or above the target, lowest known below it
+        above = max((code for code, f in measured.items() if f >= target), default=-1)
+        below = min((code for code, f in measured.items() if f < target), default=top_code + 1)
+        if below == above + 1:
+            break
+        if below < above:
+            raise TrimError(f"code {below} runs below the target and code {above} above it: "
+                            f"the frequency does not fall with the code")
+
+        nearest = min(measured, key=lambda code: abs(measured[code] - target))
+        shift = measured[nearest] - estimate[nearest]
+        predicted = max((code for code in range(top_code + 1) if estimate[code] + shift >= target), default=-1)
+        predicted = min(max(predicted, above), below - 1)
+        batch = [code for code in (predicted, predicted + 1) if 0 <= code <= top_code and code not in measured]
+
+    code = above
+    if code < 0 or code == top_code and measured[top_code] > target:
+        code = max(code, 0)
+        raise TrimError(f"target {target / 1e9:.4f} GHz lies outside the tuning range, "
+                        f"code {code} runs at {measured[code] / 1e9:.4f} GHz")
+    candidates = [code] + ([code + 1] if code < top_code else [])
+    best = min(candidates, key=lambda each: abs(measured[each] - target))
+    return TrimResult(best, measured[best], target, dict(sorted(measured.items())), list(estimate))
+
+
 def trim(setup, f_lo, temp=None):
+    """The .ac resonances first, then two transients at a time from the code they predict."""
+    estimate = resonance.resonances(setup, temp, f_lo)
+
+    def measure_codes(codes):
+        with ThreadPoolExecutor(max_workers=len(codes)) as pool:
+            return dict(zip(codes, pool.map(lambda code: free_running(setup, code, f_lo, temp), codes)))
+
+    return search_from_estimate(f_lo, measure_codes, estimate)
+
+
+def binary_trim(setup, f_lo, temp=None):
+    """The tester's own procedure: six transients from the MSB, then the next code."""
     return search(f_lo, lambda code: free_running(setup, code, f_lo, temp))
 
 
@@ -123,11 +183,12 @@ def main(argv=None):
     parser.add_argument("--lo-ghz", type=float, help="target LO frequency (default 2.42, or the row's lo_ghz)")
     parser.add_argument("--out", type=Path, help="file to write the code to (default build/trim/code)")
     parser.add_argument("--folder", type=Path, help="run folder (default $SIGNOFF_DIR or build/runs)")
+    parser.add_argument("--binary", action="store_true", help="the tester's binary search, seven transients")
     arguments = parser.parse_args(argv)
     try:
         f_lo = arguments.lo_ghz * 1e9 if arguments.lo_ghz else lo_frequency()
         setup = spicerun.from_environment(arguments.folder)
-        result = trim(setup, f_lo)
+        result = (binary_trim if arguments.binary else trim)(setup, f_lo)
     except (TrimError, spicerun.SimulationError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

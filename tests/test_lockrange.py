@@ -119,6 +119,62 @@ def test_edge_above_the_upper_end_fails():
         lockrange.search(fake_probe({"above": 16e6, "below": 9.6e6}))
 
 
+# SEARCH ABOUT THE MODEL'S RANGE
+
+MODEL = 11.46e6
+
+
+@pytest.mark.parametrize("ratio", [0.81, 0.87, 0.93, 1.0, 1.06, 1.16, 1.3])
+def test_bracket_about_the_model_finds_the_edge(ratio):
+    edge = ratio * MODEL
+    found = lockrange.search(fake_probe({"above": edge, "below": edge}), rounds=agreement.ROUNDS,
+                             **agreement.bracket(MODEL))
+    for side in ("above", "below"):
+        bracket = found.edges[side]
+        assert bracket.low < edge <= bracket.high
+        assert bracket.high - bracket.low <= agreement.RESOLUTION
+        assert bracket.low_checked and bracket.high_checked
+
+
+@pytest.mark.parametrize("above, below", [(12.2e6, 9.1e6), (9.1e6, 12.2e6)])
+def test_smaller_bounds_come_from_the_smaller_side(above, below):
+    found = lockrange.search(fake_probe({"above": above, "below": below}))
+    low, high = found.smaller_bounds
+    assert low < 9.1e6 <= high and high - low <= 0.6e6
+
+
+def test_edge_near_the_model_takes_two_rounds():
+    calls = []
+    found = lockrange.search(fake_probe({"above": 1.04 * MODEL, "below": 0.99 * MODEL}, calls),
+                             rounds=agreement.ROUNDS, **agreement.bracket(MODEL))
+    assert len(calls) == 2 * lockrange.JOBS
+    for side in ("above", "below"):
+        own = [offset for each, offset in calls if each == side]
+        assert sorted(own[:2]) == [round(0.9 * MODEL, -3), round(1.1 * MODEL, -3)]
+    assert found.smaller == pytest.approx(0.99 * MODEL, abs=agreement.RESOLUTION / 2)
+
+
+@pytest.mark.parametrize("above, below", [(1.04 * MODEL, 0.93 * MODEL), (0.93 * MODEL, 1.04 * MODEL)])
+def test_bracket_about_the_model_keeps_the_smaller_side(above, below):
+    found = lockrange.search(fake_probe({"above": above, "below": below}), rounds=agreement.ROUNDS,
+                             **agreement.bracket(MODEL))
+    assert found.smaller == pytest.approx(0.93 * MODEL, abs=agreement.RESOLUTION / 2)
+
+
+@pytest.mark.parametrize("ratio, where", [(0.7, "below the search"), (1.4, "above the search")])
+def test_edge_outside_the_bracket_about_the_model_fails(ratio, where):
+    with pytest.raises(SearchError, match=where):
+        lockrange.search(fake_probe({"above": ratio * MODEL, "below": ratio * MODEL}), rounds=agreement.ROUNDS,
+                         **agreement.bracket(MODEL))
+
+
+def test_first_round_outside_the_bracket_is_refused():
+    with pytest.raises(SearchError, match="first round"):
+        lockrange.search(fake_probe({"above": 9e6, "below": 9e6}), first=[4e6, 9e6])
+    with pytest.raises(SearchError, match="first round"):
+        lockrange.search(fake_probe({"above": 9e6, "below": 9e6}), first=[7e6, 8e6, 9e6])
+
+
 def test_failed_simulation_fails_the_search():
     with pytest.raises(SearchError, match="ngspice failed"):
         lockrange.search(fake_probe({"above": 9.6e6, "below": 9.6e6}, fail_at=("below", lockrange.UPPER)))
@@ -201,14 +257,18 @@ def test_bench_prints_the_error(monkeypatch, capsys, model_hz, transistor_middle
              "below": lockrange.Edge("below", transistor_middle - 0.1e6, transistor_middle + 0.1e6)}
     asked = []
 
-    def range_at_code(setup, code, f_free, rounds):
-        asked.append((code, f_free, rounds))
+    def range_at_code(setup, code, f_free, rounds, **bracket):
+        asked.append((code, f_free, rounds, bracket))
         return lockrange.LockRange(edges)
     monkeypatch.setattr(lockrange, "range_at_code", range_at_code)
     assert agreement.main() == 0
-    assert asked == [(22, 2.4325e9, agreement.ROUNDS)]
+    assert asked == [(22, 2.4325e9, agreement.ROUNDS, agreement.bracket(model_hz))]
+    assert asked[0][3]["lower"] < model_hz / 1.2 and asked[0][3]["upper"] > model_hz / 0.8
     out = capsys.readouterr().out
     assert f"error_pct = {expected:.2f}" in out
+    low, high = transistor_middle - 0.1e6, transistor_middle + 0.1e6
+    assert f"error_min_pct = {agreement.error_pct(model_hz, high):.2f}" in out
+    assert f"error_max_pct = {agreement.error_pct(model_hz, low):.2f}" in out
     assert f"lock_range_mhz = {transistor_middle / 1e6:.3f}" in out
     assert "below_low_mhz" in out and "cpu_s = " in out
 
