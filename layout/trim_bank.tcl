@@ -4,11 +4,22 @@ cellname rename (UNNAMED) trim_bank
 load trim_bank
 
 # HELPERS
-# Coordinates are in um; the kit's cells are placed by the lower-left corner of their fixed box.
+# Coordinates are in um. The kit's cells are placed by the lower-left corner of their fixed box. While
+# flip is set, every y is mirrored about the switch row's centre line, which draws the b side.
+
+set flip 0
+set axis 0.0
+proc fy {y} {
+    global flip axis
+    if {$flip} { return [expr {2.0 * $axis - $y}] }
+    return $y
+}
 
 proc um {value} { return [format "%.3fum" $value] }
 
 proc rect {layer x1 y1 x2 y2} {
+    set y1 [fy $y1]
+    set y2 [fy $y2]
     box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
@@ -27,18 +38,21 @@ proc via2 {x y} { square metal2 $x $y 0.5; square metal3 $x $y 0.5; square via2 
 proc via3 {x y} { square metal3 $x $y 0.5; square metal4 $x $y 0.5; square via3 $x $y 0.4 }
 proc via4 {x y} { square metal4 $x $y 1.4; square metal5 $x $y 1.6; square via4 $x $y 1.2 }
 
-proc place {ll_x ll_y cell name args} {
-    box [um $ll_x] [um $ll_y] [um $ll_x] [um $ll_y]
+proc place {ll_x ll_y height cell name args} {
+    global flip
+    set y [fy $ll_y]
+    if {$flip} { set y [expr {$y - $height}] }
+    box [um $ll_x] [um $y] [um $ll_x] [um $y]
     eval [list magic::gencell sky130::$cell $name] $args
 }
 
 proc pin {name layer x y} {
+    set y [fy $y]
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name c $layer
     port make
 }
 
-# Straight lines of one layer
 proc hline {layer x1 x2 y width} {
     set half [expr {$width / 2.0}]
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
@@ -60,7 +74,7 @@ proc nfet {name cx cy w l nf ytop ybot} {
         set pitch [expr {max($l + 0.29, 0.48)}]
     }
     set outer [expr {$nf * $pitch / 2.0}]
-    place [expr {$cx - $outer - 0.57}] [expr {$cy - $w / 2.0 - 0.785}] sky130_fd_pr__nfet_01v8 $name \
+    place [expr {$cx - $outer - 0.57}] [expr {$cy - $w / 2.0 - 0.785}] 0 sky130_fd_pr__nfet_01v8 $name \
         w $w l $l nf $nf m 1 guard 1
     set x0 [expr {$cx - $outer}]
     for {set i 0} {$i <= $nf} {incr i} {
@@ -87,48 +101,41 @@ proc nfet {name cx cy w l nf ytop ybot} {
     return [list $x0 [expr {$x0 + $nf * $pitch}] $gx]
 }
 
-# MIM UNIT
-# A 2.19 um unit; its metal3 bottom plate spans 4.05 x 2.59 um from the lower-left corner, the top
-# plate contact is metal4 from 0.395 to 2.195 um, the bottom plate's metal4 tab from 3.55 to 4.03 um.
-set unit_w 4.05
-proc unit {name x y} {
-    place $x $y sky130_fd_pr__cap_mim_m3_1 $name w 2.19 l 2.19 nx 1 ny 1
+# Vertical res_high_po segment of length l whose upper terminal sits at y_top. Returns the lower
+# terminal's y.
+proc segment {name x y_top l} {
+    place [expr {$x - 0.74}] [expr {$y_top - $l - 3.645}] [expr {$l + 5.29}] sky130_fd_pr__res_high_po_0p35 $name \
+        w 0.35 l $l nx 1 guard 1
+    return [expr {$y_top - $l - 2.0}]
 }
 
 # FLOORPLAN
+# The tank_p half (a side) takes rows 1 to 4 below the switch row and the tank_n half (b side) is its
+# mirror image above it, so every a-unit has its b-unit straight above it and each bit's devices sit
+# between the two. Row 4 is next to the switch row.
 set pitch_x 9.8
 set pitch_y 3.9
 set x0 50.0
 set y0 60.0
-set columns 18
-set rows 10
-set centre [expr {$x0 + 9 * $pitch_x}]
 set bits {5 4 3 2 1 0}
-set switch_w {3 3.5 3.8 4 4 4}
+set switch_w {1.5 2.5 3.8 4 4 4}
 set pull_l 2
+set long 36.68
+set head_length {0 36.68 1 36.68 2 36.68 3 36.68 4 17.87 5 8.47}
 
-# Bit of every unit in one half, rows 1 to 8 from the bottom and columns 1 to 8 from the array's
-# outer side (d: dummy). Rows 4 and 5 are the point mirror of each other about the half's centre.
+# Bit of every unit of a half, rows 1 to 4 and columns 1 to 16 (d: dummy). Each row is symmetric
+# about the array's centre except for bit 0 and the dummy.
 set half_rows {
-    1 {5 5 5 5 5 5 5 5}
-    2 {5 5 5 5 5 5 5 5}
-    3 {4 4 4 4 4 4 4 4}
-    4 {3 3 2 1 0 2 3 3}
-    5 {3 3 2 d 1 2 3 3}
-    6 {4 4 4 4 4 4 4 4}
-    7 {5 5 5 5 5 5 5 5}
-    8 {5 5 5 5 5 5 5 5}
+    1 {5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5}
+    2 {5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5}
+    3 {4 4 4 4 3 3 2 1 1 2 3 3 4 4 4 4}
+    4 {4 4 4 4 3 3 2 0 d 2 3 3 4 4 4 4}
 }
 foreach {r values} $half_rows {
-    for {set c 1} {$c <= 8} {incr c} { set net($r,$c) [lindex $values [expr {$c - 1}]] }
+    for {set c 1} {$c <= 16} {incr c} { set net($r,$c) [lindex $values [expr {$c - 1}]] }
 }
 
-# Switch tracks of each bit, by the channel they run in, counted like the columns: channel c lies
-# between columns c and c + 1 of the half. A row segment reaches the tracks in the channels at its
-# ends or under it.
-set bit_channels {5 {3} 4 {8} 3 {1 7} 2 {2 6} 1 {4} 0 {5}}
-
-proc column_unit_x {c} {
+proc unit_x {c} {
     global x0 pitch_x
     return [expr {$x0 + $c * $pitch_x}]
 }
@@ -137,345 +144,329 @@ proc row_y {r} {
     return [expr {$y0 + $r * $pitch_y}]
 }
 proc gap_y {r} { return [expr {[row_y $r] + 3.05}] }
-proc tongue_x {side c} {
-    if {$side eq "a"} { return [expr {[column_unit_x $c] + 1.295}] }
-    return [expr {[column_unit_x [expr {17 - $c}]] + 1.295}]
-}
+proc tongue_x {c} { return [expr {[unit_x $c] + 1.295}] }
+proc tank_x {c} { return [expr {[unit_x $c] + 4.7}] }
+proc channel_x {c} { return [expr {[unit_x $c] - 3.3}] }
+proc head_x {c} { return [expr {[unit_x $c] - 1.5}] }
 
-# Tank track in the channel right of every unit. The units are not mirrored, so a switch track sits
-# at the right of its channel in the tank_p half and at the left in the tank_n half, which keeps the
-# two halves' tracks within 7.2 um of a mirror image. The middle channel holds a4 and b4.
-proc tank_x {c} { return [expr {[column_unit_x $c] + 4.7}] }
-proc switch_x {side channel} {
-    if {$channel == 8} {
-        return [expr {[column_unit_x 8] + ($side eq "a" ? 5.1 : 9.15)}]
-    }
-    if {$side eq "a"} { return [expr {[column_unit_x $channel] + 7.2}] }
-    return [expr {[column_unit_x [expr {16 - $channel}]] + 5.1}]
-}
+# Levels above row 4, in the switch row's lower half. Metal3 keeps 1.34 um from the row's capm.
+set edge [expr {[row_y 4] + 2.59}]
+set level_l1 [gap_y 4]
+set level_j(2) [expr {$edge + 1.6}]
+set level_j(3) [expr {$edge + 3.2}]
+set level_j4 [expr {$edge + 4.4}]
+set y_a [expr {$edge + 6.0}]
+set centre_y [expr {$y_a + 3.29}]
+set y_b [expr {$y_a + 6.58}]
+set axis $centre_y
 
-# Array buses below the array, one level per bit and one for vss (level 6), 2 um apart because
-# every femtofarad on a low bit's node takes from its step.
-proc bus_y {level} {
-    global y0
-    return [expr {$y0 - 1.5 - 2.0 * $level}]
-}
-set bus_span [dict create]
-proc span {key x} {
-    global bus_span
-    if {[dict exists $bus_span $key]} {
-        lassign [dict get $bus_span $key] low high
-        dict set bus_span $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        dict set bus_span $key [list $x $x]
-    }
-}
+set tank_y [expr {$y0 - 1.6}]
+set vss_y [expr {$y0 - 3.2}]
+set vbias_y [expr {$y0 - 5.0}]
 
-# MIM ARRAY
-# The top plate (capm, metal4) is the switch node and the bottom plate (metal3) the tank node, so
-# the switch nodes carry only their tongues, bars and tracks.
-set tank_low [dict create]
-for {set c 0} {$c < $columns} {incr c} {
-    set ux [column_unit_x $c]
-    for {set r 0} {$r < $rows} {incr r} {
-        set uy [row_y $r]
-        unit c_${r}_${c} $ux $uy
-        set ring [expr {$r == 0 || $r == 9 || $c == 0 || $c == 17}]
-        set value d
-        if {!$ring} {
-            set value $net($r,[expr {$c <= 8 ? $c : 17 - $c}])
-        }
+# DEVICE BLOCKS
+# Each bit's block is a stack of a-side pull-down, switch and b-side pull-down, one block a bit in a
+# row across the array. The bias resistor of each side hangs from the block's edge, so it lands on
+# the switch node within a few micrometres.
+proc half_width {bit} { return [expr {(1 << $bit) * 1.145 + 0.7}] }
+set resistor_x(0) [head_x 8]
+set resistor_x(1) [head_x 9]
+set resistor_x(2) [head_x 6]
+set resistor_x(3) [head_x 11]
+foreach bit {0 1 2 3} { set block_x($bit) [expr {$resistor_x($bit) + 1.45 + [half_width $bit]}] }
+# Bit 4's block follows bit 3's, far enough out for its resistor to clear the ring column.
+set block_x(4) [expr {max($block_x(3) + [half_width 3] + 1.0 + [half_width 4], [unit_x 17] + 5.1 - 1.45 - [half_width 4])}]
+set block_x(5) [expr {$resistor_x(2) - 1.45 - [half_width 5]}]
+set resistor_x(4) [expr {$block_x(4) + [half_width 4] + 1.45}]
+set resistor_x(5) [expr {$block_x(5) - [half_width 5] - 1.45}]
 
-        # Every unit has a metal4 tongue into the gap above, clear of the capacitor contact and kept
-        # short of the next row. Dummies join it to their bottom-plate tab: the ring sits on vss, the
-        # inner dummy on its tank.
-        rect metal4 [expr {$ux + 0.595}] [expr {$uy + 2.19}] [expr {$ux + 1.995}] [expr {$uy + 3.25}]
-        if {$value eq "d"} {
-            rect metal4 [expr {$ux + 1.9}] [expr {$uy + 2.6}] [expr {$ux + 4.03}] [expr {$uy + 3.0}]
-            rect metal4 [expr {$ux + 3.55}] [expr {$uy + 2.46}] [expr {$ux + 4.03}] [expr {$uy + 3.0}]
-        }
+# Where each bit's a-node reaches its block's a line
+set feed_x(0) [tongue_x 8]
+set feed_x(1) [channel_x 9]
+set feed_x(2) [channel_x 7]
+set feed_x(3) [channel_x 12]
+set feed_x(4) [expr {$block_x(4) - 4.58}]
+set feed_x(5) [list [channel_x 1] [channel_x 2]]
 
-        # bottom plates of the two halves to their tank tracks
-        if {!$ring} {
-            set tx [tank_x $c]
-            rect metal3 [expr {$ux + $unit_w - 0.1}] [expr {$uy + 1.095}] [expr {$tx + 0.25}] [expr {$uy + 1.495}]
-            via2 $tx [expr {$uy + 1.295}]
-            if {![dict exists $tank_low $c]} { dict set tank_low $c [expr {$uy + 1.295}] }
-        }
-    }
-}
+set ballast_width 14.0
+set ballast_height 17.0
 
-# RING
-# Metal4 along the gaps above rows 0 and 9 and over the tabs of columns 0 and 17. The corner units
-# reach the vss bus.
-foreach r {0 9} {
-    hline metal4 [expr {[column_unit_x 0] + 1.9}] [expr {[column_unit_x 17] + 4.03}] [expr {[row_y $r] + 2.8}] 0.4
-}
-foreach c {0 17} {
-    set ux [column_unit_x $c]
-    rect metal4 [expr {$ux + 3.55}] [expr {[row_y 0] + 2.46}] [expr {$ux + 4.03}] [expr {[row_y 9] + 3.0}]
-    set tx [tank_x $c]
-    set uy [row_y 0]
-    rect metal3 [expr {$ux + $unit_w - 0.1}] [expr {$uy + 1.095}] [expr {$tx + 0.25}] [expr {$uy + 1.495}]
-    via2 $tx [expr {$uy + 1.295}]
-    vline metal2 $tx [bus_y 6] [expr {$uy + 1.295}] 0.3
-    via2 $tx [bus_y 6]
-}
+set vbias_x(left) [expr {$resistor_x(5) - 2.0}]
+set vbias_x(right) [expr {$resistor_x(4) + 2.0}]
+set vss_x(left) [expr {$resistor_x(5) - 3.6}]
+set vss_x(right) [expr {$resistor_x(4) + 3.6}]
 
-# SWITCH BARS
-# One thin metal4 bar a row segment across its tongues, 0.3 um above the tank tabs, reaching over to
-# its bit's tracks. Bars in metal5, at its 1.6 um minimum width, coupled neighbouring rows' bits.
-set track_top [dict create]
-foreach side {a b} {
-    for {set r 1} {$r <= 8} {incr r} {
-        set c 1
-        while {$c <= 8} {
-            set bit $net($r,$c)
-            set last $c
-            while {$last < 8 && $net($r,[expr {$last + 1}]) eq $bit} { incr last }
-            if {$bit ne "d"} {
-                set xs [list [tongue_x $side $c] [tongue_x $side $last]]
-                foreach channel [dict get $bit_channels $bit] {
-                    if {$channel < $c - 1 || $channel > $last} { continue }
-                    set tx [switch_x $side $channel]
-                    lappend xs $tx
-                    via4 $tx [gap_y $r]
-                    set key $side,$bit,$channel
-                    if {![dict exists $track_top $key] || [dict get $track_top $key] < [gap_y $r]} {
-                        dict set track_top $key [gap_y $r]
-                    }
-                }
-                if {[llength $xs] == 2} { error "row $r columns $c to $last reach no track of bit $bit" }
-                hline metal4 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [gap_y $r] 0.4
-            }
-            set c [expr {$last + 1}]
-        }
-    }
-}
-
-# switch tracks in metal5 down to their buses
-dict for {key top} $track_top {
-    lassign [split $key ,] side bit channel
-    set tx [switch_x $side $channel]
-    vline metal5 $tx [bus_y $bit] [expr {$top + 0.8}] 1.6
-    via4 $tx [bus_y $bit]
-    via3 $tx [bus_y $bit]
-    span $side,$bit $tx
-}
-
-# TANK
-# One metal2 track a column up to a metal3 bus a half above the array, clear of the ring's capm
-set tank_y [expr {[row_y 9] + 5.0}]
-dict for {c low} $tank_low {
-    set tx [tank_x $c]
-    vline metal2 $tx $low $tank_y 0.3
-    via2 $tx $tank_y
-}
-hline metal3 [expr {[tank_x 1] - 0.25}] [expr {[tank_x 8] + 0.25}] $tank_y 0.5
-hline metal3 [expr {[tank_x 9] - 0.25}] [expr {[tank_x 16] + 0.25}] $tank_y 0.5
-set tank_pin(p) [list [tank_x 1] $tank_y]
-set tank_pin(n) [list [tank_x 16] $tank_y]
-
-# BIAS RESISTORS
-# The chains stand under the buses, a side left and b side right of the rows of bits 0 to 3. Each
-# chain's first segment rises from its top straight to its bit's bus, which keeps the low bits'
-# switch nodes short.
-set long 36.68
-# The blocks start 28 um out. Bit 3's row reaches 24 um, and at 27 um b0's riser lands on the via
-# stack where b5's track drops to its bus.
-set chain_start 28.0
-set resistor_top [expr {[bus_y 6] - 1.5}]
-set resistor_base [expr {$resistor_top - $long - 5.3}]
-set resistor_floor [expr {$resistor_base - 0.4}]
-proc resistor {name x length} {
-    global resistor_base
-    place [expr {$x - 0.74}] $resistor_base sky130_fd_pr__res_high_po_0p35 $name w 0.35 l $length nx 1 guard 1
-    return [list [expr {$resistor_base + 1.645}] [expr {$resistor_base + $length + 3.645}]]
-}
-proc rise {x y1 y2} {
-    via1 $x $y1
-    via2 $x $y1
-    via3 $x $y1
-    vline metal4 $x $y1 $y2 0.4
-    via3 $x $y2
-}
-
-set chains {}
 foreach bit $bits {
-    if {$bit >= 3} {
-        lappend chains [list $bit 1 [dict get {3 36.68 4 17.87 5 8.47} $bit]]
-    } else {
-        lappend chains [list $bit [expr {1 << (3 - $bit)}] $long]
-    }
-}
-
-set risers {}
-foreach side {a b} direction {-1 1} {
-    set slot 0
-    foreach chain $chains {
-        lassign $chain bit count length
-        set previous {}
-        for {set j 0} {$j < $count} {incr j} {
-            set x [expr {$centre + $direction * ($chain_start + 2.0 * $slot)}]
-            lassign [resistor r${side}${bit}_$j $x $length] bottom top
-            if {$j == 0} {
-                rise $x $top [bus_y $bit]
-                span $side,$bit $x
-                lappend risers [expr {abs($x - $centre)}]
-            } else {
-                set joint [expr {$j % 2 == 1 ? $bottom : $top}]
-                hline metal1 $previous $x $joint 0.3
-            }
-            if {$j == $count - 1} {
-                if {$count % 2 == 1} {
-                    vline metal1 $x $resistor_floor $bottom 0.3
-                } else {
-                    vline metal1 $x $top $resistor_top 0.3
-                }
-            }
-            set previous $x
-            incr slot
-        }
-    }
-
-    # bleed from the floor line to the vss bus, a side only
-    if {$side eq "a"} {
-        set previous {}
-        for {set j 0} {$j < 3} {incr j} {
-            set x [expr {$centre + $direction * ($chain_start + 2.0 * $slot)}]
-            lassign [resistor bleed_$j $x $long] bottom top
-            if {$j == 0} {
-                vline metal1 $x $resistor_floor $bottom 0.3
-            } else {
-                set joint [expr {$j % 2 == 1 ? $top : $bottom}]
-                hline metal1 $previous $x $joint 0.3
-            }
-            if {$j == 2} {
-                rise $x $top [bus_y 6]
-                lappend risers [expr {abs($x - $centre)}]
-            }
-            set previous $x
-            incr slot
-        }
-    }
-    set far($side) [expr {$centre + $direction * (2.0 * $slot + $chain_start - 0.8)}]
-}
-
-# vbias lines over and under the chains, joined at both ends
-hline metal1 $far(a) $far(b) $resistor_top 0.3
-hline metal1 $far(a) $far(b) $resistor_floor 0.3
-vline metal1 $far(a) $resistor_floor $resistor_top 0.3
-vline metal1 $far(b) $resistor_floor $resistor_top 0.3
-
-# DEVICE ROWS
-# One row a bit, the LSB on top: a-side pull-down, switch, b-side pull-down, gates on metal3. Bits 0
-# to 3 sit between the chains, bits 4 and 5 under them. Each row's metal4 lanes to the buses pass
-# just outside the rows above it and clear of the chains' risers.
-proc lane_free {distance} {
-    global risers lanes
-    foreach taken [concat $risers $lanes] {
-        if {abs($taken - $distance) < 1.0} { return 0 }
-    }
-    return 1
-}
-set lanes {}
-set widest 0.0
-set row_top $resistor_top
-foreach bit [lreverse $bits] {
-    set weight [expr {1 << $bit}]
+    set nf [expr {1 << $bit}]
+    set cx $block_x($bit)
     set sw [lindex $switch_w $bit]
-    set cy [expr {$row_top - $sw / 2.0 - 0.85 - 0.5}]
-    set ytop [expr {$cy + $sw / 2.0 + 0.85}]
-    set ybot [expr {$cy - $sw / 2.0 - 0.85}]
+    set cy_a [expr {$y_a - 1.06}]
+    set cy_b [expr {$y_b + 1.06}]
+    lassign [nfet pull_a$bit $cx $cy_a 0.42 $pull_l $nf $y_a [expr {$y_a - 2.12}]] a_first a_last a_gate
+    lassign [nfet switch$bit $cx $centre_y $sw 0.15 $nf $y_b $y_a] s_first s_last s_gate
+    lassign [nfet pull_b$bit $cx $cy_b 0.42 $pull_l $nf [expr {$y_b + 2.12}] $y_b] b_first b_last b_gate
 
-    set sw_half [expr {$weight * 0.48 / 2.0 + 0.57}]
-    if {$weight == 1} { set sw_half [expr {0.22 + 0.57}] }
-    set pd_half [expr {$weight * ($pull_l + 0.29) / 2.0 + 0.57}]
-    set pd_a_x [expr {$centre - $sw_half - 1.6 - $pd_half}]
-    set pd_b_x [expr {$centre + $sw_half + 1.6 + $pd_half}]
-    set widest [expr {max($widest, $sw_half + 1.6 + 2 * $pd_half + 0.5)}]
-
-    lassign [nfet pull_a$bit $pd_a_x $cy 0.42 $pull_l $weight $ytop $ybot] a_first a_last a_gate
-    lassign [nfet switch$bit $centre $cy $sw 0.15 $weight $ytop $ybot] s_first s_last s_gate
-    lassign [nfet pull_b$bit $pd_b_x $cy 0.42 $pull_l $weight $ytop $ybot] b_first b_last b_gate
-    if {$bit == 5} { set tie [list $pd_a_x $cy $ybot] }
-
-    # lanes: a_k and b_k first, vss 0.8 um further out
-    set distance [expr {$widest + 1.0}]
-    while {![lane_free $distance] || ![lane_free [expr {$distance + 0.8}]]} {
-        set distance [expr {$distance + 0.2}]
-    }
-    lappend lanes $distance [expr {$distance + 0.8}]
-    set lane_a [expr {$centre - $distance}]
-    set lane_va [expr {$lane_a - 0.8}]
-    set lane_b [expr {$centre + $distance}]
-    set lane_vb [expr {$lane_b + 0.8}]
-
-    # lines: a_k over the a-side pull-down and the switch, vss under it; b_k under the switch and
-    # the b-side pull-down, vss over it
-    hline metal2 $lane_a [expr {$s_last - 0.1}] $ytop 0.3
-    hline metal2 $lane_va [expr {$a_last - 0.1}] $ybot 0.3
-    hline metal2 [expr {$s_first + 0.38}] $lane_b $ybot 0.3
-    hline metal2 [expr {$b_first - 0.1}] $lane_vb $ytop 0.3
-    foreach {x y level} [list $lane_a $ytop $bit $lane_va $ybot 6 $lane_b $ybot $bit $lane_vb $ytop 6] {
-        via2 $x $y
-        via3 $x $y
-        vline metal4 $x $y [bus_y $level] 0.4
-        via3 $x [bus_y $level]
-        span [expr {$x < $centre ? "a" : "b"}],$level $x
+    # a and b lines, vss rails with their taps onto the vss lines
+    hline metal2 [expr {min($a_first, $s_first) - 0.1}] [expr {max($a_last, $s_last) + 0.1}] $y_a 0.3
+    hline metal2 [expr {min($b_first, $s_first) - 0.1}] [expr {max($b_last, $s_last) + 0.1}] $y_b 0.3
+    foreach y [list [expr {$y_a - 2.12}] [expr {$y_b + 2.12}]] {
+        hline metal2 [expr {$a_first - 0.1}] [expr {$a_last + 0.1}] $y 0.3
+        via1 [expr {$a_first + 1.145}] $y
+        via1 [expr {$a_last - 1.145}] $y
     }
 
     # gates
-    hline metal3 [expr {$a_gate - 0.23}] [expr {$b_gate + 0.23}] [expr {$cy - 0.45}] 0.4
-    set trim_pin($bit) [list [expr {$a_gate}] [expr {$cy - 0.45}]]
+    vline metal3 $a_gate [expr {$cy_a - 0.65}] [expr {$cy_b - 0.25}] 0.4
+    hline metal3 [expr {$a_gate - 0.2}] [expr {$s_gate + 0.2}] [expr {$centre_y - 0.45}] 0.4
+    set trim_pin($bit) [list $a_gate $centre_y]
+    if {$bit == 5} { set tie_x [expr {$a_first + 1.145}] }
+}
 
-    set row_top [expr {$ybot - 2.0}]
-    if {$bit == 3} { set row_top [expr {min($row_top, $resistor_floor - 1.5)}] }
+# vss lines under and over the blocks, out to the vss columns at both ends
+foreach y [list [expr {$y_a - 2.12}] [expr {$y_b + 2.12}]] {
+    hline metal1 $vss_x(left) $vss_x(right) $y 0.3
+    via1 $vss_x(left) $y
+    via1 $vss_x(right) $y
 }
 
 # SUBSTRATE TIE
-# The bit-5 a-side pull-down's lower guard ring to its vss line: the only substrate connection.
-lassign $tie tie_x tie_cy tie_line
-set tie_y [expr {$tie_cy - 0.21 - 0.785}]
+# The bit-5 a-side pull-down's lower guard ring to the vss line under it: the only substrate tie.
+set tie_y [expr {$y_a - 1.06 - 0.995}]
 square viali $tie_x $tie_y 0.17
 rect metal1 [expr {$tie_x - 0.15}] [expr {$tie_y - 0.115}] [expr {$tie_x + 0.15}] [expr {$tie_y + 0.115}]
-vline metal1 $tie_x $tie_line $tie_y 0.3
-via1 $tie_x $tie_line
 
-# ARRAY BUSES
-dict for {key extent} $bus_span {
-    lassign [split $key ,] side level
-    lassign $extent low high
-    if {$level == 6} { continue }
-    hline metal3 [expr {$low - 0.25}] [expr {$high + 0.25}] [bus_y $level] 0.3
+# ONE SIDE
+# Array half, its routing up to the a line, tank, bias resistors and their chains. Drawn for the a
+# side, then mirrored for the b side.
+proc draw_side {side} {
+    global net long head_length y_a edge level_l1 level_j level_j4 tank_y vss_y vbias_y
+    global block_x resistor_x feed_x vbias_x vss_x ballast_width ballast_height
+    set tank [expr {$side eq "a" ? "tank_p" : "tank_n"}]
+
+    # MIM ARRAY
+    # Top plate (capm, metal4) is the switch node and bottom plate (metal3) the tank node. Every unit
+    # has a metal4 tongue into the gap above it, clear of the capacitor contact. Dummies join it to
+    # their bottom-plate tab: the ring sits on vss, the inner dummy on its tank.
+    for {set c 0} {$c <= 17} {incr c} {
+        set ux [unit_x $c]
+        for {set r 0} {$r <= 4} {incr r} {
+            set uy [row_y $r]
+            place $ux $uy 2.59 sky130_fd_pr__cap_mim_m3_1 c${side}_${r}_${c} w 2.19 l 2.19 nx 1 ny 1
+            set ring [expr {$r == 0 || $c == 0 || $c == 17}]
+            set value [expr {$ring ? "d" : $net($r,$c)}]
+            rect metal4 [expr {$ux + 0.595}] [expr {$uy + 2.19}] [expr {$ux + 1.995}] [expr {$uy + 3.25}]
+            if {$value eq "d"} {
+                rect metal4 [expr {$ux + 1.9}] [expr {$uy + 2.6}] [expr {$ux + 4.03}] [expr {$uy + 3.0}]
+                rect metal4 [expr {$ux + 3.55}] [expr {$uy + 2.46}] [expr {$ux + 4.03}] [expr {$uy + 3.0}]
+            }
+            if {!$ring} {
+                set tx [tank_x $c]
+                rect metal3 [expr {$ux + 3.95}] [expr {$uy + 1.095}] [expr {$tx + 0.25}] [expr {$uy + 1.495}]
+                via2 $tx [expr {$uy + 1.295}]
+            }
+        }
+    }
+
+    # RING
+    # Metal4 along the gap above row 0 and over the tabs of columns 0 and 17; the corner units reach
+    # the vss bus.
+    hline metal4 [expr {[unit_x 0] + 1.9}] [expr {[unit_x 17] + 4.03}] [expr {[row_y 0] + 2.8}] 0.4
+    foreach c {0 17} {
+        set ux [unit_x $c]
+        rect metal4 [expr {$ux + 3.55}] [expr {[row_y 0] + 2.46}] [expr {$ux + 4.03}] [expr {[row_y 4] + 3.0}]
+        set tx [tank_x $c]
+        set uy [row_y 0]
+        rect metal3 [expr {$ux + 3.95}] [expr {$uy + 1.095}] [expr {$tx + 0.25}] [expr {$uy + 1.495}]
+        via2 $tx [expr {$uy + 1.295}]
+        vline metal2 $tx $vss_y [expr {$uy + 1.295}] 0.3
+        via2 $tx $vss_y
+    }
+
+    # TANK
+    # One metal2 track a column down to the tank bus under the ring
+    for {set c 1} {$c <= 16} {incr c} {
+        set tx [tank_x $c]
+        vline metal2 $tx $tank_y [expr {[row_y 4] + 1.295}] 0.3
+        via2 $tx $tank_y
+    }
+    hline metal3 [expr {[tank_x 1] - 0.25}] [expr {[tank_x 16] + 0.25}] $tank_y 0.5
+    hline metal3 $vss_x(left) $vss_x(right) $vss_y 0.5
+    via2 $vss_x(left) $vss_y
+    via2 $vss_x(right) $vss_y
+    pin $tank metal3 [tank_x 1] $tank_y
+
+    # BIT 5
+    # Rows 1 and 2: a bar in the gap above each row, two metal5 tracks in the channels left of
+    # columns 1 and 2 up to the block.
+    foreach r {1 2} {
+        hline metal4 [expr {[channel_x 1] - 0.7}] [tongue_x 16] [gap_y $r] 0.4
+        foreach c {1 2} { via4 [channel_x $c] [gap_y $r] }
+    }
+    foreach x $feed_x(5) {
+        vline metal5 $x [expr {[gap_y 1] - 0.8}] [expr {$y_a + 0.8}] 1.6
+        via4 $x $y_a
+        via3 $x $y_a
+        via2 $x $y_a
+    }
+
+    # ROWS 3 AND 4
+    # Row 3's segments have a bar in the gap above them and a metal4 riser in a channel past row 4.
+    # Row 4's units rise straight from their tongues. Bits 2 and 3 are joined in metal3 over row 4.
+    foreach {c1 c2} {1 4 5 6 8 9 11 12 13 16} { hline metal4 [tongue_x $c1] [tongue_x $c2] [gap_y 3] 0.4 }
+    hline metal4 [channel_x 7] [tongue_x 7] [gap_y 3] 0.4
+    hline metal4 [tongue_x 10] [channel_x 11] [gap_y 3] 0.4
+    foreach {c1 c2} {1 4 5 6 11 12 13 16} { hline metal4 [tongue_x $c1] [tongue_x $c2] $level_l1 0.4 }
+    foreach {x bit} [list [channel_x 6] 3 [channel_x 11] 2] {
+        vline metal4 $x [expr {[gap_y 3] - 0.2}] [expr {$level_j($bit) + 0.25}] 0.4
+        via3 $x $level_j($bit)
+    }
+    foreach c {7 10} {
+        vline metal4 [tongue_x $c] [expr {$level_l1 - 0.2}] [expr {$level_j(2) + 0.25}] 0.4
+        via3 [tongue_x $c] $level_j(2)
+    }
+    foreach {bit c1 c2} {2 7 11 3 6 12} {
+        hline metal3 [expr {[channel_x $c1] - 0.25}] [expr {[channel_x $c2] + 0.25}] $level_j($bit) 0.3
+    }
+
+    # feeds up to the a line: bits 0 and 4 from row 4, bits 1 to 3 from row 3
+    foreach bit {0 1 2 3 4} {
+        set x $feed_x($bit)
+        set start [expr {$bit == 0 || $bit == 4 ? $level_l1 : [gap_y 3]}]
+        vline metal4 $x [expr {$start - 0.2}] $y_a 0.4
+        if {$bit == 2 || $bit == 3} { via3 $x $level_j($bit) }
+        via3 $x $y_a
+        via2 $x $y_a
+    }
+
+    # bit 4: the two outer segments of rows 3 and 4 joined in metal5 above the metal3 joins
+    foreach c {3 14} {
+        vline metal4 [channel_x $c] [expr {[gap_y 3] - 0.2}] $level_j4 0.4
+        via4 [channel_x $c] $level_j4
+    }
+    hline metal5 [channel_x 3] [channel_x 14] $level_j4 1.6
+
+    # BIAS RESISTORS
+    # The first segment of every chain hangs from its block's a line: in a channel of the array for
+    # bits 0 to 3, beside the array for bits 4 and 5. The rest of each chain stands below the array.
+    set tail_y [dict create]
+    foreach bit {0 1 2 3 4 5} {
+        set x $resistor_x($bit)
+        set l [dict get $head_length $bit]
+        set bottom [segment r${side}${bit}_0 $x [expr {$y_a - 0.3}] $l]
+        dict set tail_y $bit $bottom
+        via1 $x $y_a
+        set xs [concat $x $feed_x($bit) $block_x($bit)]
+        hline metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] $y_a 0.3
+    }
+    # Bit 5's node is the most compact a unit, so it carries a metal3 plate over a vss plate at the
+    # band's end. It brings bit 5 to the others' wiring a unit, which keeps the binary weighting.
+    set plate_right [expr {$vss_x(left) - 0.5}]
+    set plate_left [expr {$plate_right - $ballast_width}]
+    rect metal2 [expr {$plate_left - 0.5}] [expr {$y_a + 3.0 - $ballast_height - 0.5}] $vss_x(left) [expr {$y_a + 3.29}]
+    rect metal3 $plate_left [expr {$y_a + 2.5 - $ballast_height}] $plate_right [expr {$y_a + 2.5}]
+    via2 $resistor_x(5) $y_a
+    hline metal3 $plate_right $resistor_x(5) $y_a 0.4
+
+    foreach bit {4 5} side_name {right left} {
+        set x $resistor_x($bit)
+        set y [dict get $tail_y $bit]
+        via1 $x $y
+        hline metal2 $x $vbias_x($side_name) $y 0.3
+        via2 $vbias_x($side_name) $y
+        via3 $vbias_x($side_name) $y
+    }
+
+    # Chains below the array, each segment in a 2 um slot: bit 0 goes left from its first segment and
+    # bit 1 right.
+    set field_top [expr {[dict get $tail_y 0] - 4.2}]
+    set field_bottom [expr {$field_top - $long - 2.0}]
+    set line_top [expr {$field_top + 0.8}]
+    set line_bottom [expr {$field_bottom - 0.8}]
+    set xs {}
+    foreach {bit count step} {0 7 -2.0 1 3 2.0 2 1 0.0} {
+        set start $resistor_x($bit)
+        vline metal1 $start $field_top [dict get $tail_y $bit] 0.26
+        for {set j 1} {$j <= $count} {incr j} {
+            set x [expr {$start + ($j - 1) * $step}]
+            segment r${side}${bit}_$j $x $field_top $long
+            lappend xs $x
+            if {$j > 1} {
+                set joint [expr {$j % 2 == 0 ? $field_bottom : $field_top}]
+                hline metal1 $previous $x $joint 0.3
+            }
+            set previous $x
+        }
+        via1 $previous $line_bottom
+        vline metal1 $previous $line_bottom $field_bottom 0.26
+    }
+    set x $resistor_x(3)
+    vline metal1 $x $line_top [dict get $tail_y 3] 0.26
+    via1 $x $line_top
+    lappend xs $x
+
+    # vbias lines over and under the chains, up to the vbias bus under the tank bus
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 1.2}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 1.2}]
+    hline metal2 $left $right $line_top 0.3
+    hline metal2 $left $right $line_bottom 0.3
+    vline metal2 $left [expr {$line_bottom - 0.15}] $vbias_y 0.3
+    vline metal2 $right [expr {$line_bottom - 0.15}] [expr {$line_top + 0.15}] 0.3
+    via2 $left $vbias_y
+    hline metal3 $vbias_x(left) $vbias_x(right) $vbias_y 0.4
+    via3 $vbias_x(left) $vbias_y
+    via3 $vbias_x(right) $vbias_y
+    return [list $left $field_top $field_bottom $line_bottom]
 }
-# vss bus, out to bit 5's lanes under the ring columns
-set vss_low [expr {min([column_unit_x 0] + 4.0, [lindex [dict get $bus_span a,6] 0] - 0.25)}]
-set vss_high [expr {max([column_unit_x 17] + $pitch_x, [lindex [dict get $bus_span b,6] 1] + 0.25)}]
-hline metal3 $vss_low $vss_high [bus_y 6] 0.5
+
+lassign [draw_side a] field_left field_top field_bottom line_bottom
+set flip 1
+draw_side b
+set flip 0
+
+# vbias and vss columns at both ends, from the a side's buses to the b side's
+foreach name {left right} {
+    vline metal4 $vbias_x($name) [expr {$vbias_y - 0.25}] [expr {2.0 * $axis - $vbias_y + 0.25}] 0.4
+    vline metal2 $vss_x($name) [expr {$vss_y - 0.25}] [expr {2.0 * $axis - $vss_y + 0.25}] 0.3
+}
+
+# BLEED
+# Three segments from the a side's vbias line under the chains to the vss bus
+set previous {}
+for {set j 0} {$j < 3} {incr j} {
+    set x [expr {[head_x 9] + 6.0 + 2.0 * $j}]
+    segment bleed_$j $x $field_top $long
+    if {$j == 0} {
+        via1 $x $line_bottom
+        vline metal1 $x $line_bottom $field_bottom 0.26
+    } else {
+        set joint [expr {$j % 2 == 1 ? $field_top : $field_bottom}]
+        hline metal1 $previous $x $joint 0.3
+    }
+    set previous $x
+}
+vline metal1 $previous $field_top $vss_y 0.26
+via1 $previous $vss_y
+via2 $previous $vss_y
 
 # BIAS DEVICE
-# Diode-connected from vdd beside the a-side chains, its source is the vbias rail.
-set bias_x [expr {$far(a) - 4.0}]
-set bias_y [expr {$resistor_base + 12.0}]
+# Diode-connected from vdd beside the a side's chains, its source is the vbias rail.
+set bias_x [expr {$field_left - 4.0}]
+set bias_y [expr {$field_top - 12.0}]
 set bias_top [expr {$bias_y + 2.5 + 0.85}]
 set bias_bottom [expr {$bias_y - 2.5 - 0.85}]
 lassign [nfet bias $bias_x $bias_y 5 0.5 4 $bias_top $bias_bottom] m_first m_last m_gate
 hline metal2 [expr {$m_gate - 0.2}] [expr {$m_last + 0.1}] $bias_top 0.3
-hline metal2 [expr {$m_first + 0.6}] [expr {$far(a) + 0.13}] $bias_bottom 0.3
+hline metal2 [expr {$m_first + 0.6}] [expr {$field_left + 0.15}] $bias_bottom 0.3
 vline metal2 $m_gate [expr {$bias_y - 0.45}] $bias_top 0.2
-via1 $far(a) $bias_bottom
 
 # PORTS
 pin vdd metal2 [expr {$m_gate + 0.5}] $bias_top
-pin vss metal3 [expr {$centre}] [bus_y 6]
-pin tank_p metal3 {*}$tank_pin(p)
-pin tank_n metal3 {*}$tank_pin(n)
+pin vss metal3 [unit_x 9] $vss_y
 foreach bit $bits {
     pin trim$bit metal3 {*}$trim_pin($bit)
 }
-box [um $far(b)] [um $resistor_top] [um $far(b)] [um $resistor_top]
-label vbias c metal1
+box [um $field_left] [um $field_top] [um $field_left] [um $field_top]
+label vbias c metal2
 
 save trim_bank
 gds write trim_bank.gds

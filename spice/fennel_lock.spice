@@ -19,9 +19,9 @@ xlo_i vdd vss i_p i_n lo_ip lo_in en nbuf lo_buffer
 xlo_q vdd vss q_p q_n lo_qp lo_qn en nbuf lo_buffer
 
 * ESTIMATED WIRE LOADS
-* The drawn core's own wiring comes with its extraction. What is left are the routes between
-* the cells, none of them drawn: the tank from the core to the bank, the inductor and the buffer,
-* the pulse from the slimmer, and the whole LO path.
+* The drawn core's and bank's own wiring comes with their extraction. What is left are the routes
+* between the cells, none of them drawn: the tank from the core to the bank, the inductor and the
+* buffer, the pulse from the slimmer, and the whole LO path.
 c_wire_tank_p tank_p vss 10f
 c_wire_tank_n tank_n vss 10f
 c_wire_pulse pulse vss 10f

@@ -9,43 +9,43 @@ T {a high bit pulls both switch nodes to vss; a low bit leaves them on vbias thr
 T {BIT 5, 32 units} -60 -520 0 0 0.3 0.3 {}
 T {32 units of 2.19 um square} 120 -320 0 0 0.15 0.15 {}
 T {a unit tunes 8.5 fF a node} 120 -295 0 0 0.15 0.15 {}
-T {4 um a unit: about 1 fF more junction a unit than bit 0, its bias line share} 110 -120 0 0 0.15 0.15 {}
+T {4 um a unit: on resistance against junction; the drawn bit weighs within 1% of its share of the bank} 110 -120 0 0 0.15 0.15 {}
 T {on resistance near 200 to 260 ohm a unit, branch Q above 40} 110 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 170 90 0 0 0.15 0.15 {}
 T {9.38 kohm, 300 kohm a unit} 240 -45 0 0 0.15 0.15 {}
 T {BIT 4, 16 units} 740 -520 0 0 0.3 0.3 {}
 T {16 units of 2.19 um square} 920 -320 0 0 0.15 0.15 {}
 T {a unit tunes 8.5 fF a node} 920 -295 0 0 0.15 0.15 {}
-T {4 um a unit: about 1 fF more junction a unit than bit 0, its bias line share} 910 -120 0 0 0.15 0.15 {}
+T {4 um a unit: on resistance against junction; the drawn bit weighs within 1% of its share of the bank} 910 -120 0 0 0.15 0.15 {}
 T {on resistance near 200 to 260 ohm a unit, branch Q above 40} 910 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 970 90 0 0 0.15 0.15 {}
 T {18.75 kohm, 300 kohm a unit} 1040 -45 0 0 0.15 0.15 {}
 T {BIT 3, 8 units} 1540 -520 0 0 0.3 0.3 {}
 T {8 units of 2.19 um square} 1720 -320 0 0 0.15 0.15 {}
 T {a unit tunes 8.5 fF a node} 1720 -295 0 0 0.15 0.15 {}
-T {4 um a unit: about 1 fF more junction a unit than bit 0, its bias line share} 1710 -120 0 0 0.15 0.15 {}
+T {4 um a unit: on resistance against junction; the drawn bit weighs within 1% of its share of the bank} 1710 -120 0 0 0.15 0.15 {}
 T {on resistance near 200 to 260 ohm a unit, branch Q above 40} 1710 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 1770 90 0 0 0.15 0.15 {}
 T {37.5 kohm, 300 kohm a unit} 1840 -45 0 0 0.15 0.15 {}
 T {BIT 2, 4 units} 2340 -520 0 0 0.3 0.3 {}
 T {4 units of 2.19 um square} 2520 -320 0 0 0.15 0.15 {}
 T {a unit tunes 8.5 fF a node} 2520 -295 0 0 0.15 0.15 {}
-T {3.8 um a unit: wider than bit 0 by the bias line load that its own line lacks} 2510 -120 0 0 0.15 0.15 {}
+T {3.8 um a unit: the drawn bit weighs within 1% of its share of the bank} 2510 -120 0 0 0.15 0.15 {}
 T {on resistance near 200 to 260 ohm a unit, branch Q above 40} 2510 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 2570 90 0 0 0.15 0.15 {}
 T {75.0 kohm, 300 kohm a unit, in 2 segments so that its poly capacitance lies along the line} 2640 -45 0 0 0.15 0.15 {}
 T {BIT 1, 2 units} 3140 -520 0 0 0.3 0.3 {}
 T {2 units of 2.19 um square} 3320 -320 0 0 0.15 0.15 {}
 T {a unit tunes 8.5 fF a node} 3320 -295 0 0 0.15 0.15 {}
-T {3.5 um a unit: wider than bit 0 by the bias line load that its own line lacks} 3310 -120 0 0 0.15 0.15 {}
-T {on resistance near 200 to 260 ohm a unit, branch Q above 40} 3310 -95 0 0 0.15 0.15 {}
+T {2.5 um a unit: the drawn bit 1 came out 3% light at 3.5 um; with its smaller junction it weighs 2 to 3% over its share (doc/notes/trim_bank_layout.md)} 3310 -120 0 0 0.15 0.15 {}
+T {on resistance near 320 to 420 ohm a unit, branch Q above 25, scaled by width from 4 um} 3310 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 3370 90 0 0 0.15 0.15 {}
 T {150.0 kohm, 300 kohm a unit, in 4 segments so that its poly capacitance lies along the line} 3440 -45 0 0 0.15 0.15 {}
 T {BIT 0, 1 unit} 3940 -520 0 0 0.3 0.3 {}
 T {1 unit of 2.19 um square} 4120 -320 0 0 0.15 0.15 {}
 T {a unit tunes 8.5 fF a node} 4120 -295 0 0 0.15 0.15 {}
-T {3 um a unit: the reference: its node also carries the long bias line} 4110 -120 0 0 0.15 0.15 {}
-T {on resistance near 200 to 260 ohm a unit, branch Q above 40} 4110 -95 0 0 0.15 0.15 {}
+T {1.5 um a unit: the drawn bit 0 came out 11% light at 3 um, because its node carries the most wiring for its weight; with its smaller junction it weighs 4 to 5% under its share} 4110 -120 0 0 0.15 0.15 {}
+T {on resistance near 530 to 700 ohm, branch Q above 15, scaled by width from 4 um} 4110 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 4170 90 0 0 0.15 0.15 {}
 T {300.0 kohm, 300 kohm a unit, in 8 segments so that its poly capacitance lies along the line} 4240 -45 0 0 0.15 0.15 {}
 T {OFF-NODE BIAS} -860 -420 0 0 0.3 0.3 {}
@@ -315,7 +315,7 @@ C {devices/lab_pin.sym} 2770 20 1 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 2800 0 0 1 {name=l60 lab=vbias}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -300 2 0 {name=C1P W=2.19 L=2.19 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 100 0 0 {name=C1N W=2.19 L=2.19 MF=2 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3180 -100 0 0 {name=M1 W=3.5 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3180 -100 0 0 {name=M1 W=2.5 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -363,7 +363,7 @@ C {devices/lab_pin.sym} 3770 20 1 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 3800 0 0 1 {name=l80 lab=vbias}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 -300 2 0 {name=C0P W=2.19 L=2.19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 100 0 0 {name=C0N W=2.19 L=2.19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3980 -100 0 0 {name=M0 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3980 -100 0 0 {name=M0 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
