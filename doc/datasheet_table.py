@@ -43,11 +43,11 @@ def worst_text(spec, values):
 
 
 def view(spec):
-    """What the row's figure came from: every transistor bench runs the extracted core."""
+    """What the row's figure came from: every transistor bench runs the extracted core and bank."""
     bench = spec["figure"].split(".")[0]
-    return {"model": "model, parameters from block runs on the extracted core",
-            "agreement": "model against a transistor bisection, extracted core"}.get(
-        bench, "transistors, extracted core, other cells from their schematics")
+    return {"model": "model, parameters from block runs on the extracted core and bank",
+            "agreement": "model against a transistor bisection, extracted core and bank"}.get(
+        bench, "transistors, extracted core and bank, other cells from their schematics")
 
 
 def table(limits, values_csv):

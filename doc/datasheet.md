@@ -25,42 +25,42 @@ Fennel-lock is a quadrature LO generator hard macro for the 2.36 to 2.484 GHz ba
 
 ## Figures
 
-Every row of the specification, with the worst value at each corner, from the local CI run of commit beab26a (table written by `doc/datasheet_table.py` from that run's spec/values.csv). In that run all three configurations ended in SIGNOFF PASS. A stretch row gates nothing.
+Every row of the specification, with the worst value at each corner, from `make test` of commit 8b518a0, with the core and the trim bank extracted (table written by `doc/datasheet_table.py` from that run's spec/values.csv). In that run all three configurations ended in SIGNOFF PASS, and the local CI run of commit e58b232 (clean clone, same circuit) gave the same table. A stretch row gates nothing.
 
 | Row | Unit | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
-| pulse_width | T | 0.05 to 0.1 | 0.07068 | 0.07658 | 0.0785 | transistors, extracted core, other cells from their schematics |
-| tune_top | GHz | at least 2.52 | 2.536 | 2.535 | 2.535 | transistors, extracted core, other cells from their schematics |
-| tune_bottom | GHz | at most 2.33 | 2.243 | 2.189 | 2.291 | transistors, extracted core, other cells from their schematics |
-| tune_step | MHz | at most 8 | 5.833 | 7.054 | 4.764 | transistors, extracted core, other cells from their schematics |
-| tune_monotonic | MHz | at least 0 | 3.716 | 4.267 | 3.172 | transistors, extracted core, other cells from their schematics |
-| tune_tran_top | GHz | at least 2.52 | 2.553 | 2.558 | 2.544 | transistors, extracted core, other cells from their schematics |
-| tune_tran_bottom | GHz | at most 2.33 | 2.253 | 2.2 | 2.299 | transistors, extracted core, other cells from their schematics |
-| startup | ns | at most 100 | 9.034 | 9.264 | 9.704 | transistors, extracted core, other cells from their schematics |
-| quad_error, mean ± 3σ of 30 samples | deg | -5 to 5 | -1.7 to 0.41 | -0.884 to 1.81 | -1.5 to -0.0294 | transistors, extracted core, other cells from their schematics |
-| lock_2g42 | ns | at most 200 | 41.16 | 36.36 | 44.8 | transistors, extracted core, other cells from their schematics |
-| lock_2g36 | ns | at most 200 | 34.28 |  |  | transistors, extracted core, other cells from their schematics |
-| lock_2g484 | ns | at most 200 | 47.22 |  |  | transistors, extracted core, other cells from their schematics |
-| detune_above | ns | at most 200 | 44.8 | 27.67 | 53.36 | transistors, extracted core, other cells from their schematics |
-| detune_below | ns | at most 200 | 45.77 | 49.25 | 48.58 | transistors, extracted core, other cells from their schematics |
-| spur_ref | dBc | at most -26 | -42.38 | -51.9 | -36.13 | transistors, extracted core, other cells from their schematics |
-| supply_current | mA | at most 7.5 | 6.872 |  |  | transistors, extracted core, other cells from their schematics |
-| model_agreement | % | -20 to 20 | 0.6 |  |  | model against a transistor bisection, extracted core |
-| model_lock_range | MHz | at least 5 | 11.46 | 8.498 | 12.38 | model, parameters from block runs on the extracted core |
-| temp_hold, stretch | ns | at most 200 | 44.9 |  |  | transistors, extracted core, other cells from their schematics |
-| phase_noise_1m, stretch | dB | at most 3 | 2.167 | 2.491 | 2.435 | model, parameters from block runs on the extracted core |
-| trim_yield, stretch | % | printed | 100 | 100 | 100 | model, parameters from block runs on the extracted core |
+| pulse_width | T | 0.05 to 0.1 | 0.07068 | 0.07659 | 0.07851 | transistors, extracted core and bank, other cells from their schematics |
+| tune_top | GHz | at least 2.52 | 2.53 | 2.527 | 2.531 | transistors, extracted core and bank, other cells from their schematics |
+| tune_bottom | GHz | at most 2.33 | 2.251 | 2.195 | 2.301 | transistors, extracted core and bank, other cells from their schematics |
+| tune_step | MHz | at most 8 | 5.944 | 7.223 | 4.827 | transistors, extracted core and bank, other cells from their schematics |
+| tune_monotonic | MHz | at least 0 | 3.349 | 3.893 | 2.831 | transistors, extracted core and bank, other cells from their schematics |
+| tune_tran_top | GHz | at least 2.52 | 2.547 | 2.549 | 2.54 | transistors, extracted core and bank, other cells from their schematics |
+| tune_tran_bottom | GHz | at most 2.33 | 2.262 | 2.207 | 2.309 | transistors, extracted core and bank, other cells from their schematics |
+| startup | ns | at most 100 | 8.994 | 8.781 | 9.655 | transistors, extracted core and bank, other cells from their schematics |
+| quad_error, mean ± 3σ of 30 samples | deg | -5 to 5 | -1.9 to 0.564 | -1.16 to 2.06 | -1.64 to 0.0685 | transistors, extracted core and bank, other cells from their schematics |
+| lock_2g42 | ns | at most 200 | 41.57 | 40.47 | 44.81 | transistors, extracted core and bank, other cells from their schematics |
+| lock_2g36 | ns | at most 200 | 36.38 |  |  | transistors, extracted core and bank, other cells from their schematics |
+| lock_2g484 | ns | at most 200 | 46.43 |  |  | transistors, extracted core and bank, other cells from their schematics |
+| detune_above | ns | at most 200 | 44.8 | 27.63 | 53.38 | transistors, extracted core and bank, other cells from their schematics |
+| detune_below | ns | at most 200 | 45.77 | 51.68 | 48.6 | transistors, extracted core and bank, other cells from their schematics |
+| spur_ref | dBc | at most -26 | -42.64 | -40.95 | -37.04 | transistors, extracted core and bank, other cells from their schematics |
+| supply_current | mA | at most 7.5 | 6.872 |  |  | transistors, extracted core and bank, other cells from their schematics |
+| model_agreement | % | -20 to 20 | 0 |  |  | model against a transistor bisection, extracted core and bank |
+| model_lock_range | MHz | at least 5 | 11.4 | 8.454 | 12.35 | model, parameters from block runs on the extracted core and bank |
+| temp_hold, stretch | ns | at most 200 | 44.9 |  |  | transistors, extracted core and bank, other cells from their schematics |
+| phase_noise_1m, stretch | dB | at most 3 | 2.167 | 2.489 | 2.434 | model, parameters from block runs on the extracted core and bank |
+| trim_yield, stretch | % | printed | 100 | 100 | 100 | model, parameters from block runs on the extracted core and bank |
 
 ## Lock range and LO drive
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| one-sided lock range at the trimmed code, bisection (MHz) | 11.39 | 8.06 | 13.06 | `make lockrange`, commit bed3dc0, extracted core |
-| one-sided lock range at the .ac code nearest 2.42 GHz, model (MHz) | 11.46 | 8.50 | 12.38 | model bench, local CI run of commit beab26a |
-| trim code, residual (MHz) | 25, +0.19 | 21, -1.12 | 29, +1.65 | lock bench, local CI run of commit beab26a |
-| LO swing, smallest of the four outputs (V peak-to-peak) | 1.37 | 1.28 | 1.22 | lock bench, local CI run of commit beab26a |
-| I over Q amplitude | 1.002 | 0.990 | 1.072 | lock bench, local CI run of commit beab26a |
-| supply current, locked at 2.42 GHz (mA) | 6.87 | 6.01 | 7.58 | lock bench, local CI run of commit beab26a |
+| one-sided lock range at the trimmed code, bisection (MHz) | 11.39 | 8.06 | 13.06 | `make lockrange`, commit bed3dc0, extracted core, bank from its schematic |
+| one-sided lock range at the .ac code nearest 2.42 GHz, model (MHz) | 11.40 | 8.45 | 12.35 | model bench, `make test` of commit 8b518a0 |
+| trim code, residual (MHz) | 25, +0.15 | 20, +1.33 | 30, +0.75 | lock bench, `make test` of commit 8b518a0 |
+| LO swing, smallest of the four outputs (V peak-to-peak) | 1.37 | 1.28 | 1.22 | lock bench, `make test` of commit 8b518a0 |
+| I over Q amplitude | 1.002 | 0.990 | 1.071 | lock bench, `make test` of commit 8b518a0 |
+| supply current, locked at 2.42 GHz (mA) | 6.87 | 6.01 | 7.59 | lock bench, `make test` of commit 8b518a0 |
 
 ## Plots
 

@@ -21,11 +21,21 @@ Run `cd bench/unit && ngspice -b fixed_cap.sp`, models from libs.tech/combined a
 | first cut, 30 x 18.9 um | tt | 1.622 | 20 | 0.149 | 0.69 |
 | first cut, 30 x 18.9 um | ss_cold | 1.623 | 20 | 0.157 | 0.70 |
 | first cut, 30 x 18.9 um | ff_hot | 1.621 | 20 | 0.134 | 0.66 |
-| drawn, 4 x 48 fingers of 5 x 0.5 um | tt | 1.623 | 652 | 1.622 | 67 |
-| drawn, 4 x 48 fingers of 5 x 0.5 um | ss_cold | 1.598 | 662 | 1.597 | 64 |
-| drawn, 4 x 48 fingers of 5 x 0.5 um | ff_hot | 1.650 | 642 | 1.649 | 67 |
+| earlier sizing, 4 x 48 fingers of 5 x 0.5 um | tt | 1.623 | 652 | 1.622 | 67 |
+| earlier sizing, 4 x 48 fingers of 5 x 0.5 um | ss_cold | 1.598 | 662 | 1.597 | 64 |
+| earlier sizing, 4 x 48 fingers of 5 x 0.5 um | ff_hot | 1.650 | 642 | 1.649 | 67 |
 
-Over the tank swing at ss_cold (gate from 1.22 to 2.02 V) the drawn capacitor reads 1.586 to 1.604 pF segmented, with a Q of 38 at the lowest gate voltage and 75 at the highest.
+Over the tank swing at ss_cold (gate from 1.22 to 2.02 V) the earlier sizing reads 1.586 to 1.604 pF segmented, with a Q of 38 at the lowest gate voltage and 75 at the highest.
+
+The core now has 39 fingers of 4.95 um a row, because the drawn core and bank add their wiring to the tank. `bench/unit/fixed_cap.cir` now holds these sizes, and the same run gives (schematic sizes, gate at vdd, 2.42 GHz):
+
+| Device | Corner | Lumped C (pF) | Lumped Q | Segmented C (pF) | Segmented Q |
+|---|---|---|---|---|---|
+| drawn, 4 x 39 fingers of 4.95 x 0.5 um | tt | 1.305 | 653 | 1.305 | 67 |
+| drawn, 4 x 39 fingers of 4.95 x 0.5 um | ss_cold | 1.285 | 663 | 1.285 | 64 |
+| drawn, 4 x 39 fingers of 4.95 x 0.5 um | ff_hot | 1.327 | 643 | 1.327 | 67 |
+
+Over the tank swing at ss_cold it reads 1.275 to 1.290 pF segmented, with a Q of 38 at the lowest gate voltage and 76 at the highest.
 
 The channel's loss grows with L squared, so the fix is the shortest thick-oxide channel, 0.5 um, with 960 um of width per node. Without the gate poly the channel alone gives a Q of 102 at tt, so the fingers are kept to 5 um. A MIM fixed part would move with the cap corners by about 20% and push the end codes out of the tuning rows.
 

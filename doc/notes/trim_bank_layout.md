@@ -1,30 +1,33 @@
 # Trim bank layout
 
-layout/trim_bank.tcl draws the bank with the kit's generators and paints the wiring. The array holds 10 rows of 18 unit cap_mim_m3_1 (2.19 µm square), rows 3.9 µm apart and columns 9.8 µm. The outer ring is dummies, with both plates on vss. The tank_p half is columns 1 to 8 and the tank_n half columns 9 to 16, with the same bit assignment mirrored.
+layout/trim_bank.tcl draws the bank with the kit's generators and paints the wiring. The array holds 10 rows of 18 unit cap_mim_m3_1 (2.19 µm square), rows 3.9 µm apart and columns 9.8 µm, in two halves of five rows with a row of switch blocks between them. The tank_p half (a side) lies below the blocks and the tank_n half (b side) above them, drawn as its mirror image. The outer ring of each half is dummies, with both plates on vss.
 
 Each unit's top plate (capm, reached through its metal4 contact) is the switch node, and its bottom plate (metal3, with the generator's metal4 tab) is the tank node. The tank node may carry fixed wiring, because the core's fixed capacitor is tuned for it, while the switch nodes carry only what they must. The schematic lists every MIM with its switch node first, to match.
 
 ## Floorplan
 
-Each bit takes whole row segments, so that its wiring runs along the rows. In each half, counting rows from the bottom and columns from the array's outer side:
+Every b-unit sits straight above its a-unit, so each bit's switch, pull-downs and first bias resistors lie between its two sides, a few micrometres from its units in the rows next to the blocks. In each half, counting rows from the outer ring towards the blocks:
 
-| Row | Columns 1 to 8 |
+| Row | Columns 1 to 16 |
 |---|---|
-| 1, 2, 7, 8 | bit 5 |
-| 3, 6 | bit 4 |
-| 4 | 3 3 2 1 0 2 3 3 |
-| 5 | 3 3 2 d 1 2 3 3 |
+| 1, 2 | bit 5 |
+| 3 | 4 4 4 4 3 3 2 1 1 2 3 3 4 4 4 4 |
+| 4 (next to the blocks) | 4 4 4 4 3 3 2 0 d 2 3 3 4 4 4 4 |
 
-Rows 4 and 5 are point mirrors of each other about the half's centre, so every bit's centroid is the half's centre, except bit 0, whose single unit sits next to it with the inner dummy (d) as its mirror. The inner dummy has both plates on its half's tank.
+Each row is symmetric about the array's centre column line except bit 0 and the inner dummy (d, both plates on its half's tank), so every bit's centroid lies on the array's centre, bit 0's half a column off. A bit's a-units and b-units are mirror images about the blocks, so a gradient across the blocks moves the two series capacitors of a bit in opposite directions, and the differential capacitance only to second order, as with the halves side by side in the earlier layouts.
 
-- Every unit has a metal4 tongue into the gap above it. A 0.4 µm metal4 bar a row segment runs across the tongues, 0.3 µm above the tank tabs, and reaches over to its bit's track.
-- The switch tracks are metal5, 1.6 µm wide, in the column channels, and drop to the bit's bus below the array through via4 and via3. Bit 5 runs in channel 3, bit 4 in the middle channel (a4 and b4 side by side), bit 1 in channel 4 and bit 0 in channel 5, where channel c lies between columns c and c + 1 of the half. The row 4 and row 5 segments of bits 2 and 3 lie at both ends of the half, so those bits take two tracks each (channels 2 and 6, and 1 and 7), joined on their bus.
-- The units are not mirrored, so a track sits at the right of its channel in the tank_p half and at the left in the tank_n half. The two halves' tracks are within 7.2 µm of a mirror image.
-- Each bottom plate leaves on metal3, on the side of its tab, to a metal2 tank track right of its column. The tracks rise to one metal3 bus a half, 2.4 µm above the ring's capm, where tank_p and tank_n are labelled.
-- The ring is joined in metal4 along the gaps above rows 0 and 9 and over the tabs of columns 0 and 17, and its two bottom corners reach the vss bus.
-- Below the array there is one metal3 bus a bit and side and one for vss, 2 µm apart. The bias resistors stand under the buses in 2 µm slots, the two blocks starting 28 µm either side of the centre, each chain's first segment rising in metal4 to its bus. Rows of a-side pull-down, switch and b-side pull-down follow, one a bit with the LSB on top, bits 0 to 3 between the two resistor blocks and bits 4 and 5 under them, each reaching the buses through metal4 lanes.
-- The pull-downs are L = 2 µm at a 2.29 µm finger pitch, so bit 5's row is about 172 µm wide and its lanes fall under the ring columns. The vss bus runs out to every vss lane.
-- The only substrate tie is the bit-5 a-side pull-down's guard ring, on vss.
+We first meant to interleave the halves within each row and drop each bit's tracks to devices under the array. A track from the array's centre down to a device row below it is 20 µm or more, about 1.7 fF at the 80 to 90 aF/µm that the area and fringe values of Magic's sky130 tech file give a narrow line over the substrate, which alone would spoil bit 0. The a and b bars of one row would also have to cross each other's tongues. Putting the blocks between the halves brings all the low bits next to their devices instead.
+
+- Every unit has a metal4 tongue into the gap on the blocks' side of it. Bit 5 has a 0.4 µm metal4 bar in the gap after each of rows 1 and 2, row 3's segments have theirs in the gap between rows 3 and 4, and row 4's segments of more than one unit have theirs 0.46 µm from the row.
+- Bit 0 rises in metal4 straight from its tongue to its block. Bits 1 to 3 rise from row 3 in metal4 through a channel beside row 4. Bits 2 and 3 each join their left and right units in one metal3 line over row 4, 1.6 and 3.2 µm from the row's plates, clear of capm by more than 1.34 µm.
+- Bit 4's outer segments of rows 3 and 4 are joined by metal4 risers in the channels left of columns 3 and 14 and one metal5 line across the array, 4.4 µm from row 4. Bit 5 reaches its block through two metal5 tracks in the channels left of columns 1 and 2.
+- Each block is a stack of a-side pull-down, switch and b-side pull-down. The a line (metal2) runs between the a-side pull-down and the switch, the b line between the switch and the b-side pull-down, and the vss rails outside, tapped onto two metal1 vss lines across the whole row. The three gates of a block are joined in metal3 at its left edge, where its trim pin is labelled. From left to right the blocks are bits 5, 2, 0, 1, 3 and 4, each over its own units.
+- The first segment of every bias chain hangs from its block's a line: for bits 0 to 3 in a channel of the array beside the block (left of columns 8, 9, 6 and 11 on each side), for bits 4 and 5 beside the array. The rest of the chains of bits 0 to 2 stand in 2 µm slots below the a half and above the b half, between two metal2 vbias lines. The bleed and the bias device are on the a side only.
+- Each bottom plate leaves on metal3, on the side of its tab, to a metal2 tank track right of its column. The tracks run outwards to one metal3 tank bus a half, outside the ring, where tank_p and tank_n are labelled. A vss bus and a vbias bus follow, and metal2 vss and metal4 vbias columns at both ends of the blocks join the two halves.
+- The ring is joined in metal4 along the gap after row 0 and over the tabs of columns 0 and 17, and its corners reach the vss bus.
+- Bit 5's node has the least wiring a unit, because each of its bars serves a whole row and lies mostly over its own tank's plates. Left alone it carried 1.94 fF a unit besides its own tank against 2.7 to 4.1 fF for the other bits, and the bank stepped 3.38 to 11.01 fF at tt, the largest step at code 32 (the script without the plate, not committed, through `signoff extract` and `signoff sim signoff/trim_bank.toml bank --corner tt --samples 0`). A 14 × 17 µm metal3 plate on a5 (b5 on the b side) over a vss metal2 plate, at the left end of the blocks, brings bit 5 to 2.74 fF a unit. It costs about 6 fF of range at tt.
+- The only substrate tie is the bit-5 a-side pull-down's guard ring, under the vss line.
+- The cell is 214 × 174 µm (37,313 µm² in the area figure of `signoff run signoff/trim_bank.toml`), against 20,088 µm² for the fourth layout in the README, because the chains now stand below and above the halves and the blocks and the bit-5 plate reach past the array's ends.
 
 ## Failures met while drawing
 
@@ -38,6 +41,10 @@ Rows 4 and 5 are point mirrors of each other about the half's centre, so every b
 - The pull-downs went from L = 1 to 2 µm to hold the bias lift on an on node at ff, 1.98 V, -40 C. The rows of bits 0 to 3 then reached about 24 µm from the centre, into the resistor blocks at 20 µm, and LVS found vss and trim3 shorted through the substrate. The blocks now start at 28 µm.
 - With the blocks at 27 µm, b0's riser (45 µm from the centre) crossed the via stack where b5's track drops to its bus (44.3 µm), which put b0's unit and resistor chain on b5. At 28 µm the riser clears the via pad by 0.8 µm, and no riser or lane comes within 1.7 µm of the track of a bit whose bus it passes (worked out from the script's coordinates).
 - Bit 5's lanes moved out to 85.8 µm from the centre, past the end of the vss bus, so the a-side vss lane and the substrate tie on it were cut off from vss (LVS: untied substrate). The vss bus is now drawn to the outermost vss lane on each side.
+- In the fifth layout's first arrangement, bit 3 was spread over rows 3 and 4 and bits 1 and 2 over row 4, and bits 1 to 3 were each joined by a metal3 line over row 4, the three lines 0.8 µm apart. The nested lines coupled a1 to a2 by 3.0 fF and a2 to a3 by 4.7 fF, and the bank stepped 3.37 to 11.42 fF at tt. In the arrangement drawn now, bit 1 takes the two centre columns of row 3 with one bar in the gap, and bits 2 and 3 sit in compact groups either side of the centre, each joined by one metal3 line, the two lines 1.6 µm apart. C_p of a1 fell from 9.3 to 6.0 fF and of a2 from 18.0 to 12.6 fF (both runs through `signoff extract` and `signoff sim ... --corner tt --samples 0`, not committed).
+- Block 5 was first placed from block 2's edge rather than from bit 2's resistor, which stands between them. The resistor's guard ring overlapped block 5's b-side pull-down, and signoff found vss shorted to trim5 (b5 on vss as well). Block 5 now ends 1.45 µm short of that resistor's centre, like every block beside a resistor.
+- Bit 4's feed first landed on its a line half over a switch strip, which left a 0.125 µm notch in metal2 (m2.2 in KLayout, met2.2 in Magic). The feed now lands on a pull-down strip, which its via pad covers on both sides.
+- The vss plates under bit 5's a and b plates first ended 0.58 µm apart with the vss column running between them (met2.3a, metal2 within 0.28 µm of wide metal2). The two plates now meet on the blocks' centre line.
 
 ## Extracted node loading
 
@@ -51,6 +58,8 @@ Rows 4 and 5 are point mirrors of each other about the half's centre, so every b
 | switch nodes on the top plates, metal5 bars (commit 2011830) | 15.6 | 131 | 2.55 | 10.7 | 158 |
 | switch nodes on the top plates, metal4 bars, metal5 tracks | 15.5 | 113 | 2.54 | 11.7 | 157 |
 | pull-downs at L = 2 µm, resistor blocks 28 µm from the centre | 16.4 | 118 | 2.47 | 11.2 | 159 |
+| fifth: halves either side of the switch blocks, without the bit-5 plate (not committed) | 4.81 | 96.0 | 3.38 | 11.0 | 153.5 |
+| fifth, with the bit-5 plate (commit de0dba7) | 4.81 | 121.3 | 3.38 | 5.16 | 159.8 |
 | schematic | | | 4.08 | 4.96 | 76 |
 
 The fourth layout at the three corners, `--samples 0`:
@@ -63,6 +72,16 @@ The fourth layout at the three corners, `--samples 0`:
 
 The mean step is (code 63 − code 0) / 63. The target of a largest step within 1.5 times the mean is missed by about a factor of 2 at every corner, and the smallest step holds 0.6 times the mean only just.
 
+The fifth layout at the three corners, `--samples 0`:
+
+| Corner | code 0 (fF) | code 63 (fF) | range (fF) | mean step (fF) | smallest step (fF) | largest step (fF) | smallest / mean | largest / mean |
+|---|---|---|---|---|---|---|---|---|
+| tt | 159.77 | 414.72 | 254.95 | 4.05 | 3.378 | 5.164 | 0.83 | 1.28 |
+| ss_cold | 170.18 | 486.19 | 316.01 | 5.02 | 4.269 | 6.247 | 0.85 | 1.25 |
+| ff_hot | 149.50 | 352.43 | 202.93 | 3.22 | 2.634 | 4.229 | 0.82 | 1.31 |
+
+It meets the step target at every corner, the largest step within 1.5 times the mean and the smallest above 0.6 times. The range is 254.95 fF at tt against 251.2 fF for the fourth layout at L = 2 µm (316.0 against 311.3 fF at ss_cold, 202.9 against 200.0 fF at ff_hot). Code 0 is 0.8 fF higher at tt. In a copy of the tt deck that prints every step, the largest steps are at codes 4 and 20, where bit 2 turns on against bits 0 and 1, and the smallest at codes 31 and 63.
+
 bank_monotonic on the extracted bank, 30 mismatch samples a corner:
 
 | Corner | smallest step (fF) | run |
@@ -73,9 +92,17 @@ bank_monotonic on the extracted bank, 30 mismatch samples a corner:
 
 The row's mismatch samples run at tt alone in `signoff run`, so the two other corners come from `signoff sim`.
 
+The same for the fifth layout (commit de0dba7). At ss_cold and ff_hot the largest step over the 30 samples stays within 1.33 times the mean step without mismatch. `signoff run` prints only the smallest.
+
+| Corner | smallest step (fF) | largest step (fF) | run |
+|---|---|---|---|
+| tt | 3.3625 to 3.3937 | not printed | `signoff run signoff/trim_bank.toml` |
+| ss_cold | 4.2425 to 4.2796 | 6.2069 to 6.2966 | `signoff sim -j 2 signoff/trim_bank.toml bank --corner ss_cold --samples 30` |
+| ff_hot | 2.6212 to 2.6473 | 4.1990 to 4.2662 | `signoff sim -j 2 signoff/trim_bank.toml bank --corner ff_hot --samples 30` |
+
 ### Pull-downs at L = 2 µm
 
-The pull-downs are drawn at L = 2 µm because at ff, 1.98 V and -40 C a shorter channel pulls an on node too low, and the bank's 1.8 V gates see more than 1.98 V. The macro's tune_tran, run on the bank's schematic with `signoff sim ... tune_tran --corner ff_hot --at temp=-40`, printed bank_vgd_max_v of 1.9894 V at L = 1 µm, 1.9809 V at 1.5 µm and 1.9800 V at 2 µm. The macro's benches have not been run with the drawn bank at L = 2 µm.
+The pull-downs are drawn at L = 2 µm because at ff, 1.98 V and -40 C a shorter channel pulls an on node too low, and the bank's 1.8 V gates see more than 1.98 V. The macro's tune_tran, run on the bank's schematic with `signoff sim ... tune_tran --corner ff_hot --at temp=-40`, printed bank_vgd_max_v of 1.9894 V at L = 1 µm, 1.9809 V at 1.5 µm and 1.9800 V at 2 µm. With the fifth layout drawn in the macro (commit 8a0b695), the same run printed 1.9800 V, with code 63 at 2.3118 GHz and start-up in 6.3 ns.
 
 The longer pull-downs widen every row, which moved the resistor blocks out from 20 to 28 µm (see the failures above). The array did not change. `signoff sim signoff/trim_bank.toml bank --corner C --samples 0` on the extracted bank, before (L = 1 µm, the fourth layout) and after:
 
@@ -92,30 +119,30 @@ Code 0 rises by 1.6 to 1.9 fF, and a5, whose row and lanes grew most, carries 11
 
 ### Switch nodes and tank nodes
 
-From build/extracted/trim_bank.spice of the fourth layout, in fF. The own partner is the other node of the same bit (the switch's own coupling), and the total also holds the trim gates, vbias and the resistor chains' inner nodes. C_p is the node's capacitance to everything but its own tank, and C_u the bit's MIM, 10.95 fF a unit at nominal cap.
+From build/extracted/trim_bank.spice of the fifth layout (commit de0dba7), in fF. The own partner is the other node of the same bit (the switch's own coupling), and the total also holds the trim gates, vbias and the resistor chains' inner nodes. C_p is the node's capacitance to everything but its own tank, and C_u the bit's MIM, 10.95 fF a unit at nominal cap. Bit 5's vss column includes its plate.
 
-| Node | vss | own tank | other tank | own partner | other bits' nodes | total | C_u / (C_u + C_p) | same, third layout |
+| Node | vss | own tank | other tank | own partner | other bits' nodes | total | C_u / (C_u + C_p) | same, fourth layout |
 |---|---|---|---|---|---|---|---|---|
-| a0 | 8.25 | 1.51 | 0.00 | 0.58 | 4.03 | 15.46 | 0.44 | 0.42 |
-| b0 | 8.68 | 1.93 | 0.00 | 0.58 | 4.31 | 16.07 | 0.44 | 0.42 |
-| a1 | 9.07 | 2.56 | 0.00 | 1.27 | 6.12 | 20.16 | 0.55 | 0.48 |
-| b1 | 7.91 | 3.32 | 0.00 | 1.27 | 6.12 | 19.36 | 0.58 | 0.49 |
-| a2 | 14.66 | 4.79 | 0.00 | 2.73 | 7.87 | 31.63 | 0.62 | 0.60 |
-| b2 | 13.81 | 6.39 | 0.00 | 2.73 | 7.47 | 31.56 | 0.64 | 0.61 |
-| a3 | 17.12 | 8.31 | 0.00 | 5.72 | 9.08 | 42.75 | 0.72 | 0.70 |
-| b3 | 16.47 | 9.86 | 0.06 | 5.72 | 10.32 | 44.51 | 0.72 | 0.71 |
-| a4 | 21.56 | 18.46 | 0.04 | 13.56 | 14.63 | 72.79 | 0.76 | 0.66 |
-| b4 | 20.93 | 17.04 | 0.15 | 13.56 | 15.65 | 71.40 | 0.76 | 0.67 |
-| a5 | 38.26 | 32.47 | 0.00 | 22.90 | 10.78 | 112.78 | 0.81 | 0.72 |
-| b5 | 37.84 | 33.72 | 0.13 | 22.90 | 11.05 | 113.74 | 0.81 | 0.72 |
+| a0 | 2.05 | 0.72 | 0.00 | 0.63 | 0.72 | 4.81 | 0.73 | 0.44 |
+| b0 | 1.97 | 0.72 | 0.00 | 0.63 | 0.73 | 4.87 | 0.73 | 0.44 |
+| a1 | 2.69 | 2.08 | 0.00 | 1.33 | 1.14 | 8.09 | 0.78 | 0.55 |
+| b1 | 3.18 | 2.08 | 0.00 | 1.33 | 1.14 | 8.83 | 0.76 | 0.58 |
+| a2 | 5.26 | 4.22 | 0.00 | 2.81 | 3.07 | 16.84 | 0.78 | 0.62 |
+| b2 | 5.82 | 4.22 | 0.00 | 2.81 | 3.04 | 17.63 | 0.77 | 0.64 |
+| a3 | 9.46 | 7.17 | 0.00 | 5.85 | 4.35 | 30.13 | 0.79 | 0.72 |
+| b3 | 10.08 | 7.17 | 0.00 | 5.85 | 4.34 | 30.95 | 0.79 | 0.72 |
+| a4 | 20.04 | 15.07 | 0.00 | 11.67 | 5.31 | 58.59 | 0.80 | 0.76 |
+| b4 | 20.76 | 15.07 | 0.00 | 11.67 | 5.27 | 59.24 | 0.80 | 0.76 |
+| a5 | 49.08 | 33.79 | 0.00 | 24.05 | 4.35 | 121.34 | 0.80 | 0.81 |
+| b5 | 49.66 | 33.79 | 0.00 | 24.05 | 4.33 | 122.13 | 0.80 | 0.81 |
 
-The tank nodes carry 129.7 fF (tank_p) and 133.8 fF (tank_n) of wiring, against 115.4 fF each in the third layout. Of this, 60.9 and 61.2 fF are to vss, and the rest is to their own half's switch nodes.
+The tank nodes carry 140.05 fF each (tank_p and tank_n agree within 0.01 fF), against 129.7 and 133.8 fF in the fourth layout. Of this, 76.7 fF is to vss.
 
-The fourth layout takes a third of the wiring off bits 4 and 5 (a5 from 173 to 113 fF in all) but little off bits 0 to 3 (a0 from 16.4 to 15.5 fF), so the MSB nodes are lighter. Their C_u / (C_u + C_p) rose from 0.72 to 0.81 for bit 5 and from 0.67 to 0.76 for bit 4. An off node's swing follows this ratio, with the junctions added, and the bank's largest gate voltage, 1.98 V at ff_hot, is at the limit for its 1.8 V devices. That figure came from the macro with the bank's schematic, whose off nodes swing more than either drawn bank's. In a scratch .ac deck at ff_hot, code 0 and no mismatch, with the bank alone driven as in the bank bench, a5 swings 0.615 times the tank's swing in the third layout, 0.661 times in the fourth and 0.767 times in the schematic (a4: 0.632, 0.643 and 0.765). The fourth layout therefore stays below the schematic that set the 1.98 V. The macro's benches have not been run with this layout.
+C_p is now 2.7 to 3.4 fF a unit for bits 1 to 5 and 4.1 fF for bit 0, against 2.5 fF (bit 5) to 15.5 fF (bit 0) a unit in the fourth layout. C_u / (C_u + C_p) is 0.73 to 0.80 for every bit, against 0.44 to 0.81 before, so the low bits' off nodes are much lighter than in the fourth layout and bits 4 and 5 about as light. An off node's swing follows this ratio, with the junctions added, and the bank's largest gate voltage, 1.98 V at ff_hot, is at the limit for its 1.8 V devices. That figure came from the macro with the bank's schematic, whose off nodes swing more than any drawn bank's. In a scratch .ac deck at ff_hot, code 0 and no mismatch, with the bank alone driven as in the bank bench, the fifth layout's off nodes swing 0.575 (a0), 0.641 (a1), 0.650 (a2), 0.651 (a3), 0.652 (a4) and 0.646 (a5) times the tank's swing, against 0.703 to 0.767 for the schematic in the same deck. The same deck gave a5 0.615 and 0.661 and a4 0.632 and 0.643 for the third and fourth layouts, and the low bits were not taken then. Every node of the fifth layout stays below the schematic's, which set the 1.98 V. The macro's benches have not been run with this layout.
 
 ### What sets the steps
 
-The steps are set by the low bits' fixed wiring, most of which lies outside the array. A Magic extraction of the first top-plate layout without its array (outside signoff, switch nodes labelled on their buses, the wiring below the array as now) read 9.2 fF on a0, 12.4 fF on a1 and 16.5 fF on a2 from the buses, risers, lanes and device rows. With the metal4 bars a0 carries 14.0 fF besides its own tank and a5 80.3 fF, which is 2.5 fF a unit. The units of one bit lie about 70 µm apart across the two halves, so bit 0 needs at least that much wire in this floorplan.
+In the fourth layout the steps were set by the low bits' fixed wiring, most of it outside the array. A Magic extraction of the first top-plate layout without its array (outside signoff, switch nodes labelled on their buses, the wiring below the array as it then was) read 9.2 fF on a0, 12.4 fF on a1 and 16.5 fF on a2 from the buses, risers, lanes and device rows. With the metal4 bars a0 carries 14.0 fF besides its own tank and a5 80.3 fF, which is 2.5 fF a unit. The units of one bit lay about 70 µm apart across the two halves, so bit 0 needed at least that much wire in that floorplan.
 
 The bank deck was also run outside signoff, in ngspice on a copy of the tt deck, with the fourth layout's extracted netlist edited:
 
@@ -127,9 +154,11 @@ The bank deck was also run outside signoff, in ngspice on a copy of the tt deck,
 | couplings between different bits' nodes removed | 0.73 | 2.97 |
 | every switch node's wiring to vss removed | 0.78 | 1.38 |
 
-Removing the couplings between bits does not help, and removing the wiring to vss does, so the fixed load to vss of bits 0 to 3 is what breaks the weighting. On the first top-plate layout (commit 8da6e3a), a wiring load in proportion to each bit's weight gave 1.28 times the mean, and a fixed 2 fF a node on top of it already gave 1.59 times. To meet 1.5 times, bits 0 to 3 must carry within about 2 fF of their share of bit 5's wiring a unit. That needs each bit's p and n units next to each other with the switch, pull-downs and bias resistor under them, so that a low bit's node is a few micrometres long.
+Removing the couplings between bits does not help, and removing the wiring to vss does, so the fixed load to vss of bits 0 to 3 is what broke the weighting. On the first top-plate layout (commit 8da6e3a), a wiring load in proportion to each bit's weight gave 1.28 times the mean, and a fixed 2 fF a node on top of it already gave 1.59 times. To meet 1.5 times, bits 0 to 3 must carry within about 2 fF of their share of bit 5's wiring a unit. That needs each bit's p and n units next to each other with the switch, pull-downs and bias resistor under them, so that a low bit's node is a few micrometres long.
 
-Until then the macro must not take the extracted bank for tune, tune_tran and the lock rows.
+In the fifth layout the low bits' nodes are 4.8 to 30 fF in all, and what sets the steps is how evenly C_p is spread over the units. Bit 5's step at code 32 is its own weight against the sum of all lower bits, so a difference in C_p a unit between bit 5 and the rest counts 32 times, and 1 fF a unit less on bit 5 weighs like 32 fF, far more than any low bit's fixed load. With C_p within 2.7 to 3.4 fF a unit for bits 1 to 5 (bit 5's plate included), the remaining error is bit 0's 4.1 fF, most of it the 6.4 µm rise from its tongue to the a line and its share of the block. It shows as the largest steps at codes 4 and 20.
+
+The macro now takes the fifth layout, with narrower switches on bits 0 and 1 (The fifth layout in the macro, below).
 
 ### Switch widths against the wiring
 
@@ -153,4 +182,28 @@ Two of these sets were then redrawn from the same commit, extracted and run in t
 
 The second set meets every tune row by .ac, by 6 MHz at code 0 at ss_cold, 6 MHz at code 63 at ff_hot and 0.46 MHz on the step at ss_cold. It does not hold tune_tran_bottom, because the transient reads code 63 about 7 MHz above the .ac at ff_hot (2.297 against 2.2897 GHz in the CI run of commit 7bb052f), which would put it at about 2.331 GHz.
 
-The ss_cold range is about 1.45 times the ff_hot range, and the steps in MHz grow with the cube of the frequency towards code 0, so the bank must step within about 1.3 times its mean in fF near code 0 to hold 8 MHz at ss_cold with 190 MHz of range at ff_hot. Widening the upper bits buys the steps with range. The widths stay at 3, 3.5, 3.8, 4, 4 and 4 µm, which suit the schematic that the macro takes, and the fix remains the low bits' wiring below the array.
+The ss_cold range is about 1.45 times the ff_hot range, and the steps in MHz grow with the cube of the frequency towards code 0, so the bank must step within about 1.3 times its mean in fF near code 0 to hold 8 MHz at ss_cold with 190 MHz of range at ff_hot. Widening the upper bits buys the steps with range. The fifth layout takes the low bits' wiring below the array away instead.
+
+### The fourth layout with traded widths in the macro
+
+The set of 2, 2.5, 4, 5, 6 and 6 µm was then drawn into the fourth layout with the fixed capacitor cut to 37 fingers of 5.1 µm, both cells extracted, and run in the macro through `signoff sim` of tune and tune_tran on a branch from commit 5b64904 that was not merged. Code 0 read 2.5285, 2.5215 and 2.5343 GHz by .ac (tt, ss_cold, ff_hot), the largest step 5.86, 7.15 and 4.72 MHz, and code 63 at ff_hot 2.3218 GHz by .ac and 2.3298 GHz by transient. Every tune row was met, but with 1.5 MHz at code 0 at ss_cold and 0.2 MHz at code 63 at ff_hot, which is all the range that the fourth layout leaves. The fifth layout replaced it.
+
+### The fifth layout in the macro
+
+With the fifth layout's bank and the core's 43 fingers, code 0 fell to about 2.43 GHz at every corner, because the drawn bank holds about 160 fF at code 0 against the schematic's 76 fF. A least-squares fit of the bank's capacitance over the 64 codes, taken from the tune run's resonances as (f0 / f)^2 - 1, put bit 0 at 0.89 and bit 1 at 0.97 of their binary share, and bits 2 to 5 within 0.5% of theirs. So bit 0 weighed 11% too little and set the largest step, at code 3 to 4 (7.01 MHz at ss_cold at 2.43 GHz).
+
+The bit-0 switch is now 1.5 µm and the bit-1 switch 2.5 µm a unit (3 and 3.5 before), because a smaller junction lightens the node and gives the bit back its weight. A larger bit-0 MIM would have raised it too, but it would have moved the unit's contacts in the array. The fixed capacitor went from 43 to 39 fingers of 4.95 µm, which puts code 0 about 7 MHz above the 2.52 GHz of tune_top at ss_cold, the lowest corner. On the extracted core and bank (`signoff sim signoff/fennel_lock.toml tune --corner C --samples 0`, the tree committed as 8b518a0; the CI run of commit e58b232 read the same):
+
+| Corner | code 0 (GHz) | code 63 (GHz) | largest step (MHz) | smallest step (MHz) | bit 0 to 5, share of binary weight |
+|---|---|---|---|---|---|
+| tt | 2.5296 | 2.2511 | 5.94 | 3.35 | 0.955, 1.026, 0.995, 0.991, 1.000, 1.003 |
+| ss_cold | 2.5273 | 2.1955 | 7.22 | 3.89 | 0.960, 1.022, 0.994, 0.992, 1.001, 1.002 |
+| ff_hot | 2.5308 | 2.3015 | 4.83 | 2.83 | 0.948, 1.030, 0.998, 0.990, 0.999, 1.003 |
+
+The bank alone (`signoff sim signoff/trim_bank.toml bank --corner C --samples 0`, same tree):
+
+| Corner | code 0 (fF) | code 63 (fF) | mean step (fF) | smallest step (fF) | largest step (fF) | smallest / mean | largest / mean |
+|---|---|---|---|---|---|---|---|
+| tt | 159.01 | 414.70 | 4.06 | 3.580 | 4.757 | 0.88 | 1.17 |
+| ss_cold | 169.30 | 486.15 | 5.03 | 4.507 | 5.811 | 0.90 | 1.16 |
+| ff_hot | 148.85 | 352.41 | 3.23 | 2.791 | 3.854 | 0.86 | 1.19 |
