@@ -133,8 +133,8 @@ proc device {name model w l nf m x y gate net_a net_b} {
 }
 
 # FIXED CAPACITORS, MIRRORED
-device cap_p sky130_fd_pr__nfet_g5v0d10v5 4.95 0.5 39 4 [um -22] 0 tank_p vss vss
-device cap_n sky130_fd_pr__nfet_g5v0d10v5 4.95 0.5 39 4 [um 22] 0 tank_n vss vss
+device cap_p sky130_fd_pr__nfet_g5v0d10v5 4.86 0.5 39 4 [um -22] 0 tank_p vss vss
+device cap_n sky130_fd_pr__nfet_g5v0d10v5 4.86 0.5 39 4 [um 22] 0 tank_n vss vss
 
 # TAIL
 device tail_mirror sky130_fd_pr__nfet_01v8 6 1 67 1 0 [um 20] ntail vss tail

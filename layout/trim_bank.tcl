@@ -115,6 +115,11 @@ proc segment {name x y_top l} {
 # between the two. Row 4 is next to the switch row.
 set pitch_x 9.8
 set pitch_y 3.9
+# MIM units: 2.37 um wide and 2.19 um high, bit 0's 2.48 um wide (its node carries the most wiring for
+# its weight). Features right of a unit's top plate move with its width beyond 2.19 um.
+set unit_w 2.37
+set unit_w0 2.48
+set dw [expr {$unit_w - 2.19}]
 set x0 50.0
 set y0 60.0
 set bits {5 4 3 2 1 0}
@@ -145,7 +150,7 @@ proc row_y {r} {
 }
 proc gap_y {r} { return [expr {[row_y $r] + 3.05}] }
 proc tongue_x {c} { return [expr {[unit_x $c] + 1.295}] }
-proc tank_x {c} { return [expr {[unit_x $c] + 4.7}] }
+proc tank_x {c} { global dw; return [expr {[unit_x $c] + 4.7 + $dw}] }
 proc channel_x {c} { return [expr {[unit_x $c] - 3.3}] }
 proc head_x {c} { return [expr {[unit_x $c] - 1.5}] }
 
@@ -175,7 +180,7 @@ set resistor_x(2) [head_x 6]
 set resistor_x(3) [head_x 11]
 foreach bit {0 1 2 3} { set block_x($bit) [expr {$resistor_x($bit) + 1.45 + [half_width $bit]}] }
 # Bit 4's block follows bit 3's, far enough out for its resistor to clear the ring column.
-set block_x(4) [expr {max($block_x(3) + [half_width 3] + 1.0 + [half_width 4], [unit_x 17] + 5.1 - 1.45 - [half_width 4])}]
+set block_x(4) [expr {max($block_x(3) + [half_width 3] + 1.0 + [half_width 4], [unit_x 17] + 5.1 + $dw - 1.45 - [half_width 4])}]
 set block_x(5) [expr {$resistor_x(2) - 1.45 - [half_width 5]}]
 set resistor_x(4) [expr {$block_x(4) + [half_width 4] + 1.45}]
 set resistor_x(5) [expr {$block_x(5) - [half_width 5] - 1.45}]
@@ -240,7 +245,7 @@ rect metal1 [expr {$tie_x - 0.15}] [expr {$tie_y - 0.115}] [expr {$tie_x + 0.15}
 # side, then mirrored for the b side.
 proc draw_side {side} {
     global net long head_length y_a edge level_l1 level_j level_j4 tank_y vss_y vbias_y
-    global block_x resistor_x feed_x vbias_x vss_x ballast_width ballast_height
+    global block_x resistor_x feed_x vbias_x vss_x ballast_width ballast_height unit_w unit_w0 dw
     set tank [expr {$side eq "a" ? "tank_p" : "tank_n"}]
 
     # MIM ARRAY
@@ -251,17 +256,20 @@ proc draw_side {side} {
         set ux [unit_x $c]
         for {set r 0} {$r <= 4} {incr r} {
             set uy [row_y $r]
-            place $ux $uy 2.59 sky130_fd_pr__cap_mim_m3_1 c${side}_${r}_${c} w 2.19 l 2.19 nx 1 ny 1
             set ring [expr {$r == 0 || $c == 0 || $c == 17}]
             set value [expr {$ring ? "d" : $net($r,$c)}]
+            set w [expr {$value eq "0" ? $unit_w0 : $unit_w}]
+            set du [expr {$w - 2.19}]
+            place $ux $uy 2.59 sky130_fd_pr__cap_mim_m3_1 c${side}_${r}_${c} w $w l 2.19 nx 1 ny 1
             rect metal4 [expr {$ux + 0.595}] [expr {$uy + 2.19}] [expr {$ux + 1.995}] [expr {$uy + 3.25}]
             if {$value eq "d"} {
-                rect metal4 [expr {$ux + 1.9}] [expr {$uy + 2.6}] [expr {$ux + 4.03}] [expr {$uy + 3.0}]
-                rect metal4 [expr {$ux + 3.55}] [expr {$uy + 2.46}] [expr {$ux + 4.03}] [expr {$uy + 3.0}]
+                rect metal4 [expr {$ux + 1.9}] [expr {$uy + 2.6}] [expr {$ux + 4.03 + $du}] [expr {$uy + 3.0}]
+                rect metal4 [expr {$ux + 3.55 + $du}] [expr {$uy + 2.46}] [expr {$ux + 4.03 + $du}] [expr {$uy + 3.0}]
             }
             if {!$ring} {
                 set tx [tank_x $c]
-                rect metal3 [expr {$ux + 3.95}] [expr {$uy + 1.095}] [expr {$tx + 0.25}] [expr {$uy + 1.495}]
+                # as high as the via's pad, so bit 0's wider plate leaves no notch beside the pad
+                rect metal3 [expr {$ux + 3.95 + $du}] [expr {$uy + 1.045}] [expr {$tx + 0.25}] [expr {$uy + 1.545}]
                 via2 $tx [expr {$uy + 1.295}]
             }
         }
@@ -270,13 +278,13 @@ proc draw_side {side} {
     # RING
     # Metal4 along the gap above row 0 and over the tabs of columns 0 and 17; the corner units reach
     # the vss bus.
-    hline metal4 [expr {[unit_x 0] + 1.9}] [expr {[unit_x 17] + 4.03}] [expr {[row_y 0] + 2.8}] 0.4
+    hline metal4 [expr {[unit_x 0] + 1.9}] [expr {[unit_x 17] + 4.03 + $dw}] [expr {[row_y 0] + 2.8}] 0.4
     foreach c {0 17} {
         set ux [unit_x $c]
-        rect metal4 [expr {$ux + 3.55}] [expr {[row_y 0] + 2.46}] [expr {$ux + 4.03}] [expr {[row_y 4] + 3.0}]
+        rect metal4 [expr {$ux + 3.55 + $dw}] [expr {[row_y 0] + 2.46}] [expr {$ux + 4.03 + $dw}] [expr {[row_y 4] + 3.0}]
         set tx [tank_x $c]
         set uy [row_y 0]
-        rect metal3 [expr {$ux + 3.95}] [expr {$uy + 1.095}] [expr {$tx + 0.25}] [expr {$uy + 1.495}]
+        rect metal3 [expr {$ux + 3.95 + $dw}] [expr {$uy + 1.095}] [expr {$tx + 0.25}] [expr {$uy + 1.495}]
         via2 $tx [expr {$uy + 1.295}]
         vline metal2 $tx $vss_y [expr {$uy + 1.295}] 0.3
         via2 $tx $vss_y

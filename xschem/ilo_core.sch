@@ -18,9 +18,9 @@ T {source: 140 units of the 9 uA ninj reference, 1.26 mA by the mirror ratio; ea
 T {dummy stack, switch held off, so tank_n sees the injector's load} 820 -270 0 0 0.2 0.2 {}
 T {FIXED TANK CAPACITANCE} 160 -780 0 0 0.4 0.4 {}
 T {thick oxide, rated past the vdd + 0.45 V tank peak. L = 0.5 um, the kit's shortest, because the channel's loss grows with L squared: the first cut's 30 x 18.9 um read 1.62 pF lumped but 0.15 pF with a Q of 0.7 once segmented} 160 -720 0 0 0.2 0.2 {}
-T {39 fingers of 4.95 um, four times, 772 um per node: code 0 at 2.5273 GHz at ss_cold, the lowest, with the core and bank both extracted, their wiring included (CI run of commit e58b232; doc/notes/extracted_core_tank.md, doc/notes/trim_bank_layout.md). A finger of 4.95 um sets the capacitance between whole fingers of 5 um. Short fingers with the gate contacted at both ends keep the poly's loss below the channel's} 160 -690 0 0 0.2 0.2 {}
-T {bench/unit/fixed_cap.sp at these sizes, 10-section channel with gate poly against the lumped device at 2.42 GHz, gate at vdd: tt 1.305 against 1.305 pF, Q 67; ss_cold 1.285 against 1.285 pF, Q 64; ff_hot 1.327 against 1.327 pF, Q 67} 160 -660 0 0 0.2 0.2 {}
-T {over vdd +- 0.4 V at ss_cold: 1.275 to 1.290 pF, Q at least 38} 160 -630 0 0 0.2 0.2 {}
+T {39 fingers of 4.86 um, four times, 758 um per node: code 0 at 2.5394 GHz at ss_cold, the lowest of the three corners, and 2.5246 GHz with fast transistors and high res and cap at 1.98 V, 105 C, the lowest crossing, with the core and bank both extracted, their wiring included (signoff sim of tune; README, Crossed corners; doc/notes/crossing_tuning_band.md). A finger of 4.86 um sets the capacitance between whole fingers. Short fingers with the gate contacted at both ends keep the poly's loss below the channel's} 160 -690 0 0 0.2 0.2 {}
+T {bench/unit/fixed_cap.sp at these sizes, 10-section channel with gate poly against the lumped device at 2.42 GHz, gate at vdd: tt 1.281 against 1.281 pF, Q 68; ss_cold 1.261 against 1.262 pF, Q 65; ff_hot 1.302 against 1.303 pF, Q 68} 160 -660 0 0 0.2 0.2 {}
+T {over vdd +- 0.4 V at ss_cold: 1.252 to 1.266 pF, Q at least 38} 160 -630 0 0 0.2 0.2 {}
 N -280 -280 -280 -400 {lab=tank_p}
 N -280 -400 0 -400 {lab=tank_p}
 N 0 -400 0 -250 {lab=tank_p}
@@ -146,14 +146,14 @@ nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 780 -210 0 1 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 740 -180 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 740 -210 0 0 {name=l26 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 250 -330 1 0 {name=M8 W=193.05 L=0.5 nf=39 mult=4 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 250 -330 1 0 {name=M8 W=189.54 L=0.5 nf=39 mult=4 model=nfet_g5v0d10v5 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
 nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 280 -280 0 1 {name=l27 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 250 -490 3 0 {name=M9 W=193.05 L=0.5 nf=39 mult=4 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 250 -490 3 0 {name=M9 W=189.54 L=0.5 nf=39 mult=4 model=nfet_g5v0d10v5 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"

@@ -7,44 +7,44 @@ E {}
 T {BINARY-WEIGHTED MIM BANK} -800 -700 0 0 0.4 0.4 {}
 T {a high bit pulls both switch nodes to vss; a low bit leaves them on vbias through its bias resistors} -800 -650 0 0 0.2 0.2 {}
 T {BIT 5, 32 units} -60 -520 0 0 0.3 0.3 {}
-T {32 units of 2.19 um square} 120 -320 0 0 0.15 0.15 {}
-T {a unit tunes 8.5 fF a node} 120 -295 0 0 0.15 0.15 {}
+T {32 units of 2.37 x 2.19 um} 120 -320 0 0 0.15 0.15 {}
+T {a unit tunes 9.4 fF a node at tt} 120 -295 0 0 0.15 0.15 {}
 T {4 um a unit: on resistance against junction; the drawn bit weighs within 1% of its share of the bank} 110 -120 0 0 0.15 0.15 {}
 T {on resistance near 200 to 260 ohm a unit, branch Q above 40} 110 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 170 90 0 0 0.15 0.15 {}
 T {9.38 kohm, 300 kohm a unit} 240 -45 0 0 0.15 0.15 {}
 T {BIT 4, 16 units} 740 -520 0 0 0.3 0.3 {}
-T {16 units of 2.19 um square} 920 -320 0 0 0.15 0.15 {}
-T {a unit tunes 8.5 fF a node} 920 -295 0 0 0.15 0.15 {}
+T {16 units of 2.37 x 2.19 um} 920 -320 0 0 0.15 0.15 {}
+T {a unit tunes 9.4 fF a node at tt} 920 -295 0 0 0.15 0.15 {}
 T {4 um a unit: on resistance against junction; the drawn bit weighs within 1% of its share of the bank} 910 -120 0 0 0.15 0.15 {}
 T {on resistance near 200 to 260 ohm a unit, branch Q above 40} 910 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 970 90 0 0 0.15 0.15 {}
 T {18.75 kohm, 300 kohm a unit} 1040 -45 0 0 0.15 0.15 {}
 T {BIT 3, 8 units} 1540 -520 0 0 0.3 0.3 {}
-T {8 units of 2.19 um square} 1720 -320 0 0 0.15 0.15 {}
-T {a unit tunes 8.5 fF a node} 1720 -295 0 0 0.15 0.15 {}
+T {8 units of 2.37 x 2.19 um} 1720 -320 0 0 0.15 0.15 {}
+T {a unit tunes 9.4 fF a node at tt} 1720 -295 0 0 0.15 0.15 {}
 T {4 um a unit: on resistance against junction; the drawn bit weighs within 1% of its share of the bank} 1710 -120 0 0 0.15 0.15 {}
 T {on resistance near 200 to 260 ohm a unit, branch Q above 40} 1710 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 1770 90 0 0 0.15 0.15 {}
 T {37.5 kohm, 300 kohm a unit} 1840 -45 0 0 0.15 0.15 {}
 T {BIT 2, 4 units} 2340 -520 0 0 0.3 0.3 {}
-T {4 units of 2.19 um square} 2520 -320 0 0 0.15 0.15 {}
-T {a unit tunes 8.5 fF a node} 2520 -295 0 0 0.15 0.15 {}
+T {4 units of 2.37 x 2.19 um} 2520 -320 0 0 0.15 0.15 {}
+T {a unit tunes 9.4 fF a node at tt} 2520 -295 0 0 0.15 0.15 {}
 T {3.8 um a unit: the drawn bit weighs within 1% of its share of the bank} 2510 -120 0 0 0.15 0.15 {}
 T {on resistance near 200 to 260 ohm a unit, branch Q above 40} 2510 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 2570 90 0 0 0.15 0.15 {}
 T {75.0 kohm, 300 kohm a unit, in 2 segments so that its poly capacitance lies along the line} 2640 -45 0 0 0.15 0.15 {}
 T {BIT 1, 2 units} 3140 -520 0 0 0.3 0.3 {}
-T {2 units of 2.19 um square} 3320 -320 0 0 0.15 0.15 {}
-T {a unit tunes 8.5 fF a node} 3320 -295 0 0 0.15 0.15 {}
+T {2 units of 2.37 x 2.19 um} 3320 -320 0 0 0.15 0.15 {}
+T {a unit tunes 9.4 fF a node at tt} 3320 -295 0 0 0.15 0.15 {}
 T {2.5 um a unit: the drawn bit 1 came out 3% light at 3.5 um; with its smaller junction it weighs 2 to 3% over its share (doc/notes/trim_bank_layout.md)} 3310 -120 0 0 0.15 0.15 {}
 T {on resistance near 320 to 420 ohm a unit, branch Q above 25, scaled by width from 4 um} 3310 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 3370 90 0 0 0.15 0.15 {}
 T {150.0 kohm, 300 kohm a unit, in 4 segments so that its poly capacitance lies along the line} 3440 -45 0 0 0.15 0.15 {}
 T {BIT 0, 1 unit} 3940 -520 0 0 0.3 0.3 {}
-T {1 unit of 2.19 um square} 4120 -320 0 0 0.15 0.15 {}
-T {a unit tunes 8.5 fF a node} 4120 -295 0 0 0.15 0.15 {}
-T {1.5 um a unit: the drawn bit 0 came out 11% light at 3 um, because its node carries the most wiring for its weight; with its smaller junction it weighs 4 to 5% under its share} 4110 -120 0 0 0.15 0.15 {}
+T {1 unit of 2.48 x 2.19 um, wider than the others because its node carries the most wiring for its weight} 4120 -320 0 0 0.15 0.15 {}
+T {the unit tunes 9.8 fF a node at tt} 4120 -295 0 0 0.15 0.15 {}
+T {1.5 um a unit: the drawn bit 0 came out 11% light at 3 um, because its node carries the most wiring for its weight; with its smaller junction it still weighed 4 to 5% under its share, which its wider unit makes up} 4110 -120 0 0 0.15 0.15 {}
 T {on resistance near 530 to 700 ohm, branch Q above 15, scaled by width from 4 um} 4110 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 4170 90 0 0 0.15 0.15 {}
 T {300.0 kohm, 300 kohm a unit, in 8 segments so that its poly capacitance lies along the line} 4240 -45 0 0 0.15 0.15 {}
@@ -163,9 +163,9 @@ C {devices/ipin.sym} -1100 -160 0 0 {name=p7 lab=trim3}
 C {devices/ipin.sym} -1100 -120 0 0 {name=p8 lab=trim2}
 C {devices/ipin.sym} -1100 -80 0 0 {name=p9 lab=trim1}
 C {devices/ipin.sym} -1100 -40 0 0 {name=p10 lab=trim0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 2 0 {name=C5P W=2.19 L=2.19 MF=32 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 2 0 {name=C5P W=2.37 L=2.19 MF=32 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 -400 0 0 {name=l1 lab=tank_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C5N W=2.19 L=2.19 MF=32 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C5N W=2.37 L=2.19 MF=32 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 200 0 0 {name=l2 lab=tank_n}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -100 0 0 {name=M5 W=4 L=0.15 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -201,8 +201,8 @@ C {devices/lab_pin.sym} 300 -200 0 1 {name=l14 lab=vbias}
 C {sky130_fd_pr/res_high_po.sym} 270 0 3 0 {name=R5B W=0.35 L=8.47 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 270 20 1 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 300 0 0 1 {name=l16 lab=vbias}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 2 0 {name=C4P W=2.19 L=2.19 MF=16 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 100 0 0 {name=C4N W=2.19 L=2.19 MF=16 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 2 0 {name=C4P W=2.37 L=2.19 MF=16 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 100 0 0 {name=C4N W=2.37 L=2.19 MF=16 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 780 -100 0 0 {name=M4 W=4 L=0.15 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -237,8 +237,8 @@ C {devices/lab_pin.sym} 1100 -200 0 1 {name=l28 lab=vbias}
 C {sky130_fd_pr/res_high_po.sym} 1070 0 3 0 {name=R4B W=0.35 L=17.87 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1070 20 1 1 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l30 lab=vbias}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -300 2 0 {name=C3P W=2.19 L=2.19 MF=8 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 100 0 0 {name=C3N W=2.19 L=2.19 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -300 2 0 {name=C3P W=2.37 L=2.19 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 100 0 0 {name=C3N W=2.37 L=2.19 MF=8 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 -100 0 0 {name=M3 W=4 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -273,8 +273,8 @@ C {devices/lab_pin.sym} 1900 -200 0 1 {name=l42 lab=vbias}
 C {sky130_fd_pr/res_high_po.sym} 1870 0 3 0 {name=R3B W=0.35 L=36.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1870 20 1 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1900 0 0 1 {name=l44 lab=vbias}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -300 2 0 {name=C2P W=2.19 L=2.19 MF=4 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 100 0 0 {name=C2N W=2.19 L=2.19 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -300 2 0 {name=C2P W=2.37 L=2.19 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 100 0 0 {name=C2N W=2.37 L=2.19 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2380 -100 0 0 {name=M2 W=3.8 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -313,8 +313,8 @@ C {devices/lab_pin.sym} 2670 20 1 1 {name=l58 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2770 0 3 0 {name=R2B1 W=0.35 L=36.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2770 20 1 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 2800 0 0 1 {name=l60 lab=vbias}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -300 2 0 {name=C1P W=2.19 L=2.19 MF=2 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 100 0 0 {name=C1N W=2.19 L=2.19 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -300 2 0 {name=C1P W=2.37 L=2.19 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 100 0 0 {name=C1N W=2.37 L=2.19 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3180 -100 0 0 {name=M1 W=2.5 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -361,8 +361,8 @@ C {devices/lab_pin.sym} 3670 20 1 1 {name=l78 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 3770 0 3 0 {name=R1B3 W=0.35 L=36.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3770 20 1 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 3800 0 0 1 {name=l80 lab=vbias}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 -300 2 0 {name=C0P W=2.19 L=2.19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 100 0 0 {name=C0N W=2.19 L=2.19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 -300 2 0 {name=C0P W=2.48 L=2.19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 100 0 0 {name=C0N W=2.48 L=2.19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3980 -100 0 0 {name=M0 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"

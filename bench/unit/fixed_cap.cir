@@ -42,14 +42,14 @@ c9 gate m9 {cch/10}
 * a twelfth of one finger's poly resistance, divided over every finger.
 
 * FIXED TANK CAPACITOR, AS DRAWN
-.param fixed_rs=0.173249
+.param fixed_rs=0.176458
 vfixed_single fixed_gate_single 0 dc {vtank} ac 1
-xfixed_single 0 fixed_gate_single 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=193.05 L=0.5 nf=39 m=4 ad=28.71 as=28.71 pd=209.6 ps=209.6 nrd=0.0015022 nrs=0.0015022
+xfixed_single 0 fixed_gate_single 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=189.54 L=0.5 nf=39 m=4 ad=28.188 as=28.188 pd=206 ps=206 nrd=0.00153002 nrs=0.00153002
 vfixed_probe_gate fixed_gate_probe 0 dc {vtank}
 vfixed_probe_drain fixed_drain_probe 0 dc 1m
-xfixed_probe fixed_drain_probe fixed_gate_probe 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=193.05 L=0.5 nf=39 m=4 ad=28.71 as=28.71 pd=209.6 ps=209.6 nrd=0.0015022 nrs=0.0015022
+xfixed_probe fixed_drain_probe fixed_gate_probe 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=189.54 L=0.5 nf=39 m=4 ad=28.188 as=28.188 pd=206 ps=206 nrd=0.00153002 nrs=0.00153002
 vfixed_ladder fixed_gate_ladder 0 dc {vtank} ac 1
-rfixed_gate fixed_gate_ladder fixed_gate_poly {sw_rp1*4.95/0.5/12/156}
+rfixed_gate fixed_gate_ladder fixed_gate_poly {sw_rp1*4.86/0.5/12/156}
 xfixed_ladder fixed_gate_poly fixed_end_a fixed_end_b channel_ladder rch={fixed_rdc - 2*fixed_rs} cch={fixed_cch}
 rfixed_end_a fixed_end_a 0 {fixed_rs}
 rfixed_end_b fixed_end_b 0 {fixed_rs}
