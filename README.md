@@ -189,11 +189,11 @@ The fix is the fixed capacitor's retune for the drawn core, which put the band a
 | ff, 1.98 V, 105 C, res and cap high | 2.5234 / 2.1688 | 7.25 / 4.32 | |
 | ff, 1.98 V, -40 C, res and cap low | 2.5276 / 2.2857 | 4.74 / 3.15 | |
 
-At ff, 1.98 V, -40 C the switch nodes of the bank's on bits rang a few mV below vss with the tank, so tune_tran printed a largest gate-to-drain voltage of 1.9894 V on the bank's 1.8 V switches, over the 1.98 V they may see. The pull-downs' bias current lifts an on node above its swing, and longer pull-downs lift it further: 1.9809 V at L = 1.5 µm and 1.9800 V at L = 2 µm, which the bank now has (`signoff sim signoff/fennel_lock.toml tune_tran --corner ff_hot --at temp=-40 --samples 0`, extracted core, schematic bank, the pull-down length edited in the netlist, commit 1163fbf). At 1.9800 V the drain no longer goes below vss, and the gate sees the supply. With the drawn bank in the macro the same run (commit 8a0b695, extracted core and bank) printed 1.9800 V again.
+At ff, 1.98 V, -40 C the switch nodes of the bank's on bits rang a few mV below vss with the tank, so tune_tran printed a largest gate-to-drain voltage of 1.9894 V on the bank's 1.8 V switches, over the 1.98 V they may see. The pull-downs' bias current lifts an on node above its swing, and longer pull-downs lift it further: 1.9809 V at L = 1.5 µm and 1.9800 V at L = 2 µm, which the bank now has (`signoff sim signoff/fennel_lock.toml tune_tran --corner ff_hot --at temp=-40 --samples 0`, extracted core, schematic bank, the pull-down length edited in the netlist, commit 1163fbf). At 1.9800 V the drain no longer goes below vss, and the gate sees the supply. With the drawn bank in the macro the same run printed 1.9800 V again (commit 66d6662, extracted core and bank, see below).
 
 ### With the drawn bank
 
-With the drawn bank in the macro the tuning band is narrower, because the bank's wiring raises every code's capacitance by about the same amount, and the fixed capacitor is set for the locked corners. `signoff sim` of tune at the five crossings, and of tune_tran at the two res and cap crossings, through a scratch configuration under `build/` with both cells drawn (commit 8b518a0, extracted core and bank, `--samples 0`):
+With the drawn bank in the macro the tuning band was narrower, because the bank's wiring raises every code's capacitance by about the same amount, and the fixed capacitor is set for the locked corners. `signoff sim` of tune at the five crossings, and of tune_tran at the two res and cap crossings, through a scratch configuration under `build/` with both cells drawn (the fifth bank layout and 39 fingers of 4.95 µm, as in commit 744b243, extracted core and bank, `--samples 0`):
 
 | Crossing | tune top / bottom (GHz) | largest / smallest step (MHz) | tune_tran top / bottom (GHz) |
 |---|---|---|---|
@@ -203,7 +203,22 @@ With the drawn bank in the macro the tuning band is narrower, because the bank's
 | ss, 1.62 V, -40 C, res and cap low | 2.5486 / 2.3210 | 4.81 / 2.79 | 2.5712 / **2.3359** |
 | ff, 1.98 V, 105 C, res and cap high | **2.5119** / 2.1789 | 7.24 / 3.94 | 2.5211 / 2.1849 |
 
-Two crossings miss: with slow transistors and low capacitors code 63 runs 5.9 MHz above the 2.33 GHz of tune_tran_bottom, and with fast transistors and high capacitors code 0 runs 8.1 MHz below the 2.52 GHz of tune_top by .ac (by transient it holds, at 2.5211 GHz). Together the band is about 14 MHz, 0.6%, short of what these two crossings need, so a retune of the fixed capacitor cannot mend both. `signoff/pending` lists them.
+Two crossings missed: with slow transistors and low capacitors code 63 ran 5.9 MHz above the 2.33 GHz of tune_tran_bottom, and with fast transistors and high capacitors code 0 ran 8.1 MHz below the 2.52 GHz of tune_top by .ac. Together the band was about 14 MHz, 0.6%, short of what these two crossings need, so a retune of the fixed capacitor could not mend both.
+
+The fix is more bank range: every unit 2.37 µm wide instead of 2.19 µm, bit 0's 2.48 µm, and the fixed capacitor's fingers cut to 4.86 µm (doc/notes/crossing_tuning_band.md). The same runs on commit 66d6662 (extracted core and bank, `--samples 0`), with the locked corners for comparison:
+
+| Corner | tune top / bottom (GHz) | largest step (MHz) | tune_tran top / bottom (GHz) |
+|---|---|---|---|
+| tt | 2.5418 / 2.2364 | 6.29 | |
+| ss_cold | 2.5394 / 2.1780 | 7.70 | |
+| ff_hot | 2.5431 / 2.2897 | 5.12 | |
+| ss, 1.62 V, 105 C, res and cap high | 2.5448 / 2.1819 | 7.75 | |
+| ff, 1.98 V, -40 C, res and cap low | 2.5384 / 2.2862 | 5.07 | 2.5577 / 2.2997 |
+| ff, 1.62 V, 105 C, res and cap low | 2.5439 / 2.2917 | 5.11 | |
+| ss, 1.62 V, -40 C, res and cap low | 2.5602 / 2.3085 | 5.10 | 2.5832 / 2.3230 |
+| ff, 1.98 V, 105 C, res and cap high | 2.5246 / 2.1622 | 7.69 | 2.5338 / 2.1679 |
+
+Every tuning row now holds at every crossing, the thinnest margins being 4.6 MHz at code 0 with fast transistors and high capacitors, 7.0 MHz at code 63 by transient with slow transistors and low capacitors, and 0.25 MHz on the step at 1.62 V and 105 C with slow transistors and high capacitors. At ff, 1.98 V, -40 C, tune_tran printed a largest gate-to-drain voltage of 1.9800 V on the bank's 1.8 V switches, start-up in 6.7 ns and bias settling in 76 ns. The locked corners' own figures from CI are in the results table.
 
 ## Pulse width under mismatch
 

@@ -26,3 +26,5 @@ With 43 fingers (extracted core, schematic bank, `signoff sim ... tune --corner 
 Code 0 keeps 3.4 MHz above 2.52 GHz when fast transistors meet high capacitors, the thinnest margin of the band.
 
 The fourth bank layout stayed out of the macro, because its extracted wiring loaded the low bits' switch nodes more, relative to their units, than the high bits', and the largest step at tt grew to 11.8 MHz. The fifth layout went in, with the fixed capacitor cut to 39 fingers of 4.95 µm for its 160 fF at code 0, and with it the crossing of fast transistors and high capacitors lost the margin above: code 0 reads 2.5119 GHz there (doc/notes/trim_bank_layout.md, README, Crossed corners).
+
+The crossings of passives against transistors then needed more range than the fifth layout's bank gave. Its units went from 2.19 to 2.37 µm wide (bit 0 2.48 µm) and the fixed capacitor's fingers from 4.95 to 4.86 µm, and code 0 reads 2.5246 GHz with fast transistors and high capacitors at 1.98 V and 105 C, 4.6 MHz above the row (doc/notes/crossing_tuning_band.md).

@@ -27,15 +27,15 @@ Run `cd bench/unit && ngspice -b fixed_cap.sp`, models from libs.tech/combined a
 
 Over the tank swing at ss_cold (gate from 1.22 to 2.02 V) the earlier sizing reads 1.586 to 1.604 pF segmented, with a Q of 38 at the lowest gate voltage and 75 at the highest.
 
-The core now has 39 fingers of 4.95 um a row, because the drawn core and bank add their wiring to the tank. `bench/unit/fixed_cap.cir` now holds these sizes, and the same run gives (schematic sizes, gate at vdd, 2.42 GHz):
+The core then had 39 fingers of 4.95 um a row, because the drawn core and bank add their wiring to the tank, and now 39 fingers of 4.86 um, since the bank's units were widened for the crossings of passives against transistors (doc/notes/crossing_tuning_band.md). `bench/unit/fixed_cap.cir` holds the sizes drawn now, and the same run on commit 66d6662 gives (schematic sizes, gate at vdd, 2.42 GHz):
 
 | Device | Corner | Lumped C (pF) | Lumped Q | Segmented C (pF) | Segmented Q |
 |---|---|---|---|---|---|
-| drawn, 4 x 39 fingers of 4.95 x 0.5 um | tt | 1.305 | 653 | 1.305 | 67 |
-| drawn, 4 x 39 fingers of 4.95 x 0.5 um | ss_cold | 1.285 | 663 | 1.285 | 64 |
-| drawn, 4 x 39 fingers of 4.95 x 0.5 um | ff_hot | 1.327 | 643 | 1.327 | 67 |
+| drawn, 4 x 39 fingers of 4.86 x 0.5 um | tt | 1.281 | 653 | 1.281 | 68 |
+| drawn, 4 x 39 fingers of 4.86 x 0.5 um | ss_cold | 1.262 | 663 | 1.261 | 65 |
+| drawn, 4 x 39 fingers of 4.86 x 0.5 um | ff_hot | 1.303 | 643 | 1.302 | 68 |
 
-Over the tank swing at ss_cold it reads 1.275 to 1.290 pF segmented, with a Q of 38 at the lowest gate voltage and 76 at the highest.
+Over the tank swing at ss_cold it reads 1.252 to 1.266 pF segmented, with a Q of 38.5 at the lowest gate voltage and 77 at the highest. At 4.95 um it had read 1.305, 1.285 and 1.327 pF with a Q of 67, 64 and 67.
 
 The channel's loss grows with L squared, so the fix is the shortest thick-oxide channel, 0.5 um, with 960 um of width per node. Without the gate poly the channel alone gives a Q of 102 at tt, so the fingers are kept to 5 um. A MIM fixed part would move with the cap corners by about 20% and push the end codes out of the tuning rows.
 

@@ -1,6 +1,6 @@
 # Trim bank layout
 
-layout/trim_bank.tcl draws the bank with the kit's generators and paints the wiring. The array holds 10 rows of 18 unit cap_mim_m3_1 (2.19 µm square), rows 3.9 µm apart and columns 9.8 µm, in two halves of five rows with a row of switch blocks between them. The tank_p half (a side) lies below the blocks and the tank_n half (b side) above them, drawn as its mirror image. The outer ring of each half is dummies, with both plates on vss.
+layout/trim_bank.tcl draws the bank with the kit's generators and paints the wiring. The array holds 10 rows of 18 unit cap_mim_m3_1 (2.37 µm wide and 2.19 µm high, bit 0's unit 2.48 µm wide), rows 3.9 µm apart and columns 9.8 µm, in two halves of five rows with a row of switch blocks between them. The tank_p half (a side) lies below the blocks and the tank_n half (b side) above them, drawn as its mirror image. The outer ring of each half is dummies, with both plates on vss.
 
 Each unit's top plate (capm, reached through its metal4 contact) is the switch node, and its bottom plate (metal3, with the generator's metal4 tab) is the tank node. The tank node may carry fixed wiring, because the core's fixed capacitor is tuned for it, while the switch nodes carry only what they must. The schematic lists every MIM with its switch node first, to match.
 
@@ -59,7 +59,7 @@ We first meant to interleave the halves within each row and drop each bit's trac
 | switch nodes on the top plates, metal4 bars, metal5 tracks | 15.5 | 113 | 2.54 | 11.7 | 157 |
 | pull-downs at L = 2 µm, resistor blocks 28 µm from the centre | 16.4 | 118 | 2.47 | 11.2 | 159 |
 | fifth: halves either side of the switch blocks, without the bit-5 plate (not committed) | 4.81 | 96.0 | 3.38 | 11.0 | 153.5 |
-| fifth, with the bit-5 plate (commit de0dba7) | 4.81 | 121.3 | 3.38 | 5.16 | 159.8 |
+| fifth, with the bit-5 plate (the layout of commit 744b243) | 4.81 | 121.3 | 3.38 | 5.16 | 159.8 |
 | schematic | | | 4.08 | 4.96 | 76 |
 
 The fourth layout at the three corners, `--samples 0`:
@@ -92,7 +92,7 @@ bank_monotonic on the extracted bank, 30 mismatch samples a corner:
 
 The row's mismatch samples run at tt alone in `signoff run`, so the two other corners come from `signoff sim`.
 
-The same for the fifth layout (commit de0dba7). At ss_cold and ff_hot the largest step over the 30 samples stays within 1.33 times the mean step without mismatch. `signoff run` prints only the smallest.
+The same for the fifth layout (the layout of commit 744b243). At ss_cold and ff_hot the largest step over the 30 samples stays within 1.33 times the mean step without mismatch. `signoff run` prints only the smallest.
 
 | Corner | smallest step (fF) | largest step (fF) | run |
 |---|---|---|---|
@@ -102,7 +102,7 @@ The same for the fifth layout (commit de0dba7). At ss_cold and ff_hot the larges
 
 ### Pull-downs at L = 2 µm
 
-The pull-downs are drawn at L = 2 µm because at ff, 1.98 V and -40 C a shorter channel pulls an on node too low, and the bank's 1.8 V gates see more than 1.98 V. The macro's tune_tran, run on the bank's schematic with `signoff sim ... tune_tran --corner ff_hot --at temp=-40`, printed bank_vgd_max_v of 1.9894 V at L = 1 µm, 1.9809 V at 1.5 µm and 1.9800 V at 2 µm. With the fifth layout drawn in the macro (commit 8a0b695), the same run printed 1.9800 V, with code 63 at 2.3118 GHz and start-up in 6.3 ns.
+The pull-downs are drawn at L = 2 µm because at ff, 1.98 V and -40 C a shorter channel pulls an on node too low, and the bank's 1.8 V gates see more than 1.98 V. The macro's tune_tran, run on the bank's schematic with `signoff sim ... tune_tran --corner ff_hot --at temp=-40`, printed bank_vgd_max_v of 1.9894 V at L = 1 µm, 1.9809 V at 1.5 µm and 1.9800 V at 2 µm. With the sixth layout drawn in the macro (commit 66d6662, extracted core and bank), the same run printed 1.9800 V, with code 63 at 2.2997 GHz and start-up in 6.7 ns.
 
 The longer pull-downs widen every row, which moved the resistor blocks out from 20 to 28 µm (see the failures above). The array did not change. `signoff sim signoff/trim_bank.toml bank --corner C --samples 0` on the extracted bank, before (L = 1 µm, the fourth layout) and after:
 
@@ -119,7 +119,7 @@ Code 0 rises by 1.6 to 1.9 fF, and a5, whose row and lanes grew most, carries 11
 
 ### Switch nodes and tank nodes
 
-From build/extracted/trim_bank.spice of the fifth layout (commit de0dba7), in fF. The own partner is the other node of the same bit (the switch's own coupling), and the total also holds the trim gates, vbias and the resistor chains' inner nodes. C_p is the node's capacitance to everything but its own tank, and C_u the bit's MIM, 10.95 fF a unit at nominal cap. Bit 5's vss column includes its plate.
+From build/extracted/trim_bank.spice of the fifth layout (the layout of commit 744b243), in fF. The own partner is the other node of the same bit (the switch's own coupling), and the total also holds the trim gates, vbias and the resistor chains' inner nodes. C_p is the node's capacitance to everything but its own tank, and C_u the bit's MIM, 10.95 fF a unit at nominal cap. Bit 5's vss column includes its plate.
 
 | Node | vss | own tank | other tank | own partner | other bits' nodes | total | C_u / (C_u + C_p) | same, fourth layout |
 |---|---|---|---|---|---|---|---|---|
@@ -192,7 +192,7 @@ The set of 2, 2.5, 4, 5, 6 and 6 µm was then drawn into the fourth layout with 
 
 With the fifth layout's bank and the core's 43 fingers, code 0 fell to about 2.43 GHz at every corner, because the drawn bank holds about 160 fF at code 0 against the schematic's 76 fF. A least-squares fit of the bank's capacitance over the 64 codes, taken from the tune run's resonances as (f0 / f)^2 - 1, put bit 0 at 0.89 and bit 1 at 0.97 of their binary share, and bits 2 to 5 within 0.5% of theirs. So bit 0 weighed 11% too little and set the largest step, at code 3 to 4 (7.01 MHz at ss_cold at 2.43 GHz).
 
-The bit-0 switch is now 1.5 µm and the bit-1 switch 2.5 µm a unit (3 and 3.5 before), because a smaller junction lightens the node and gives the bit back its weight. A larger bit-0 MIM would have raised it too, but it would have moved the unit's contacts in the array. The fixed capacitor went from 43 to 39 fingers of 4.95 µm, which puts code 0 about 7 MHz above the 2.52 GHz of tune_top at ss_cold, the lowest corner. On the extracted core and bank (`signoff sim signoff/fennel_lock.toml tune --corner C --samples 0`, the tree committed as 8b518a0; the CI run of commit e58b232 read the same):
+The bit-0 switch is now 1.5 µm and the bit-1 switch 2.5 µm a unit (3 and 3.5 before), because a smaller junction lightens the node and gives the bit back its weight. A larger bit-0 MIM would have raised it too, but it would have moved the unit's contacts in the array. The fixed capacitor went from 43 to 39 fingers of 4.95 µm, which puts code 0 about 7 MHz above the 2.52 GHz of tune_top at ss_cold, the lowest corner. On the extracted core and bank (`signoff sim signoff/fennel_lock.toml tune --corner C --samples 0`, on the layout of commit 744b243):
 
 | Corner | code 0 (GHz) | code 63 (GHz) | largest step (MHz) | smallest step (MHz) | bit 0 to 5, share of binary weight |
 |---|---|---|---|---|---|
@@ -200,10 +200,34 @@ The bit-0 switch is now 1.5 µm and the bit-1 switch 2.5 µm a unit (3 and 3.5 b
 | ss_cold | 2.5273 | 2.1955 | 7.22 | 3.89 | 0.960, 1.022, 0.994, 0.992, 1.001, 1.002 |
 | ff_hot | 2.5308 | 2.3015 | 4.83 | 2.83 | 0.948, 1.030, 0.998, 0.990, 0.999, 1.003 |
 
-The bank alone (`signoff sim signoff/trim_bank.toml bank --corner C --samples 0`, same tree):
+The bank alone (`signoff sim signoff/trim_bank.toml bank --corner C --samples 0`, same layout):
 
 | Corner | code 0 (fF) | code 63 (fF) | mean step (fF) | smallest step (fF) | largest step (fF) | smallest / mean | largest / mean |
 |---|---|---|---|---|---|---|---|
 | tt | 159.01 | 414.70 | 4.06 | 3.580 | 4.757 | 0.88 | 1.17 |
 | ss_cold | 169.30 | 486.15 | 5.03 | 4.507 | 5.811 | 0.90 | 1.16 |
 | ff_hot | 148.85 | 352.41 | 3.23 | 2.791 | 3.854 | 0.86 | 1.19 |
+
+### The sixth layout: wider units
+
+The crossings of passives against transistors needed about 14 MHz more band than the fifth layout gave (doc/notes/crossing_tuning_band.md). Every unit is now 2.37 µm wide instead of 2.19 µm, bit 0's 2.48 µm, and the units keep their 2.19 µm height, so rows, gaps, bars and blocks stay where they were. Everything right of a unit's top plate (its bottom-plate tab, the dummies' ties, the tank tracks and the ring's column) moves right with the unit, and every tab is now as high as its via's pad, because bit 0's wider plate left a 0.27 µm metal3 notch beside the pad. The cell's area went from 37,313 to 37,344 µm².
+
+The bank alone on commit 66d6662 (`signoff sim signoff/trim_bank.toml bank --corner C --samples 0`, extracted):
+
+| Corner | code 0 (fF) | code 63 (fF) | range (fF) | mean step (fF) | smallest step (fF) | largest step (fF) | smallest / mean | largest / mean |
+|---|---|---|---|---|---|---|---|---|
+| tt | 162.06 | 443.21 | 281.15 | 4.46 | 3.728 | 4.965 | 0.84 | 1.11 |
+| ss_cold | 172.24 | 518.95 | 346.71 | 5.50 | 4.689 | 6.049 | 0.85 | 1.10 |
+| ff_hot | 152.01 | 377.03 | 225.02 | 3.57 | 2.901 | 4.033 | 0.81 | 1.13 |
+
+The range is 9 to 11% wider than the fifth layout's as it was in the macro (255.69, 316.85 and 203.56 fF), and code 0 is 2.9 to 3.2 fF higher. The bank's schematic reads 76.76 fF at code 0 and 371.43 fF at code 63 at tt, 9.4 fF a unit and node.
+
+bank_monotonic on the same layout, 30 mismatch samples a corner:
+
+| Corner | smallest step (fF) | largest step (fF) | run |
+|---|---|---|---|
+| tt | 3.6746 to 3.7617 | not printed | `signoff run signoff/trim_bank.toml` |
+| ss_cold | 4.6097 to 4.6975 | 6.0167 to 6.0728 | `signoff sim -j 2 signoff/trim_bank.toml bank --corner ss_cold --samples 30` |
+| ff_hot | 2.8565 to 2.9437 | 4.0136 to 4.0551 | `signoff sim -j 2 signoff/trim_bank.toml bank --corner ff_hot --samples 30` |
+
+In the macro (`signoff sim signoff/fennel_lock.toml tune --corner C --samples 0`, the same commit, with the fixed capacitor's fingers at 4.86 µm), code 0 reads 2.5418, 2.5394 and 2.5431 GHz and code 63 2.2364, 2.1780 and 2.2897 GHz at tt, ss_cold and ff_hot, with the largest step 6.29, 7.70 and 5.12 MHz, on the step from code 0 to 1 or 1 to 2. Bit 0's unit was drawn at 2.5 µm first, which made the step from code 0 to 1 the largest at ss_cold (7.77 MHz), and at 2.45 µm the step from 1 to 2 (7.72 MHz).
