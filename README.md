@@ -111,14 +111,14 @@ The oscillator core and the trim bank are drawn by short Magic Tcl scripts in `l
 
 | Cell | Area (µm²) | Matching | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| ilo_core | 11,674 | pair, fixed capacitors, injector and dummy mirrored about the tank axis; the two tank nodes load within 0.1 fF of each other | core_startup (ns, at most 100) | 6.76 | 6.94 | 7.02 |
-| trim_bank | 37,313 | 10 × 18 unit MIMs in two halves of five rows about a row of switch blocks, each b-unit mirrored above its a-unit, a ring of dummies, each bit's units symmetric about the centre column (bit 0 half a column off), switch nodes on the top plates | bank_monotonic (fF, at least 0, smallest of 30 samples) | 3.52 | 4.40 | 2.75 |
+| ilo_core | 11,674 | pair, fixed capacitors, injector and dummy mirrored about the tank axis; the two tank nodes load within 0.1 fF of each other | core_startup (ns, at most 100) | 6.82 | 7.00 | 7.06 |
+| trim_bank | 37,344 | 10 × 18 unit MIMs (2.37 × 2.19 µm, bit 0's 2.48 µm wide) in two halves of five rows about a row of switch blocks, each b-unit mirrored above its a-unit, a ring of dummies, each bit's units symmetric about the centre column (bit 0 half a column off), switch nodes on the top plates | bank_monotonic (fF, at least 0, smallest of 30 samples) | 3.67 | 4.61 | 2.86 |
 
-The figures are from the extracted cells. core_startup and the tt samples of bank_monotonic come from `make test` of commit 8b518a0, in which both configurations ended in SIGNOFF PASS. core_startup runs with the noise kick sized from the model bench's .noise (1.24 µA rms). `signoff run` takes the row's 30 mismatch samples at tt only. The ss_cold and ff_hot figures of bank_monotonic come from `signoff sim signoff/trim_bank.toml bank --corner C --samples 30` on the same layout (commit 8b518a0). Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match in LVS. The planted layout fault (a bit-5 unit wired to bit 4's switch node) is caught by LVS. Pictures: `doc/ilo_core.png` and `doc/trim_bank.png`, rendered from the GDS by `make plots` (`doc/render_layout.py`).
+The figures are from the extracted cells. core_startup and the tt samples of bank_monotonic come from `signoff run` of both configurations on commit 66d6662, which ended in SIGNOFF PASS. core_startup runs with the noise kick sized from the model bench's .noise (1.24 µA rms). `signoff run` takes the row's 30 mismatch samples at tt only. The ss_cold and ff_hot figures of bank_monotonic come from `signoff sim signoff/trim_bank.toml bank --corner C --samples 30` on the same commit. Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match in LVS. The planted layout fault (a bit-5 unit wired to bit 4's switch node) is caught by LVS. Pictures: `doc/ilo_core.png` and `doc/trim_bank.png`, rendered from the GDS by `make plots` (`doc/render_layout.py`).
 
-The macro's benches run both cells as extracted. A switch node's wiring is a fixed load that takes weight off its bit, so the bank keeps each switch node short: the tank_p half of the array lies below a row of switch blocks and the tank_n half above it, each b-unit straight above its a-unit, and a low bit's node runs a few micrometres from its units to its switch, pull-downs and the head of its bias resistor. The four layouts before it left bits 0 to 3 with 9 to 17 fF of wiring below the array, and the bank stepped up to 2.9 times its mean. In the macro, bits 0 and 1 still came out 11% and 3% light, so their switches were narrowed to 1.5 and 2.5 µm a unit, which brings every bit within 5% of its binary share (`doc/notes/trim_bank_layout.md`). Bit 5 carries a metal3 plate over vss that gives it the wiring of the other bits a unit.
+The macro's benches run both cells as extracted. A switch node's wiring is a fixed load that takes weight off its bit, so the bank keeps each switch node short: the tank_p half of the array lies below a row of switch blocks and the tank_n half above it, each b-unit straight above its a-unit, and a low bit's node runs a few micrometres from its units to its switch, pull-downs and the head of its bias resistor. The four layouts before it left bits 0 to 3 with 9 to 17 fF of wiring below the array, and the bank stepped up to 2.9 times its mean. In the macro, bits 0 and 1 still came out 11% and 3% light, so their switches were narrowed to 1.5 and 2.5 µm a unit, which brought every bit within 5% of its binary share, and bit 0's unit is now 2.48 µm wide against the others' 2.37 µm, which evens the largest steps at the top of the band (`doc/notes/trim_bank_layout.md`). Bit 5 carries a metal3 plate over vss that gives it the wiring of the other bits a unit.
 
-The drawn cells add their wiring to the tank, and the drawn bank holds about 160 fF at code 0 against the schematic's 76 fF, so the core's fixed capacitor went from 48 fingers a row to 43 once the core was drawn (`doc/notes/extracted_core_tank.md`), and to 39 fingers of 4.95 µm with the drawn bank.
+The drawn cells add their wiring to the tank, and the drawn bank holds about 160 fF at code 0 against the schematic's 76 fF, so the core's fixed capacitor went from 48 fingers a row to 43 once the core was drawn (`doc/notes/extracted_core_tank.md`), to 39 fingers of 4.95 µm with the drawn bank, and to 39 fingers of 4.86 µm with the wider bank units that the crossed corners need (Crossed corners).
 
 ## Re-lock and off-code locks
 

@@ -21,13 +21,13 @@ The figures are from runs by hand at tt on the extracted core of commit 3f6b361 
 
 The trim was the largest share left: lock, detune and temp_hold trim nine times between them, each time seven transients of 100 ns in a row, about 14 CPU-minutes a trim. The trim now runs the .ac sweep first (`bench/resonance.spice`, under half a minute), runs the code the sweep puts nearest the target, shifts the sweep by the error it finds there, and then runs the predicted code and the next one together. It ends when two neighbouring codes straddle the target, which is where the tester's binary search ends whenever the frequency falls with the code (tune_monotonic), so the code and its free-running frequency are the same. The transient reads 9 to 17 MHz above the .ac, two to four codes, and one measured code is enough to correct it: every trim of the run below took three transients, in two steps. `python3 -m fennel.trim --binary` still runs the tester's own search, and tests/test_trim.py checks that both end on the same code over both orders of error and an uneven bank.
 
-`signoff sim signoff/fennel_lock.toml lock --corner tt` on commit 2217fc7 (extracted core, schematic bank) chose codes 25, 38 and 12 for 2.42, 2.36 and 2.484 GHz, with the same free-running frequencies and lock times as the CI run of commit beab26a, which had run the binary search.
+`signoff sim signoff/fennel_lock.toml lock --corner tt` on commit 58ab247 (extracted core, schematic bank) chose codes 25, 38 and 12 for 2.42, 2.36 and 2.484 GHz, with the same free-running frequency at 2.42 GHz (residual +0.19 MHz) and the same lock times (41.2, 34.3 and 47.2 ns) as the CI run of commit beab26a, which had run the binary search.
 
 ## Agreement about the model's range
 
 The bisection of model_agreement started from 5 and 15 MHz and took three rounds of four locked runs, 31 minutes after lock and detune had ended. It now starts from the model's own range: the first round runs 0.9 and 1.1 times it on each side, and a second round splits the bracket in three, which leaves 0.76 MHz, about 7% of the range. The bracket's outer ends, 0.8 and 1.33 times the model's range, lie outside the row's 20% on either side, so an edge the search cannot find there fails the row either way. An edge near the model takes eight runs in two rounds instead of twelve in three. The bench prints the error's bounds from the bracket beside its middle, because an edge within 3.3% of the model's range has the model's value as the middle of its bracket.
 
-`signoff sim signoff/fennel_lock.toml agreement --corner tt` on commit 2217fc7 bracketed the lower side between 11.08 and 11.84 MHz (model 11.46 MHz), so the error lies between -3.2 and +3.5%. The CI run of commit beab26a, with three rounds, had bracketed it between 11.11 and 11.67 MHz.
+`signoff sim signoff/fennel_lock.toml agreement --corner tt` on commit 58ab247 (extracted core, schematic bank) bracketed the lower side between 11.08 and 11.84 MHz (model 11.46 MHz), so the error lies between -3.2 and +3.5%. The CI run of commit beab26a, with three rounds, had bracketed it between 11.11 and 11.67 MHz.
 
 ## Result
 
