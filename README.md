@@ -16,53 +16,53 @@ The oscillator core and the trim bank are drawn, and every bench of the macro ru
 
 ## Results
 
-The figures below are from `make test` of commit 8b518a0 on this machine (8 cores), unless a row says otherwise. Every bench of the macro ran the oscillator core and the trim bank as extracted from their layouts (with their parallel fingers and units merged), and the other cells as schematics, with junction areas and the estimated wire loads of the routes between cells in `spice/fennel_lock.spice`. The model rows take their parameters from block runs on the same netlists. quad_error is one run per sample of the same netlist.
+The figures below are from the local CI run of commit 7d294b3 (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running), unless a row says otherwise. Every bench of the macro ran the oscillator core and the trim bank as extracted from their layouts (with their parallel fingers and units merged), and the other cells as schematics, with junction areas and the estimated wire loads of the routes between cells in `spice/fennel_lock.spice`. The model rows take their parameters from block runs on the same netlists. quad_error is one run per sample of the same netlist.
 
-That run ended in SIGNOFF PASS for fennel_lock, ilo_core and trim_bank, and all three planted faults were caught. `make test` took 3071 s (see Benches). The local CI run of commit e58b232, the same circuit and benches (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running), also ended in SIGNOFF PASS on all three configurations and caught all three faults, with every figure below the same, and its `make test` took 3184 s.
+That run ended in SIGNOFF PASS for fennel_lock, ilo_core and trim_bank, and all three planted faults were caught. `.ci/run` took 2704 s of wall time (45.1 minutes) and `make test` 2701 s (see Benches).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | pulse_width (T) | 0.05 to 0.10 | 0.0707 | 0.0766 | 0.0785 | met |
-| tune_top (GHz) | at least 2.52 | 2.5296 | 2.5273 | 2.5308 | met |
-| tune_bottom (GHz) | at most 2.33 | 2.2511 | 2.1955 | 2.3015 | met |
-| tune_step (MHz) | at most 8 | 5.94 | 7.22 | 4.83 | met |
-| tune_monotonic (MHz) | at least 0 | 3.35 | 3.89 | 2.83 | met |
-| tune_tran_top (GHz) | at least 2.52 | 2.547 | 2.549 | 2.540 | met |
-| tune_tran_bottom (GHz) | at most 2.33 | 2.262 | 2.207 | 2.309 | met |
-| startup (ns) | at most 100 | 9.0 | 8.8 | 9.7 | met |
-| quad_error (deg), mean ±3σ of 30 samples | -5 to 5 | -1.90 to 0.56 | -1.16 to 2.06 | -1.64 to 0.07 | met |
-| lock_2g42 (ns) | at most 200 | 41.6 | 40.5 | 44.8 | met |
-| lock_2g36 (ns) | at most 200, tt only | 36.4 | | | met |
+| tune_top (GHz) | at least 2.52 | 2.5417 | 2.5394 | 2.5431 | met |
+| tune_bottom (GHz) | at most 2.33 | 2.2364 | 2.1780 | 2.2897 | met |
+| tune_step (MHz) | at most 8 | 6.29 | 7.70 | 5.12 | met |
+| tune_monotonic (MHz) | at least 0 | 3.43 | 3.96 | 2.92 | met |
+| tune_tran_top (GHz) | at least 2.52 | 2.559 | 2.562 | 2.552 | met |
+| tune_tran_bottom (GHz) | at most 2.33 | 2.247 | 2.189 | 2.297 | met |
+| startup (ns) | at most 100 | 9.1 | 9.3 | 9.7 | met |
+| quad_error (deg), mean ±3σ of 30 samples | -5 to 5 | -1.89 to 0.58 | -1.13 to 2.08 | -1.63 to 0.08 | met |
+| lock_2g42 (ns) | at most 200 | 39.1 | 38.4 | 44.8 | met |
+| lock_2g36 (ns) | at most 200, tt only | 34.3 | | | met |
 | lock_2g484 (ns) | at most 200, tt only | 46.4 | | | met |
 | detune_above (ns) | at most 200 | 44.8 | 27.6 | 53.4 | met |
-| detune_below (ns) | at most 200 | 45.8 | 51.7 | 48.6 | met |
-| spur_ref (dBc) | at most -26 | -42.6 | -41.0 | -37.0 | met |
+| detune_below (ns) | at most 200 | 45.8 | 49.2 | 46.1 | met |
+| spur_ref (dBc) | at most -26 | -45.9 | -42.3 | -37.7 | met |
 | supply_current (mA) | at most 7.5, tt only | 6.87 | | | met |
-| model_agreement (%) | -20 to 20, tt only | 0.00 (-3.22 to +3.45) | | | met |
-| model_lock_range (MHz) | at least 5 | 11.40 | 8.45 | 12.35 | met |
+| model_agreement (%) | -20 to 20, tt only | 0.00 (-3.23 to +3.45) | | | met |
+| model_lock_range (MHz) | at least 5 | 11.45 | 8.50 | 12.40 | met |
 | temp_hold (ns), stretch | at most 200, tt only | 44.9 | | | met |
-| phase_noise_1m (dB), stretch | at most 3 | 2.17 | 2.49 | 2.43 | met |
+| phase_noise_1m (dB), stretch | at most 3 | 2.17 | 2.49 | 2.44 | met |
 | trim_yield (%), stretch | printed | 100 | 100 | 100 | printed |
 
 The lock times count the amplitude too, averaged over each reference period, and injection is on from the start of each run. The same run printed these figures, which the plan budgets but the specification does not hold:
 
 | Figure | Plan's budget | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trim code at 2.42 GHz, residual (MHz) | residual at most 3.9 | 25, +0.15 | 20, +1.33 | 30, +0.75 |
-| one-sided lock range by the detuned phases (MHz) | 7 to 10 | 9.67 | 7.50 | 10.90 |
+| trim code at 2.42 GHz, residual (MHz) | residual at most 3.9 | 25, -1.16 | 20, +0.85 | 30, -0.25 |
+| one-sided lock range by the detuned phases (MHz) | 7 to 10 | 9.73 | 7.53 | 10.96 |
 | LO swing, smallest of the four outputs (V peak-to-peak) | at least 1 | 1.37 | 1.28 | 1.22 |
-| I over Q amplitude | | 1.002 | 0.990 | 1.071 |
-| largest tank-node voltage, locked (V) | thick-oxide and cascoded parts only | 2.46 | 2.22 | 2.70 |
+| I over Q amplitude | | 1.001 | 0.990 | 1.071 |
+| largest tank-node voltage, locked (V) | thick-oxide and cascoded parts only | 2.46 | 2.21 | 2.70 |
 | supply current (mA) | 6.4 at tt | 6.87 | 6.01 | 7.59 |
-| off bank's conductance at code 0 (µS) | under 80 | 57.1 | 58.7 | 55.5 |
+| off bank's conductance at code 0 (µS) | under 80 | 59.9 | 61.2 | 58.5 |
 | largest gate voltage of the bank's 1.8 V devices (V) | at most 1.98 | 1.80 | 1.62 | 1.98 |
 | bias settling after a 1 ns supply step (ns) | at most 10 at ss_cold | 94 | 55 | 105 |
-| quadrature error, mean of 30 samples (deg) | at most 1 | -0.67 | +0.45 | -0.79 |
+| quadrature error, mean of 30 samples (deg) | at most 1 | -0.65 | +0.47 | -0.78 |
 
-Since the CI run of commit 7bb052f, four changes moved these figures:
+Since the CI run of commit 7bb052f, five changes moved these figures:
 
-- The macro takes the drawn trim bank, and the core's fixed capacitor went from 43 fingers of 5 µm to 39 of 4.95 µm for it. Code 0 now runs 4 to 8 MHz lower and code 63 7 to 10 MHz higher than with the bank's schematic, so the band keeps about 7 MHz at code 0 at ss_cold and 21 MHz at code 63 by transient at ff_hot. The trim chooses codes 25, 20 and 30 (25, 21 and 29 before), and the off bank's conductance fell from about 72 to 57 µS.
-
+- The macro takes the drawn trim bank, and the core's fixed capacitor went from 43 fingers of 5 µm to 39 of 4.95 µm for it. Code 0 ran 4 to 8 MHz lower and code 63 7 to 10 MHz higher than with the bank's schematic, and the off bank's conductance fell from about 72 to 57 µS (the fifth bank layout, as in commit 744b243; doc/notes/trim_bank_layout.md).
+- The bank's units are 2.37 µm wide instead of 2.19 µm (bit 0's 2.48 µm), and the fixed capacitor's fingers 4.86 µm, so that the band holds at the crossings of passives against transistors (Crossed corners). Against the fifth layout, code 0 runs about 12 MHz higher and code 63 12 to 18 MHz lower, the largest step grew by 0.3 to 0.5 MHz to 7.70 MHz at ss_cold, and the off bank's conductance rose by about 3 µS. The trim still chooses codes 25, 20 and 30.
 - The tank buffer's coupling capacitors were cut from 24 to 15.5 fF, so the polyphase sees less third harmonic. The mean quadrature error fell from -1.61, -0.48 and -1.55 degrees to within 0.8 degrees at every corner, and the smallest LO swing at ff_hot from 1.28 to 1.22 V, because the two-stage LO buffers restore the swing (doc/notes/lo_chain_harmonics.md).
 - The slimmer's ramp sink takes its gate through an RC filter of about 80 kHz, which keeps the delay branch's flicker noise off the pulse centre, so phase_noise_1m is met. The pulse widens by 3 to 5%. An lvt switch shorts the filter while inj_en is low, so after a supply step the sink's gate settles within 1% in 0.2 to 0.35 µs, but in 7.5 to 8.3 µs if inj_en is already high (`bench/unit/slimmer_power_up.sh`, schematic, commit 272d63c, doc/notes/adler_model.md). The bias-settling figure of tune_tran still loads ndelay with the sink gates of before the filter, so it does not show this (signoff/pending).
 - The bank's pull-downs are 2 µm long, which keeps the switches' gate-to-drain voltage at the supply at ff, 1.98 V, -40 C (Crossed corners).
@@ -73,23 +73,23 @@ At ff_hot the macro draws 7.59 mA, which the specification does not limit. The t
 
 `fennel/model.py` is first-order Adler locking, and `fennel/blocks.py` takes its parameters from block runs at the corner that signoff hands the `model` bench (doc/notes/adler_model.md has the method). The one-sided lock range is f0/(2Q) times the injected seventh-harmonic current over (4/π) times the tail current. Q comes from an .ac of the tank with the pair's tail held off, the injected harmonic from a transient of the reference, bias cell, slimmer and injector into a tank held at vdd, and the tail current from a free-running transient, all at the code whose .ac resonance lies nearest 2.42 GHz. The locked phase noise is an estimate from .noise.
 
-Figures from `make test` of commit 8b518a0 (model, parameters from the extracted core and bank):
+Figures from the CI run of commit 7d294b3 (model, parameters from the extracted core and bank):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code, f0 by .ac (GHz) | 22, 2.4185 | 17, 2.4215 | 28, 2.4196 |
-| loaded Q | 9.42 | 9.36 | 9.47 |
+| code, f0 by .ac (GHz) | 22, 2.4188 | 17, 2.4224 | 28, 2.4194 |
+| loaded Q | 9.38 | 9.32 | 9.43 |
 | injected seventh harmonic (µA) | 225.4 | 157.1 | 255.3 |
 | injector peak (mA) | 3.33 | 2.18 | 3.85 |
 | tail current (mA) | 1.994 | 1.887 | 2.076 |
-| one-sided lock range (MHz), model_lock_range | 11.40 | 8.45 | 12.35 |
-| one-sided lock range from detune's locked phases, transistors (MHz) | 9.67 | 7.50 | 10.90 |
+| one-sided lock range (MHz), model_lock_range | 11.45 | 8.50 | 12.40 |
+| one-sided lock range from detune's locked phases, transistors (MHz) | 9.73 | 7.53 | 10.96 |
 | slimmer's part at 1 MHz (dBc/Hz) | -130.4 | -129.7 | -129.8 |
 | locked phase noise at 1 MHz (dBc/Hz) | -125.9 | -125.6 | -125.7 |
-| pn_excess (dB), stretch row at most 3 | 2.17 | 2.49 | 2.43 |
+| pn_excess (dB), stretch row at most 3 | 2.17 | 2.49 | 2.44 |
 | trim yield (%) | 100 | 100 | 100 |
 
-The injector peaks at 3.3 mA at tt, not the 1.26 mA of its mirror ratio, because each pulse kicks ninj through the source's overlap and wiring. The transistor bisection at tt brackets the range between 11.02 and 11.78 MHz at code 22, so the model's 11.40 MHz lies within -3.2 to +3.5% of it (model_agreement prints the bracket's middle, which falls on the model's value whenever the edge lies within 3.3% of it). The model reads 13 to 18% above the estimate from detune's locked phases, which reads low against the bisection too. About half of that is first-order Adler against a single injected tone, and the rest is the sixth and eighth harmonics that the pulse also injects. No factor is fitted. In the CI run of commit 7bb052f the locked phase noise missed the stretch row by 3.4 to 4.4 dB, because the slimmer's ramp current carried flicker noise at 1 MHz from the delay branch of the bias cell, which moved the pulse centre. The RC filter on the sink's gate took the slimmer's part from -122.8 to -130.4 dBc/Hz at tt. Two other changes were tried and are recorded in doc/notes/adler_model.md. The planted fault (the injector source at a quarter of its multiplier, in the layout and the schematic together) drops the model's range to 2.1 to 2.8 MHz and is caught by model_lock_range.
+The injector peaks at 3.3 mA at tt, not the 1.26 mA of its mirror ratio, because each pulse kicks ninj through the source's overlap and wiring. The transistor bisection at tt brackets the range between 11.07 and 11.83 MHz at code 22, so the model's 11.45 MHz lies within -3.2 to +3.5% of it (model_agreement prints the bracket's middle, which falls on the model's value whenever the edge lies within 3.3% of it). The model reads 13 to 18% above the estimate from detune's locked phases, which reads low against the bisection too. About half of that is first-order Adler against a single injected tone, and the rest is the sixth and eighth harmonics that the pulse also injects. No factor is fitted. In the CI run of commit 7bb052f the locked phase noise missed the stretch row by 3.4 to 4.4 dB, because the slimmer's ramp current carried flicker noise at 1 MHz from the delay branch of the bias cell, which moved the pulse centre. The RC filter on the sink's gate took the slimmer's part from -122.8 to -130.4 dBc/Hz at tt. Two other changes were tried and are recorded in doc/notes/adler_model.md. The planted fault (the injector source at a quarter of its multiplier, in the layout and the schematic together) drops the model's range to 2.1 to 2.8 MHz and is caught by model_lock_range.
 
 ## Lock range
 
@@ -101,7 +101,7 @@ The injector peaks at 3.3 mA at tt, not the 1.26 mA of its mirror ratio, because
 | ss_cold | 20, +2.81 | 7.78, 8.33 | 7.78, 8.33 | 8.06 | 3.06 | -32.0 (7.78 MHz below) |
 | ff_hot | 29, -0.25 | 12.78, 13.33 | 12.78, 13.33 | 13.06 | 8.06 | -28.1 (12.78 MHz below) |
 
-The agreement bench of the CI run of commit 7bb052f bisected tt the same way at the model's code (22, 2.43245 GHz free-running): above between 11.67 and 12.22 MHz, below between 10.56 and 11.11 MHz, so 10.83 MHz one-sided, with spurs of -29.2 to -32.0 dBc at its locked points. In the local CI run of commit beab26a, with the filtered slimmer and the smaller buffer coupling, it read above between 11.67 and 12.22 MHz and below between 11.11 and 11.67 MHz at code 22 (2.43441 GHz), so 11.39 MHz one-sided. In `make test` of commit 8b518a0, with the drawn bank and the bracket about the model's range (doc/notes/bench_run_time.md), it read above between 11.78 and 12.54 MHz and below between 11.02 and 11.78 MHz at code 22 (2.43274 GHz). The model's ranges of the earlier run (11.37, 8.12 and 12.55 MHz, at the .ac code) lie within 4% of the bisected ranges in the table at every corner. At tt and ff_hot the range is above the plan's 7 to 10 MHz, because the injector peaks near 3.3 mA rather than the 1.26 mA of its mirror (Adler model). The spur rises toward the edge of the range, and every locked point stays below the specification's -26 dBc, the worst at -28.1 dBc 12.8 MHz below at ff_hot.
+The agreement bench of the CI run of commit 7bb052f bisected tt the same way at the model's code (22, 2.43245 GHz free-running): above between 11.67 and 12.22 MHz, below between 10.56 and 11.11 MHz, so 10.83 MHz one-sided, with spurs of -29.2 to -32.0 dBc at its locked points. In the local CI run of commit beab26a, with the filtered slimmer and the smaller buffer coupling, it read above between 11.67 and 12.22 MHz and below between 11.11 and 11.67 MHz at code 22 (2.43441 GHz), so 11.39 MHz one-sided. In the CI run of commit 7d294b3, with the drawn bank and the bracket about the model's range (doc/notes/bench_run_time.md), it read above between 11.83 and 12.59 MHz and below between 11.07 and 11.83 MHz at code 22 (2.43303 GHz). The model's ranges of the earlier run (11.37, 8.12 and 12.55 MHz, at the .ac code) lie within 4% of the bisected ranges in the table at every corner. At tt and ff_hot the range is above the plan's 7 to 10 MHz, because the injector peaks near 3.3 mA rather than the 1.26 mA of its mirror (Adler model). The spur rises toward the edge of the range, and every locked point stays below the specification's -26 dBc, the worst at -28.1 dBc 12.8 MHz below at ff_hot.
 
 An earlier run at tt (commit 3dded86, before the fix of doc/notes/breakpoint_stall.md) stopped when one of its runs stalled, after locking 10 MHz above and below.
 
@@ -114,7 +114,7 @@ The oscillator core and the trim bank are drawn by short Magic Tcl scripts in `l
 | ilo_core | 11,674 | pair, fixed capacitors, injector and dummy mirrored about the tank axis; the two tank nodes load within 0.1 fF of each other | core_startup (ns, at most 100) | 6.82 | 7.00 | 7.06 |
 | trim_bank | 37,344 | 10 × 18 unit MIMs (2.37 × 2.19 µm, bit 0's 2.48 µm wide) in two halves of five rows about a row of switch blocks, each b-unit mirrored above its a-unit, a ring of dummies, each bit's units symmetric about the centre column (bit 0 half a column off), switch nodes on the top plates | bank_monotonic (fF, at least 0, smallest of 30 samples) | 3.67 | 4.61 | 2.86 |
 
-The figures are from the extracted cells. core_startup and the tt samples of bank_monotonic come from `signoff run` of both configurations on commit 66d6662, which ended in SIGNOFF PASS. core_startup runs with the noise kick sized from the model bench's .noise (1.24 µA rms). `signoff run` takes the row's 30 mismatch samples at tt only. The ss_cold and ff_hot figures of bank_monotonic come from `signoff sim signoff/trim_bank.toml bank --corner C --samples 30` on the same commit. Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match in LVS. The planted layout fault (a bit-5 unit wired to bit 4's switch node) is caught by LVS. Pictures: `doc/ilo_core.png` and `doc/trim_bank.png`, rendered from the GDS by `make plots` (`doc/render_layout.py`).
+The figures are from the extracted cells. core_startup and the tt samples of bank_monotonic come from the CI run of commit 7d294b3, in which both configurations ended in SIGNOFF PASS (`signoff run` of both on commit 66d6662 read the same). core_startup runs with the noise kick sized from the model bench's .noise (1.24 µA rms). `signoff run` takes the row's 30 mismatch samples at tt only. The ss_cold and ff_hot figures of bank_monotonic come from `signoff sim signoff/trim_bank.toml bank --corner C --samples 30` on the same commit. Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match in LVS. The planted layout fault (a bit-5 unit wired to bit 4's switch node) is caught by LVS. Pictures: `doc/ilo_core.png` and `doc/trim_bank.png`, rendered from the GDS by `make plots` (`doc/render_layout.py`).
 
 The macro's benches run both cells as extracted. A switch node's wiring is a fixed load that takes weight off its bit, so the bank keeps each switch node short: the tank_p half of the array lies below a row of switch blocks and the tank_n half above it, each b-unit straight above its a-unit, and a low bit's node runs a few micrometres from its units to its switch, pull-downs and the head of its bias resistor. The four layouts before it left bits 0 to 3 with 9 to 17 fF of wiring below the array, and the bank stepped up to 2.9 times its mean. In the macro, bits 0 and 1 still came out 11% and 3% light, so their switches were narrowed to 1.5 and 2.5 µm a unit, which brought every bit within 5% of its binary share, and bit 0's unit is now 2.48 µm wide against the others' 2.37 µm, which evens the largest steps at the top of the band (`doc/notes/trim_bank_layout.md`). Bit 5 carries a metal3 plate over vss that gives it the wiring of the other bits a unit.
 
@@ -279,23 +279,23 @@ make datasheet-plots                                     # the datasheet's plots
 
 Each command bench writes its own decks around the header and netlist that signoff hands it, runs one ngspice process at a time with one thread, except the trim, which runs two transients at a time, and agreement, which runs four, and prints its CPU time as `cpu_s`.
 
-The times are from `make test` of commit 8b518a0, with locked runs of 400 ns. For the command benches they are the `cpu_s` lines summed over corners and samples. For the decks, which print no CPU time, they are the wall time of one corner's run, from its files.
+The times are from the CI run of commit 7d294b3, with locked runs of 400 ns. For the command benches they are the `cpu_s` lines summed over corners and samples. For the decks, which print no CPU time, they are the wall time of one corner's run, from its files.
 
 | Bench | Kind | Rows | Runs | Time |
 |---|---|---|---|---|
 | pulse | deck, whole macro | pulse_width | 25 ns transient | under 1 min wall a corner |
 | tune | deck, whole macro | tune_top, tune_bottom, tune_step, tune_monotonic | .ac at all 64 codes, and the off bank at code 0 | under 1 min wall a corner |
-| tune_tran | deck, whole macro, injection off | tune_tran_top, tune_tran_bottom, startup | two 150 ns transients, and a supply step of a second bias cell | 8.3 to 10.3 min wall a corner |
-| quad | command, whole macro free-running at the code nearest 2.42 GHz by .ac | quad_error | .ac sweep and a 40 ns transient with a 4 ps step, 30 samples at each corner | 59 CPU-min |
-| lock | command | lock_2g42, lock_2g36, lock_2g484, spur_ref, supply_current | trim (the .ac sweep, then 100 ns runs from the code it predicts, three in every trim of this run but the one at 2.484 GHz, which took four), and a locked transient | 75 CPU-min |
-| detune | command | detune_above, detune_below | trim, then locks at f_free ± 5 MHz | 71 CPU-min |
+| tune_tran | deck, whole macro, injection off | tune_tran_top, tune_tran_bottom, startup | two 150 ns transients, and a supply step of a second bias cell | 6.9 to 7.3 min wall a corner |
+| quad | command, whole macro free-running at the code nearest 2.42 GHz by .ac | quad_error | .ac sweep and a 40 ns transient with a 4 ps step, 30 samples at each corner | 43 CPU-min |
+| lock | command | lock_2g42, lock_2g36, lock_2g484, spur_ref, supply_current | trim (the .ac sweep, then 100 ns runs from the code it predicts, three in every trim of this run), and a locked transient | 69 CPU-min |
+| detune | command | detune_above, detune_below | trim, then locks at f_free ± 5 MHz | 62 CPU-min |
 | temp_hold | command | temp_hold (stretch) | trim at 27 C, locks at 0 and 85 C | 20 CPU-min |
-| model | command, block runs and the Adler model | model_lock_range, phase_noise_1m, trim_yield | .ac sweep, .ac of the tank, a free-running and an injection transient, two .noise runs | 6 CPU-min |
-| agreement | command, four ngspice at a time | model_agreement | the model's block runs, then two rounds of four 500 ns locks above and below at the model's code, about the model's range | 75 CPU-min, 21 min wall |
+| model | command, block runs and the Adler model | model_lock_range, phase_noise_1m, trim_yield | .ac sweep, .ac of the tank, a free-running and an injection transient, two .noise runs | 5 CPU-min |
+| agreement | command, four ngspice at a time | model_agreement | the model's block runs, then two rounds of four 500 ns locks above and below at the model's code, about the model's range | 72 CPU-min, 20 min wall |
 | core | deck, drawn core alone (signoff/ilo_core.toml) | core_startup | two transients (codes 0 and 63) | under 2 min wall a corner |
 | bank | deck, drawn bank alone (signoff/trim_bank.toml) | bank_monotonic | .ac at 2.42 GHz over 64 codes, 30 samples | under 1 min wall a sample |
 
-The fennel_lock configuration's spec check took 49.6 minutes of wall time (2974 s), and `make test` 3071 s (51.2 minutes), against the 60 we allow, on this machine with two 10-minute tune_tran runs beside it. The three configurations run side by side. Signoff starts the benches in the order of the locked rows: pulse, tune, tune_tran and the 90 quad samples first, then the eight lock and detune runs at 12 minutes, and agreement, model and temp_hold as the lock runs end, 28 minutes in. Agreement then ends last, at 49.5 minutes. In the local CI run of commit e58b232 the spec check took 3028 s and `make test` 3184 s (53.1 minutes), with agreement ending at 50.0 minutes. The macro's benches take about 335 CPU-minutes, against 445 in the CI run of commit beab26a, because the trim starts from the .ac sweep and takes three or four transients instead of seven, and agreement brackets the edge about the model's range in two rounds instead of three (`doc/notes/bench_run_time.md`). Every transient that is measured for frequency or phase runs with a 2 ps largest step (`doc/notes/timestep_phase_error.md`).
+The fennel_lock configuration's spec check took 42.5 minutes of wall time (2551 s), `make test` 2701 s (45.0 minutes) and the whole of `.ci/run` 2704 s, against the 60 minutes we allow. The three configurations run side by side. Signoff starts the benches in the order of the locked rows: pulse, tune, tune_tran and the 90 quad samples first, then the eight lock and detune runs at 8 minutes, and agreement, model and temp_hold as the lock runs end, 22 minutes in. Agreement then ends last, at 42 minutes. The macro's benches took about 272 CPU-minutes of `cpu_s`, against 445 in the CI run of commit beab26a, because the trim starts from the .ac sweep and takes three transients instead of seven, and agreement brackets the edge about the model's range in two rounds instead of three (`doc/notes/bench_run_time.md`). Every transient that is measured for frequency or phase runs with a 2 ps largest step (`doc/notes/timestep_phase_error.md`).
 
 ## Open items
 

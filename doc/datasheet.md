@@ -25,30 +25,30 @@ Fennel-lock is a quadrature LO generator hard macro for the 2.36 to 2.484 GHz ba
 
 ## Figures
 
-Every row of the specification, with the worst value at each corner, from `make test` of commit 8b518a0, with the core and the trim bank extracted (table written by `doc/datasheet_table.py` from that run's spec/values.csv). In that run all three configurations ended in SIGNOFF PASS, and the local CI run of commit e58b232 (clean clone, same circuit) gave the same table. A stretch row gates nothing.
+Every row of the specification, with the worst value at each corner, from the local CI run of commit 7d294b3 (clean clone, empty HOME, 8 cores), with the core and the trim bank extracted (table written by `doc/datasheet_table.py` from that run's spec/values.csv). In that run all three configurations ended in SIGNOFF PASS. A stretch row gates nothing.
 
 | Row | Unit | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
-| pulse_width | T | 0.05 to 0.1 | 0.07068 | 0.07659 | 0.07851 | transistors, extracted core and bank, other cells from their schematics |
-| tune_top | GHz | at least 2.52 | 2.53 | 2.527 | 2.531 | transistors, extracted core and bank, other cells from their schematics |
-| tune_bottom | GHz | at most 2.33 | 2.251 | 2.195 | 2.301 | transistors, extracted core and bank, other cells from their schematics |
-| tune_step | MHz | at most 8 | 5.944 | 7.223 | 4.827 | transistors, extracted core and bank, other cells from their schematics |
-| tune_monotonic | MHz | at least 0 | 3.349 | 3.893 | 2.831 | transistors, extracted core and bank, other cells from their schematics |
-| tune_tran_top | GHz | at least 2.52 | 2.547 | 2.549 | 2.54 | transistors, extracted core and bank, other cells from their schematics |
-| tune_tran_bottom | GHz | at most 2.33 | 2.262 | 2.207 | 2.309 | transistors, extracted core and bank, other cells from their schematics |
-| startup | ns | at most 100 | 8.994 | 8.781 | 9.655 | transistors, extracted core and bank, other cells from their schematics |
-| quad_error, mean ± 3σ of 30 samples | deg | -5 to 5 | -1.9 to 0.564 | -1.16 to 2.06 | -1.64 to 0.0685 | transistors, extracted core and bank, other cells from their schematics |
-| lock_2g42 | ns | at most 200 | 41.57 | 40.47 | 44.81 | transistors, extracted core and bank, other cells from their schematics |
-| lock_2g36 | ns | at most 200 | 36.38 |  |  | transistors, extracted core and bank, other cells from their schematics |
+| pulse_width | T | 0.05 to 0.1 | 0.07067 | 0.07659 | 0.07851 | transistors, extracted core and bank, other cells from their schematics |
+| tune_top | GHz | at least 2.52 | 2.542 | 2.539 | 2.543 | transistors, extracted core and bank, other cells from their schematics |
+| tune_bottom | GHz | at most 2.33 | 2.236 | 2.178 | 2.29 | transistors, extracted core and bank, other cells from their schematics |
+| tune_step | MHz | at most 8 | 6.289 | 7.704 | 5.119 | transistors, extracted core and bank, other cells from their schematics |
+| tune_monotonic | MHz | at least 0 | 3.426 | 3.964 | 2.915 | transistors, extracted core and bank, other cells from their schematics |
+| tune_tran_top | GHz | at least 2.52 | 2.559 | 2.562 | 2.552 | transistors, extracted core and bank, other cells from their schematics |
+| tune_tran_bottom | GHz | at most 2.33 | 2.247 | 2.189 | 2.297 | transistors, extracted core and bank, other cells from their schematics |
+| startup | ns | at most 100 | 9.067 | 9.296 | 9.714 | transistors, extracted core and bank, other cells from their schematics |
+| quad_error, mean ± 3σ of 30 samples | deg | -5 to 5 | -1.88 to 0.579 | -1.13 to 2.08 | -1.63 to 0.0777 | transistors, extracted core and bank, other cells from their schematics |
+| lock_2g42 | ns | at most 200 | 39.1 | 38.41 | 44.81 | transistors, extracted core and bank, other cells from their schematics |
+| lock_2g36 | ns | at most 200 | 34.27 |  |  | transistors, extracted core and bank, other cells from their schematics |
 | lock_2g484 | ns | at most 200 | 46.43 |  |  | transistors, extracted core and bank, other cells from their schematics |
-| detune_above | ns | at most 200 | 44.8 | 27.63 | 53.38 | transistors, extracted core and bank, other cells from their schematics |
-| detune_below | ns | at most 200 | 45.77 | 51.68 | 48.6 | transistors, extracted core and bank, other cells from their schematics |
-| spur_ref | dBc | at most -26 | -42.64 | -40.95 | -37.04 | transistors, extracted core and bank, other cells from their schematics |
+| detune_above | ns | at most 200 | 44.83 | 27.64 | 53.4 | transistors, extracted core and bank, other cells from their schematics |
+| detune_below | ns | at most 200 | 45.8 | 49.21 | 46.13 | transistors, extracted core and bank, other cells from their schematics |
+| spur_ref | dBc | at most -26 | -45.86 | -42.28 | -37.68 | transistors, extracted core and bank, other cells from their schematics |
 | supply_current | mA | at most 7.5 | 6.872 |  |  | transistors, extracted core and bank, other cells from their schematics |
 | model_agreement | % | -20 to 20 | 0 |  |  | model against a transistor bisection, extracted core and bank |
-| model_lock_range | MHz | at least 5 | 11.4 | 8.454 | 12.35 | model, parameters from block runs on the extracted core and bank |
+| model_lock_range | MHz | at least 5 | 11.45 | 8.498 | 12.4 | model, parameters from block runs on the extracted core and bank |
 | temp_hold, stretch | ns | at most 200 | 44.9 |  |  | transistors, extracted core and bank, other cells from their schematics |
-| phase_noise_1m, stretch | dB | at most 3 | 2.167 | 2.489 | 2.434 | model, parameters from block runs on the extracted core and bank |
+| phase_noise_1m, stretch | dB | at most 3 | 2.167 | 2.49 | 2.435 | model, parameters from block runs on the extracted core and bank |
 | trim_yield, stretch | % | printed | 100 | 100 | 100 | model, parameters from block runs on the extracted core and bank |
 
 ## Lock range and LO drive
@@ -56,11 +56,11 @@ Every row of the specification, with the worst value at each corner, from `make 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | one-sided lock range at the trimmed code, bisection (MHz) | 11.39 | 8.06 | 13.06 | `make lockrange`, commit bed3dc0, extracted core, bank from its schematic |
-| one-sided lock range at the .ac code nearest 2.42 GHz, model (MHz) | 11.40 | 8.45 | 12.35 | model bench, `make test` of commit 8b518a0 |
-| trim code, residual (MHz) | 25, +0.15 | 20, +1.33 | 30, +0.75 | lock bench, `make test` of commit 8b518a0 |
-| LO swing, smallest of the four outputs (V peak-to-peak) | 1.37 | 1.28 | 1.22 | lock bench, `make test` of commit 8b518a0 |
-| I over Q amplitude | 1.002 | 0.990 | 1.071 | lock bench, `make test` of commit 8b518a0 |
-| supply current, locked at 2.42 GHz (mA) | 6.87 | 6.01 | 7.59 | lock bench, `make test` of commit 8b518a0 |
+| one-sided lock range at the .ac code nearest 2.42 GHz, model (MHz) | 11.45 | 8.50 | 12.40 | model bench, the CI run of commit 7d294b3 |
+| trim code, residual (MHz) | 25, -1.16 | 20, +0.85 | 30, -0.25 | lock bench, the CI run of commit 7d294b3 |
+| LO swing, smallest of the four outputs (V peak-to-peak) | 1.37 | 1.28 | 1.22 | lock bench, the CI run of commit 7d294b3 |
+| I over Q amplitude | 1.001 | 0.990 | 1.071 | lock bench, the CI run of commit 7d294b3 |
+| supply current, locked at 2.42 GHz (mA) | 6.87 | 6.01 | 7.59 | lock bench, the CI run of commit 7d294b3 |
 
 ## Plots
 

@@ -31,4 +31,4 @@ The bisection of model_agreement started from 5 and 15 MHz and took three rounds
 
 ## Result
 
-With both changes and the drawn bank, the local CI run of commit e58b232 took 3184 s for `make test` (3028 s for the macro's spec check), against 4117 s in the CI run of commit beab26a. The macro's command benches printed 317 CPU-minutes of `cpu_s` between them (lock 80, detune 70, agreement 84, quad 55, temp_hold 22, model 6), against 413 in that run, and the lock runs took 16 to 19 minutes instead of 25. Agreement still ends last, 50 minutes in, so it sets the run's length. Eight of its nine trims took three transients, and the one at 2.484 GHz took four, because its first pair, codes 12 and 13, both ran below 2.484 GHz, so code 11 was run after them.
+With both changes and the drawn bank, the local CI run of commit 7d294b3 took 2701 s for `make test` (2551 s for the macro's spec check), against 4117 s in the CI run of commit beab26a. The macro's command benches printed 272 CPU-minutes of `cpu_s` between them (agreement 72, lock 69, detune 62, quad 43, temp_hold 20, model 5), against 413 in that run, and the lock runs took 13 to 14 minutes instead of 25. Agreement still ends last, 42 minutes in, so it sets the run's length. All nine trims of the run took three transients.
