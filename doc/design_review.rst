@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was drawn. Each finding below is a conc
      - A model that compares the one-sided injector current with the per-side current of the pair reads the lock range twice too high.
      - would fail model_agreement
      - The model compares the injector's seventh-harmonic current with (4/π) times the tail current.
-     - model_agreement, once the model is built (listed in signoff/pending)
+     - model_agreement, met in the CI run recorded in the README
 
 Review of the first cut
 -----------------------

@@ -299,4 +299,4 @@ The fennel_lock configuration's spec check took 42.5 minutes of wall time (2551 
 
 ## Open items
 
-Everything not yet met or built is listed in `signoff/pending`, which CI prints: the tuning band at two crossed corners with the drawn bank, and the plan's budget for bias settling.
+Everything not yet met or built is listed in `signoff/pending`, which CI prints: the plan's budget for bias settling.
