@@ -37,7 +37,7 @@ T {75.0 kohm, 300 kohm a unit, in 2 segments so that its poly capacitance lies a
 T {BIT 1, 2 units} 3140 -520 0 0 0.3 0.3 {}
 T {2 units of 2.37 x 2.19 um} 3320 -320 0 0 0.15 0.15 {}
 T {a unit tunes 9.4 fF a node at tt} 3320 -295 0 0 0.15 0.15 {}
-T {2.5 um a unit: the drawn bit 1 came out 3% light at 3.5 um; with its smaller junction it weighs 2 to 3% over its share (doc/notes/trim_bank_layout.md)} 3310 -120 0 0 0.15 0.15 {}
+T {2.5 um a unit: the drawn bit 1 came out 3% light at 3.5 um; with its smaller junction it weighed 2 to 3% over its share in the fifth layout (doc/notes/trim_bank_layout.md)} 3310 -120 0 0 0.15 0.15 {}
 T {on resistance near 320 to 420 ohm a unit, branch Q above 25, scaled by width from 4 um} 3310 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 3370 90 0 0 0.15 0.15 {}
 T {150.0 kohm, 300 kohm a unit, in 4 segments so that its poly capacitance lies along the line} 3440 -45 0 0 0.15 0.15 {}

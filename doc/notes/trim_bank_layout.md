@@ -192,7 +192,7 @@ The set of 2, 2.5, 4, 5, 6 and 6 µm was then drawn into the fourth layout with 
 
 With the fifth layout's bank and the core's 43 fingers, code 0 fell to about 2.43 GHz at every corner, because the drawn bank holds about 160 fF at code 0 against the schematic's 76 fF. A least-squares fit of the bank's capacitance over the 64 codes, taken from the tune run's resonances as (f0 / f)^2 - 1, put bit 0 at 0.89 and bit 1 at 0.97 of their binary share, and bits 2 to 5 within 0.5% of theirs. So bit 0 weighed 11% too little and set the largest step, at code 3 to 4 (7.01 MHz at ss_cold at 2.43 GHz).
 
-The bit-0 switch is now 1.5 µm and the bit-1 switch 2.5 µm a unit (3 and 3.5 before), because a smaller junction lightens the node and gives the bit back its weight. A larger bit-0 MIM would have raised it too, but it would have moved the unit's contacts in the array. The fixed capacitor went from 43 to 39 fingers of 4.95 µm, which puts code 0 about 7 MHz above the 2.52 GHz of tune_top at ss_cold, the lowest corner. On the extracted core and bank (`signoff sim signoff/fennel_lock.toml tune --corner C --samples 0`, on the layout of commit 744b243):
+The bit-0 switch is now 1.5 µm and the bit-1 switch 2.5 µm a unit (3 and 3.5 before), because a smaller junction lightens the node and gives the bit back its weight. A larger bit-0 MIM would have raised it too, but it would have moved the unit's contacts in the array (the sixth layout below does that). The fixed capacitor went from 43 to 39 fingers of 4.95 µm, which puts code 0 about 7 MHz above the 2.52 GHz of tune_top at ss_cold, the lowest corner. On the extracted core and bank (`signoff sim signoff/fennel_lock.toml tune --corner C --samples 0`, on the layout of commit 744b243):
 
 | Corner | code 0 (GHz) | code 63 (GHz) | largest step (MHz) | smallest step (MHz) | bit 0 to 5, share of binary weight |
 |---|---|---|---|---|---|
@@ -231,3 +231,5 @@ bank_monotonic on the same layout, 30 mismatch samples a corner:
 | ff_hot | 2.8565 to 2.9437 | 4.0136 to 4.0551 | `signoff sim -j 2 signoff/trim_bank.toml bank --corner ff_hot --samples 30` |
 
 In the macro (`signoff sim signoff/fennel_lock.toml tune --corner C --samples 0`, the same commit, with the fixed capacitor's fingers at 4.86 µm), code 0 reads 2.5418, 2.5394 and 2.5431 GHz and code 63 2.2364, 2.1780 and 2.2897 GHz at tt, ss_cold and ff_hot, with the largest step 6.29, 7.70 and 5.12 MHz, on the step from code 0 to 1 or 1 to 2. Bit 0's unit was drawn at 2.5 µm first, which made the step from code 0 to 1 the largest at ss_cold (7.77 MHz), and at 2.45 µm the step from 1 to 2 (7.72 MHz).
+
+The least-squares fit of the fifth layout, run on these tune runs, puts bit 0 at 1.086 to 1.102 and bit 1 at 1.054 to 1.072 of their binary shares and bits 2 to 5 within 1.4% of theirs. The fit weighs every code alike, and at the top of the band, where the largest steps are, the steps from code 0 to 1 and from 1 to 2 lie within 1.4% of each other at every corner and crossing, so it is the steps, not the fit, that set bit 0's width.
