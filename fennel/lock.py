@@ -12,7 +12,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fennel.lock", description=__doc__)
     parser.add_argument("--lo-ghz", type=float, help="target LO frequency (default 2.42, or the row's lo_ghz)")
     parser.add_argument("--code", type=int, help="skip the trim and use this code")
-    parser.add_argument("--extracted", action="store_true", help="the drawn core as extracted, when run by hand")
+    parser.add_argument("--extracted", action="store_true", help="the drawn core and bank as extracted, when run by hand")
     arguments = parser.parse_args(argv)
     try:
         f_lo = arguments.lo_ghz * 1e9 if arguments.lo_ghz else trim.lo_frequency()

@@ -234,7 +234,7 @@ def point_writer(path, corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fennel.lockrange", description=__doc__)
     parser.add_argument("--points", type=Path, help="folder for a CORNER.csv of every point")
-    parser.add_argument("--extracted", action="store_true", help="the drawn core as extracted, when run by hand")
+    parser.add_argument("--extracted", action="store_true", help="the drawn core and bank as extracted, when run by hand")
     parser.add_argument("--rounds", type=int, default=ROUNDS, help=f"rounds of the search (default {ROUNDS})")
     arguments = parser.parse_args(argv)
     try:

@@ -54,7 +54,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fennel.relock", description=__doc__)
     parser.add_argument("--code", type=int, help="skip the trim and use this code")
     parser.add_argument("--jobs", type=int, default=4, help="ngspice processes at a time")
-    parser.add_argument("--extracted", action="store_true", help="the drawn core as extracted")
+    parser.add_argument("--extracted", action="store_true", help="the drawn core and bank as extracted")
     arguments = parser.parse_args(argv)
     try:
         setup = spicerun.from_environment(extracted=arguments.extracted)

@@ -11,7 +11,7 @@ from . import rawfile
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "bench" / "fixture.spice"
 CELLS = ["bias", "pulse_slimmer", "ilo_core", "trim_bank", "tank_buffer", "polyphase", "lo_buffer"]
-DRAWN = ["ilo_core"]    # taken as extracted in the macro's benches
+DRAWN = ["ilo_core", "trim_bank"]    # taken as extracted in the macro's benches
 
 # Typical corner for runs by hand; every other corner comes from signoff.
 TYPICAL = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27.0}

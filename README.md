@@ -238,7 +238,7 @@ The project needs ngspice, xschem, Magic, the sky130A PDK under `$PDK_ROOT`, Pyt
 
 ```
 python3 -m pip install -r requirements.txt
-make lock       # trim and a locked transient at tt on the extracted core: code, lock time, spur, current, swing, tank peak
+make lock       # trim and a locked transient at tt on the extracted core and bank: code, lock time, spur, current, swing, tank peak
 make test       # pytest, then signoff run on every configuration in signoff/, side by side
 make relock     # inj_en switched onto the running oscillator, 16 starting phases at tt (outside CI)
 make offcode    # locks at the trimmed code +-1 and +-2 at ff_hot and ss_cold (outside CI)
