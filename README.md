@@ -122,50 +122,49 @@ The drawn cells add their wiring to the tank, and the drawn bank holds about 160
 
 ## Re-lock and off-code locks
 
-Both runs are outside CI, on the extracted core with the bank's schematic, before the drawn bank went into the macro. They have not been run again with it.
+Both runs are outside CI, on the extracted core and bank, with the other cells from their schematics.
 
-`make relock` enables the free-running macro at 5 ns with injection off, switches inj_en on at 100 ns, and records 420 ns after it. The reference is delayed by k/8 of an LO period (k = 0 to 7), with the seventh harmonic 5 MHz above and 5 MHz below the free-running frequency at the code that the trim chooses at tt (code 25, 2.41827 GHz). A run that prints no lock time counts as unlocked. The starting phase is the I output's phase against the harmonic at inj_en, less its locked phase.
+`make relock` enables the free-running macro at 5 ns with injection off, switches inj_en on at 100 ns, and records 420 ns after it. The reference is delayed by k/8 of an LO period (k = 0 to 7), with the seventh harmonic 5 MHz above and 5 MHz below the free-running frequency at the code that the trim chooses at tt (code 25, 2.41884 GHz, as in the CI run of commit 7d294b3). A run that prints no lock time counts as unlocked. The starting phase is the I output's phase against the harmonic at inj_en, less its locked phase.
 
-All sixteen runs finished on commit a9a4664, after the fix of `doc/notes/breakpoint_stall.md`, with the trim's code at tt taken as 25 (`python3 -m fennel.relock --extracted --jobs 8 --code 25`, extracted core). The lock times were read from their waveforms with the bench's own lock rule. Earlier attempts on older commits were stopped by a wall-clock limit of the simulation wrapper or by the stall (doc/notes/wrapper_time_out.md).
+The sixteen runs below are of commit cf2ddc9 (`python3 -m fennel.relock --extracted --jobs 6 --code 25`, 133 CPU-minutes):
 
 | Harmonic | k | Starting phase (deg) | Lock time after inj_en (ns) |
 |---|---|---|---|
-| 5 MHz above | 0 | +147.5 | 65.8 |
-| 5 MHz above | 1 | +102.6 | 59.7 |
-| 5 MHz above | 2 | +57.7 | 36.6 |
-| 5 MHz above | 3 | +12.7 | 10.7 |
-| 5 MHz above | 4 | -32.3 | 20.2 |
-| 5 MHz above | 5 | -77.3 | 37.2 |
-| 5 MHz above | 6 | -122.3 | 45.9 |
-| 5 MHz above | 7 | -167.4 | 52.1 |
-| 5 MHz below | 0 | -149.4 | 67.2 |
-| 5 MHz below | 1 | +165.7 | 52.8 |
-| 5 MHz below | 2 | +120.8 | 46.6 |
-| 5 MHz below | 3 | +75.8 | 38.0 |
-| 5 MHz below | 4 | +30.8 | 21.0 |
-| 5 MHz below | 5 | -14.2 | 14.0 |
-| 5 MHz below | 6 | -59.3 | 43.1 |
-| 5 MHz below | 7 | -104.4 | 63.4 |
+| 5 MHz above | 0 | -172.0 | 54.2 |
+| 5 MHz above | 1 | +143.0 | 68.7 |
+| 5 MHz above | 2 | +98.0 | 56.8 |
+| 5 MHz above | 3 | +53.1 | 36.6 |
+| 5 MHz above | 4 | +8.1 | 4.9 |
+| 5 MHz above | 5 | -36.9 | 22.7 |
+| 5 MHz above | 6 | -81.9 | 37.2 |
+| 5 MHz above | 7 | -126.9 | 45.9 |
+| 5 MHz below | 0 | -109.5 | 65.9 |
+| 5 MHz below | 1 | -154.5 | 66.8 |
+| 5 MHz below | 2 | +160.6 | 52.8 |
+| 5 MHz below | 3 | +115.7 | 46.7 |
+| 5 MHz below | 4 | +70.7 | 38.0 |
+| 5 MHz below | 5 | +25.7 | 20.7 |
+| 5 MHz below | 6 | -19.3 | 17.0 |
+| 5 MHz below | 7 | -64.4 | 43.1 |
 
-Every run locks, within 67.2 ns of inj_en, from starting phases spread over the whole circle in steps of 45 degrees, including those next to the unstable point of G4.
+Every run locks, within 68.7 ns of inj_en, from starting phases spread over the whole circle in steps of 45 degrees, including those next to the unstable point of G4. On commit a9a4664, with the bank's schematic and code 25 at 2.41827 GHz, all sixteen had locked too, within 67.2 ns, after the fix of `doc/notes/breakpoint_stall.md`. Earlier attempts on older commits were stopped by a wall-clock limit of the simulation wrapper or by the stall (doc/notes/wrapper_time_out.md).
 
-`make offcode` trims at 2.42 GHz at ff_hot and ss_cold and locks at the codes two and one below and above the trim's choice. The run below is of commit 52716c9 (extracted core, schematic bank, 400 ns records), each corner about 35 CPU-minutes:
+`make offcode` trims at 2.42 GHz at ff_hot and ss_cold and locks at the codes two and one below and above the trim's choice. The run below is of commit cf2ddc9 (400 ns records, 33 CPU-minutes a corner):
 
 | Corner | Code | Residual (MHz) | Locked | Lock time (ns) | Reference spur (dBc) | Largest tank-node voltage (V) |
 |---|---|---|---|---|---|---|
-| ff_hot | 29 (trim) | -0.25 | | | | |
-| ff_hot | 27 | +7.65 | yes | 54.3 | -31.5 | 2.700 |
-| ff_hot | 28 | +3.51 | yes | 45.6 | -35.8 | 2.695 |
-| ff_hot | 30 | -4.14 | yes | 50.6 | -38.3 | 2.686 |
-| ff_hot | 31 | -7.86 | yes | 62.2 | -33.1 | 2.682 |
-| ss_cold | 20 (trim) | +2.81 | | | | |
-| ss_cold | 18 | +15.13 | no | | -23.4 (not locked) | 2.220 |
-| ss_cold | 19 | +9.20 | no | | -30.8 (not locked) | 2.216 |
-| ss_cold | 21 | -3.02 | yes | 33.5 | -44.6 | 2.206 |
-| ss_cold | 22 | -9.06 | no | | -31.0 (not locked) | 2.201 |
+| ff_hot | 30 (trim) | -0.25 | | | | |
+| ff_hot | 28 | +8.12 | yes | 54.3 | -30.4 | 2.705 |
+| ff_hot | 29 | +4.09 | yes | 46.0 | -33.7 | 2.702 |
+| ff_hot | 31 | -4.12 | yes | 50.6 | -36.7 | 2.693 |
+| ff_hot | 32 | -8.62 | yes | 68.0 | -32.0 | 2.684 |
+| ss_cold | 20 (trim) | +0.85 | | | | |
+| ss_cold | 18 | +13.65 | no | | -27.1 (not locked) | 2.222 |
+| ss_cold | 19 | +7.25 | yes | 68.9 | -32.3 | 2.217 |
+| ss_cold | 21 | -5.54 | yes | 2.5 | -37.9 | 2.206 |
+| ss_cold | 22 | -12.11 | no | | -29.3 (not locked) | 2.202 |
 
-The residual is the free-running frequency less 2.42 GHz. At ff_hot every code within two of the trim's choice locks, with the spur below -31 dBc, because the lock range there is about 13 MHz. At ss_cold the tank locks 3 MHz from the harmonic but not 9 MHz away on either side, which agrees with the one-sided lock range of 8.06 MHz that `make lockrange` found there. In an earlier run the codes above the trim's choice were ended by hand before they finished, which may have been the breakpoint stall of doc/notes/breakpoint_stall.md. In this run every code finished.
-
+The residual is the free-running frequency less 2.42 GHz. At ff_hot every code within two of the trim's choice locks, with the spur below -30 dBc, because the one-sided lock range there is about 11 to 12 MHz. At ss_cold the tank locks 7.25 MHz above and 5.54 MHz below the harmonic but not 12 to 14 MHz away, which agrees with the one-sided range of 7.5 MHz from detune's locked phases and 8.5 MHz by the model there. Code 21 at ss_cold reads 2.5 ns because the tank, started with the injection on, already rises near its locked phase: read from the run's waveform, the I output's phase averaged over a reference period is 62.5 degrees at 8.7 ns against 63.3 degrees locked, and its amplitude per reference period lies within 5.5% of its final 1.24 V from the first whole reference period, inside the rule's 10%, so both rules hold from the first crossings after enable. With the bank's schematic (commit 52716c9) the same run had locked at ss_cold only at code 21, 3.0 MHz from the harmonic, while codes 19 and 22 lay 9.2 and 9.1 MHz away, beyond the 8.06 MHz one-sided range that `make lockrange` found there.
 
 ## Crossed corners
 
