@@ -16,9 +16,9 @@ The oscillator core and the trim bank are drawn, and every bench of the macro ru
 
 ## Results
 
-The figures below are from the local CI run of commit 7d294b3 (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running), unless a row says otherwise. Every bench of the macro ran the oscillator core and the trim bank as extracted from their layouts (with their parallel fingers and units merged), and the other cells as schematics, with junction areas and the estimated wire loads of the routes between cells in `spice/fennel_lock.spice`. The model rows take their parameters from block runs on the same netlists. quad_error is one run per sample of the same netlist.
+The figures below are from the local CI run of commit c60e240 (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running), unless a row says otherwise. Every bench of the macro ran the oscillator core and the trim bank as extracted from their layouts (with their parallel fingers and units merged), and the other cells as schematics, with junction areas and the estimated wire loads of the routes between cells in `spice/fennel_lock.spice`. The model rows take their parameters from block runs on the same netlists. quad_error is one run per sample of the same netlist.
 
-That run ended in SIGNOFF PASS for fennel_lock, ilo_core and trim_bank, and all three planted faults were caught. `.ci/run` took 2704 s of wall time (45.1 minutes) and `make test` 2701 s (see Benches).
+That run ended in SIGNOFF PASS for fennel_lock, ilo_core and trim_bank, and all three planted faults were caught. `.ci/run` took 2402 s of wall time (40.0 minutes) and `make test` 2401 s (see Benches). The CI run of commit 7d294b3, the same circuit and benches, printed the same values of every row.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -73,7 +73,7 @@ At ff_hot the macro draws 7.59 mA, which the specification does not limit. The t
 
 `fennel/model.py` is first-order Adler locking, and `fennel/blocks.py` takes its parameters from block runs at the corner that signoff hands the `model` bench (doc/notes/adler_model.md has the method). The one-sided lock range is f0/(2Q) times the injected seventh-harmonic current over (4/π) times the tail current. Q comes from an .ac of the tank with the pair's tail held off, the injected harmonic from a transient of the reference, bias cell, slimmer and injector into a tank held at vdd, and the tail current from a free-running transient, all at the code whose .ac resonance lies nearest 2.42 GHz. The locked phase noise is an estimate from .noise.
 
-Figures from the CI run of commit 7d294b3 (model, parameters from the extracted core and bank):
+Figures from the CI run of commit c60e240 (model, parameters from the extracted core and bank):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -101,7 +101,7 @@ The injector peaks at 3.3 mA at tt, not the 1.26 mA of its mirror ratio, because
 | ss_cold | 20, +2.81 | 7.78, 8.33 | 7.78, 8.33 | 8.06 | 3.06 | -32.0 (7.78 MHz below) |
 | ff_hot | 29, -0.25 | 12.78, 13.33 | 12.78, 13.33 | 13.06 | 8.06 | -28.1 (12.78 MHz below) |
 
-The agreement bench of the CI run of commit 7bb052f bisected tt the same way at the model's code (22, 2.43245 GHz free-running): above between 11.67 and 12.22 MHz, below between 10.56 and 11.11 MHz, so 10.83 MHz one-sided, with spurs of -29.2 to -32.0 dBc at its locked points. In the local CI run of commit beab26a, with the filtered slimmer and the smaller buffer coupling, it read above between 11.67 and 12.22 MHz and below between 11.11 and 11.67 MHz at code 22 (2.43441 GHz), so 11.39 MHz one-sided. In the CI run of commit 7d294b3, with the drawn bank and the bracket about the model's range (doc/notes/bench_run_time.md), it read above between 11.83 and 12.59 MHz and below between 11.07 and 11.83 MHz at code 22 (2.43303 GHz). The model's ranges of the earlier run (11.37, 8.12 and 12.55 MHz, at the .ac code) lie within 4% of the bisected ranges in the table at every corner. At tt and ff_hot the range is above the plan's 7 to 10 MHz, because the injector peaks near 3.3 mA rather than the 1.26 mA of its mirror (Adler model). The spur rises toward the edge of the range, and every locked point stays below the specification's -26 dBc, the worst at -28.1 dBc 12.8 MHz below at ff_hot.
+The agreement bench of the CI run of commit 7bb052f bisected tt the same way at the model's code (22, 2.43245 GHz free-running): above between 11.67 and 12.22 MHz, below between 10.56 and 11.11 MHz, so 10.83 MHz one-sided, with spurs of -29.2 to -32.0 dBc at its locked points. In the local CI run of commit beab26a, with the filtered slimmer and the smaller buffer coupling, it read above between 11.67 and 12.22 MHz and below between 11.11 and 11.67 MHz at code 22 (2.43441 GHz), so 11.39 MHz one-sided. In the CI run of commit c60e240, with the drawn bank and the bracket about the model's range (doc/notes/bench_run_time.md), it read above between 11.83 and 12.59 MHz and below between 11.07 and 11.83 MHz at code 22 (2.43303 GHz). The model's ranges of the earlier run (11.37, 8.12 and 12.55 MHz, at the .ac code) lie within 4% of the bisected ranges in the table at every corner. At tt and ff_hot the range is above the plan's 7 to 10 MHz, because the injector peaks near 3.3 mA rather than the 1.26 mA of its mirror (Adler model). The spur rises toward the edge of the range, and every locked point stays below the specification's -26 dBc, the worst at -28.1 dBc 12.8 MHz below at ff_hot.
 
 An earlier run at tt (commit 3dded86, before the fix of doc/notes/breakpoint_stall.md) stopped when one of its runs stalled, after locking 10 MHz above and below.
 
@@ -114,7 +114,7 @@ The oscillator core and the trim bank are drawn by short Magic Tcl scripts in `l
 | ilo_core | 11,674 | pair, fixed capacitors, injector and dummy mirrored about the tank axis; the two tank nodes load within 0.1 fF of each other | core_startup (ns, at most 100) | 6.82 | 7.00 | 7.06 |
 | trim_bank | 37,344 | 10 × 18 unit MIMs (2.37 × 2.19 µm, bit 0's 2.48 µm wide) in two halves of five rows about a row of switch blocks, each b-unit mirrored above its a-unit, a ring of dummies, each bit's units symmetric about the centre column (bit 0 half a column off), switch nodes on the top plates | bank_monotonic (fF, at least 0, smallest of 30 samples) | 3.67 | 4.61 | 2.86 |
 
-The figures are from the extracted cells. core_startup and the tt samples of bank_monotonic come from the CI run of commit 7d294b3, in which both configurations ended in SIGNOFF PASS (`signoff run` of both on commit 66d6662 read the same). core_startup runs with the noise kick sized from the model bench's .noise (1.24 µA rms). `signoff run` takes the row's 30 mismatch samples at tt only. The ss_cold and ff_hot figures of bank_monotonic come from `signoff sim signoff/trim_bank.toml bank --corner C --samples 30` on the same commit. Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match in LVS. The planted layout fault (a bit-5 unit wired to bit 4's switch node) is caught by LVS. Pictures: `doc/ilo_core.png` and `doc/trim_bank.png`, rendered from the GDS by `make plots` (`doc/render_layout.py`).
+The figures are from the extracted cells. core_startup and the tt samples of bank_monotonic come from the CI run of commit c60e240, in which both configurations ended in SIGNOFF PASS (`signoff run` of both on commit 66d6662 read the same). core_startup runs with the noise kick sized from the model bench's .noise (1.24 µA rms). `signoff run` takes the row's 30 mismatch samples at tt only. The ss_cold and ff_hot figures of bank_monotonic come from `signoff sim signoff/trim_bank.toml bank --corner C --samples 30` on the same commit. Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match in LVS. The planted layout fault (a bit-5 unit wired to bit 4's switch node) is caught by LVS. Pictures: `doc/ilo_core.png` and `doc/trim_bank.png`, rendered from the GDS by `make plots` (`doc/render_layout.py`).
 
 The macro's benches run both cells as extracted. A switch node's wiring is a fixed load that takes weight off its bit, so the bank keeps each switch node short: the tank_p half of the array lies below a row of switch blocks and the tank_n half above it, each b-unit straight above its a-unit, and a low bit's node runs a few micrometres from its units to its switch, pull-downs and the head of its bias resistor. The four layouts before it left bits 0 to 3 with 9 to 17 fF of wiring below the array, and the bank stepped up to 2.9 times its mean. In the macro, bits 0 and 1 still came out 11% and 3% light, so their switches were narrowed to 1.5 and 2.5 µm a unit, which brought every bit within 5% of its binary share, and bit 0's unit is now 2.48 µm wide against the others' 2.37 µm, which evens the largest steps at the top of the band (`doc/notes/trim_bank_layout.md`). Bit 5 carries a metal3 plate over vss that gives it the wiring of the other bits a unit.
 
@@ -124,7 +124,7 @@ The drawn cells add their wiring to the tank, and the drawn bank holds about 160
 
 Both runs are outside CI, on the extracted core and bank, with the other cells from their schematics.
 
-`make relock` enables the free-running macro at 5 ns with injection off, switches inj_en on at 100 ns, and records 420 ns after it. The reference is delayed by k/8 of an LO period (k = 0 to 7), with the seventh harmonic 5 MHz above and 5 MHz below the free-running frequency at the code that the trim chooses at tt (code 25, 2.41884 GHz, as in the CI run of commit 7d294b3). A run that prints no lock time counts as unlocked. The starting phase is the I output's phase against the harmonic at inj_en, less its locked phase.
+`make relock` enables the free-running macro at 5 ns with injection off, switches inj_en on at 100 ns, and records 420 ns after it. The reference is delayed by k/8 of an LO period (k = 0 to 7), with the seventh harmonic 5 MHz above and 5 MHz below the free-running frequency at the code that the trim chooses at tt (code 25, 2.41884 GHz, as in the CI run of commit c60e240). A run that prints no lock time counts as unlocked. The starting phase is the I output's phase against the harmonic at inj_en, less its locked phase.
 
 The sixteen runs below are of commit cf2ddc9 (`python3 -m fennel.relock --extracted --jobs 6 --code 25`, 133 CPU-minutes):
 
@@ -278,23 +278,23 @@ make datasheet-plots                                     # the datasheet's plots
 
 Each command bench writes its own decks around the header and netlist that signoff hands it, runs one ngspice process at a time with one thread, except the trim, which runs two transients at a time, and agreement, which runs four, and prints its CPU time as `cpu_s`.
 
-The times are from the CI run of commit 7d294b3, with locked runs of 400 ns. For the command benches they are the `cpu_s` lines summed over corners and samples. For the decks, which print no CPU time, they are the wall time of one corner's run, from its files.
+The times are from the CI run of commit c60e240, with locked runs of 400 ns. For the command benches they are the `cpu_s` lines summed over corners and samples. For the decks, which print no CPU time, they are the wall time of one corner's run, from its files.
 
 | Bench | Kind | Rows | Runs | Time |
 |---|---|---|---|---|
 | pulse | deck, whole macro | pulse_width | 25 ns transient | under 1 min wall a corner |
 | tune | deck, whole macro | tune_top, tune_bottom, tune_step, tune_monotonic | .ac at all 64 codes, and the off bank at code 0 | under 1 min wall a corner |
-| tune_tran | deck, whole macro, injection off | tune_tran_top, tune_tran_bottom, startup | two 150 ns transients, and a supply step of a second bias cell | 6.9 to 7.3 min wall a corner |
+| tune_tran | deck, whole macro, injection off | tune_tran_top, tune_tran_bottom, startup | two 150 ns transients, and a supply step of a second bias cell | 7.0 min wall a corner |
 | quad | command, whole macro free-running at the code nearest 2.42 GHz by .ac | quad_error | .ac sweep and a 40 ns transient with a 4 ps step, 30 samples at each corner | 43 CPU-min |
-| lock | command | lock_2g42, lock_2g36, lock_2g484, spur_ref, supply_current | trim (the .ac sweep, then 100 ns runs from the code it predicts, three in every trim of this run), and a locked transient | 69 CPU-min |
-| detune | command | detune_above, detune_below | trim, then locks at f_free ± 5 MHz | 62 CPU-min |
-| temp_hold | command | temp_hold (stretch) | trim at 27 C, locks at 0 and 85 C | 20 CPU-min |
-| model | command, block runs and the Adler model | model_lock_range, phase_noise_1m, trim_yield | .ac sweep, .ac of the tank, a free-running and an injection transient, two .noise runs | 5 CPU-min |
-| agreement | command, four ngspice at a time | model_agreement | the model's block runs, then two rounds of four 500 ns locks above and below at the model's code, about the model's range | 72 CPU-min, 20 min wall |
+| lock | command | lock_2g42, lock_2g36, lock_2g484, spur_ref, supply_current | trim (the .ac sweep, then 100 ns runs from the code it predicts, three in every trim of this run), and a locked transient | 64 CPU-min |
+| detune | command | detune_above, detune_below | trim, then locks at f_free ± 5 MHz | 55 CPU-min |
+| temp_hold | command | temp_hold (stretch) | trim at 27 C, locks at 0 and 85 C | 16 CPU-min |
+| model | command, block runs and the Adler model | model_lock_range, phase_noise_1m, trim_yield | .ac sweep, .ac of the tank, a free-running and an injection transient, two .noise runs | 4 CPU-min |
+| agreement | command, four ngspice at a time | model_agreement | the model's block runs, then two rounds of four 500 ns locks above and below at the model's code, about the model's range | 61 CPU-min, 16 min wall |
 | core | deck, drawn core alone (signoff/ilo_core.toml) | core_startup | two transients (codes 0 and 63) | under 2 min wall a corner |
 | bank | deck, drawn bank alone (signoff/trim_bank.toml) | bank_monotonic | .ac at 2.42 GHz over 64 codes, 30 samples | under 1 min wall a sample |
 
-The fennel_lock configuration's spec check took 42.5 minutes of wall time (2551 s), `make test` 2701 s (45.0 minutes) and the whole of `.ci/run` 2704 s, against the 60 minutes we allow. The three configurations run side by side. Signoff starts the benches in the order of the locked rows: pulse, tune, tune_tran and the 90 quad samples first, then the eight lock and detune runs at 8 minutes, and agreement, model and temp_hold as the lock runs end, 22 minutes in. Agreement then ends last, at 42 minutes. The macro's benches took about 272 CPU-minutes of `cpu_s`, against 445 in the CI run of commit beab26a, because the trim starts from the .ac sweep and takes three transients instead of seven, and agreement brackets the edge about the model's range in two rounds instead of three (`doc/notes/bench_run_time.md`). Every transient that is measured for frequency or phase runs with a 2 ps largest step (`doc/notes/timestep_phase_error.md`).
+The fennel_lock configuration's spec check took 37.8 minutes of wall time (2270 s), `make test` 2401 s (40.0 minutes) and the whole of `.ci/run` 2402 s, against the 60 minutes we allow. The three configurations run side by side. Signoff starts the benches in the order of the locked rows: pulse, tune, tune_tran and the 90 quad samples first, then the eight lock and detune runs at 8 minutes, and agreement, model and temp_hold as the lock runs end, 21 minutes in. Agreement then ends last, at 37 minutes. The macro's benches took about 242 CPU-minutes of `cpu_s`, against 445 in the CI run of commit beab26a, because the trim starts from the .ac sweep and takes three transients instead of seven, and agreement brackets the edge about the model's range in two rounds instead of three (`doc/notes/bench_run_time.md`). Every transient that is measured for frequency or phase runs with a 2 ps largest step (`doc/notes/timestep_phase_error.md`).
 
 ## Open items
 

@@ -25,7 +25,7 @@ Fennel-lock is a quadrature LO generator hard macro for the 2.36 to 2.484 GHz ba
 
 ## Figures
 
-Every row of the specification, with the worst value at each corner, from the local CI run of commit 7d294b3 (clean clone, empty HOME, 8 cores), with the core and the trim bank extracted (table written by `doc/datasheet_table.py` from that run's spec/values.csv). In that run all three configurations ended in SIGNOFF PASS. A stretch row gates nothing.
+Every row of the specification, with the worst value at each corner, from the local CI run of commit c60e240 (clean clone, empty HOME, 8 cores), with the core and the trim bank extracted (table written by `doc/datasheet_table.py` from that run's spec/values.csv). In that run all three configurations ended in SIGNOFF PASS. A stretch row gates nothing.
 
 | Row | Unit | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
@@ -56,11 +56,11 @@ Every row of the specification, with the worst value at each corner, from the lo
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | one-sided lock range at the trimmed code, bisection (MHz) | 11.39 | 8.06 | 13.06 | `make lockrange`, commit bed3dc0, extracted core, bank from its schematic |
-| one-sided lock range at the .ac code nearest 2.42 GHz, model (MHz) | 11.45 | 8.50 | 12.40 | model bench, the CI run of commit 7d294b3 |
-| trim code, residual (MHz) | 25, -1.16 | 20, +0.85 | 30, -0.25 | lock bench, the CI run of commit 7d294b3 |
-| LO swing, smallest of the four outputs (V peak-to-peak) | 1.37 | 1.28 | 1.22 | lock bench, the CI run of commit 7d294b3 |
-| I over Q amplitude | 1.001 | 0.990 | 1.071 | lock bench, the CI run of commit 7d294b3 |
-| supply current, locked at 2.42 GHz (mA) | 6.87 | 6.01 | 7.59 | lock bench, the CI run of commit 7d294b3 |
+| one-sided lock range at the .ac code nearest 2.42 GHz, model (MHz) | 11.45 | 8.50 | 12.40 | model bench, the CI run of commit c60e240 |
+| trim code, residual (MHz) | 25, -1.16 | 20, +0.85 | 30, -0.25 | lock bench, the CI run of commit c60e240 |
+| LO swing, smallest of the four outputs (V peak-to-peak) | 1.37 | 1.28 | 1.22 | lock bench, the CI run of commit c60e240 |
+| I over Q amplitude | 1.001 | 0.990 | 1.071 | lock bench, the CI run of commit c60e240 |
+| supply current, locked at 2.42 GHz (mA) | 6.87 | 6.01 | 7.59 | lock bench, the CI run of commit c60e240 |
 
 ## Plots
 

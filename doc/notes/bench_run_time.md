@@ -31,4 +31,4 @@ The bisection of model_agreement started from 5 and 15 MHz and took three rounds
 
 ## Result
 
-With both changes and the drawn bank, the local CI run of commit 7d294b3 took 2701 s for `make test` (2551 s for the macro's spec check), against 4117 s in the CI run of commit beab26a. The macro's command benches printed 272 CPU-minutes of `cpu_s` between them (agreement 72, lock 69, detune 62, quad 43, temp_hold 20, model 5), against 413 in that run, and the lock runs took 13 to 14 minutes instead of 25. Agreement still ends last, 42 minutes in, so it sets the run's length. All nine trims of the run took three transients.
+With both changes and the drawn bank, the local CI run of commit c60e240 took 2401 s for `make test` (2270 s for the macro's spec check), against 4117 s in the CI run of commit beab26a. The macro's command benches printed 242 CPU-minutes of `cpu_s` between them (lock 64, agreement 61, detune 55, quad 43, temp_hold 16, model 4), against 413 in that run, and the lock runs took 13 minutes instead of 25. Agreement still ends last, 37 minutes in, so it sets the run's length. All nine trims of the run took three transients. The CI run of commit 7d294b3, the same circuit, took 2701 s for `make test` with the same figures; a by-hand agreement run shared the machine during its first minutes.
