@@ -10,42 +10,42 @@ T {BIT 5, 32 units} -60 -520 0 0 0.3 0.3 {}
 T {32 units of 2.37 x 2.19 um} 120 -320 0 0 0.15 0.15 {}
 T {a unit tunes 9.4 fF a node at tt} 120 -295 0 0 0.15 0.15 {}
 T {4 um a unit: on resistance against junction; the drawn bit weighs within 1% of its share of the bank} 110 -120 0 0 0.15 0.15 {}
-T {on resistance near 200 to 260 ohm a unit, branch Q above 40} 110 -95 0 0 0.15 0.15 {}
+T {on resistance near 200 to 260 ohm a unit, branch Q 44 to 62 over the three corners (bench/unit/bank_branch.sp)} 110 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 170 90 0 0 0.15 0.15 {}
 T {9.38 kohm, 300 kohm a unit} 240 -45 0 0 0.15 0.15 {}
 T {BIT 4, 16 units} 740 -520 0 0 0.3 0.3 {}
 T {16 units of 2.37 x 2.19 um} 920 -320 0 0 0.15 0.15 {}
 T {a unit tunes 9.4 fF a node at tt} 920 -295 0 0 0.15 0.15 {}
 T {4 um a unit: on resistance against junction; the drawn bit weighs within 1% of its share of the bank} 910 -120 0 0 0.15 0.15 {}
-T {on resistance near 200 to 260 ohm a unit, branch Q above 40} 910 -95 0 0 0.15 0.15 {}
+T {on resistance near 200 to 260 ohm a unit, branch Q 44 to 62 over the three corners (bench/unit/bank_branch.sp)} 910 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 970 90 0 0 0.15 0.15 {}
 T {18.75 kohm, 300 kohm a unit} 1040 -45 0 0 0.15 0.15 {}
 T {BIT 3, 8 units} 1540 -520 0 0 0.3 0.3 {}
 T {8 units of 2.37 x 2.19 um} 1720 -320 0 0 0.15 0.15 {}
 T {a unit tunes 9.4 fF a node at tt} 1720 -295 0 0 0.15 0.15 {}
 T {4 um a unit: on resistance against junction; the drawn bit weighs within 1% of its share of the bank} 1710 -120 0 0 0.15 0.15 {}
-T {on resistance near 200 to 260 ohm a unit, branch Q above 40} 1710 -95 0 0 0.15 0.15 {}
+T {on resistance near 200 to 260 ohm a unit, branch Q 44 to 62 over the three corners (bench/unit/bank_branch.sp)} 1710 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 1770 90 0 0 0.15 0.15 {}
 T {37.5 kohm, 300 kohm a unit} 1840 -45 0 0 0.15 0.15 {}
 T {BIT 2, 4 units} 2340 -520 0 0 0.3 0.3 {}
 T {4 units of 2.37 x 2.19 um} 2520 -320 0 0 0.15 0.15 {}
 T {a unit tunes 9.4 fF a node at tt} 2520 -295 0 0 0.15 0.15 {}
 T {3.8 um a unit: the drawn bit weighs within 1% of its share of the bank} 2510 -120 0 0 0.15 0.15 {}
-T {on resistance near 200 to 260 ohm a unit, branch Q above 40} 2510 -95 0 0 0.15 0.15 {}
+T {on resistance near 200 to 260 ohm a unit, branch Q 41 to 53 over the three corners (bench/unit/bank_branch.sp)} 2510 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 2570 90 0 0 0.15 0.15 {}
 T {75.0 kohm, 300 kohm a unit, in 2 segments so that its poly capacitance lies along the line} 2640 -45 0 0 0.15 0.15 {}
 T {BIT 1, 2 units} 3140 -520 0 0 0.3 0.3 {}
 T {2 units of 2.37 x 2.19 um} 3320 -320 0 0 0.15 0.15 {}
 T {a unit tunes 9.4 fF a node at tt} 3320 -295 0 0 0.15 0.15 {}
 T {2.5 um a unit: the drawn bit 1 came out 3% light at 3.5 um; with its smaller junction it weighed 2 to 3% over its share in the fifth layout (doc/notes/trim_bank_layout.md)} 3310 -120 0 0 0.15 0.15 {}
-T {on resistance near 320 to 420 ohm a unit, branch Q above 25, scaled by width from 4 um} 3310 -95 0 0 0.15 0.15 {}
+T {on resistance near 320 to 420 ohm a unit, branch Q 27 to 38 over the three corners (bench/unit/bank_branch.sp)} 3310 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 3370 90 0 0 0.15 0.15 {}
 T {150.0 kohm, 300 kohm a unit, in 4 segments so that its poly capacitance lies along the line} 3440 -45 0 0 0.15 0.15 {}
 T {BIT 0, 1 unit} 3940 -520 0 0 0.3 0.3 {}
 T {1 unit of 2.48 x 2.19 um, wider than the others because its node carries the most wiring for its weight} 4120 -320 0 0 0.15 0.15 {}
 T {the unit tunes 9.8 fF a node at tt} 4120 -295 0 0 0.15 0.15 {}
 T {1.5 um a unit: the drawn bit 0 came out 11% light at 3 um, because its node carries the most wiring for its weight; with its smaller junction it still weighed 4 to 5% under its share, which its wider unit makes up} 4110 -120 0 0 0.15 0.15 {}
-T {on resistance near 530 to 700 ohm, branch Q above 15, scaled by width from 4 um} 4110 -95 0 0 0.15 0.15 {}
+T {on resistance near 530 to 700 ohm, branch Q 14.7 at ss_cold to 21 at ff_hot (bench/unit/bank_branch.sp): one unit in 63, so the tank hardly sees it} 4110 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 4170 90 0 0 0.15 0.15 {}
 T {300.0 kohm, 300 kohm a unit, in 8 segments so that its poly capacitance lies along the line} 4240 -45 0 0 0.15 0.15 {}
 T {OFF-NODE BIAS} -860 -420 0 0 0.3 0.3 {}

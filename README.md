@@ -93,7 +93,7 @@ The injector peaks at 3.3 mA at tt, not the 1.26 mA of its mirror ratio, because
 
 ## Lock range
 
-`make lockrange` trims at 2.42 GHz at each corner and bisects the one-sided lock range above and below the free-running frequency, outside CI. Each point is a locked run of the whole macro with the seventh harmonic at f_free ± offset, recorded for 500 ns, in which Adler's equation still shows a lock at 96.5% of a 7.3 MHz range. A run that prints no lock time counts as unlocked. The search starts from 5 MHz (locked) and 15 MHz (run in the first round) and takes three rounds of two points a side, which leaves a bracket of 0.56 MHz. Its points, with the spur of every run, are in `doc/data/lockrange.csv`, and `doc/spur_residual.png` plots them. The corners ran side by side on commit bed3dc0 (the circuit of the CI run of commit 7bb052f, extracted core).
+`make lockrange` trims at 2.42 GHz at each corner and bisects the one-sided lock range above and below the free-running frequency, outside CI. Each point is a locked run of the whole macro with the seventh harmonic at f_free ± offset, recorded for 500 ns, in which Adler's equation still shows a lock at 96.5% of a 7.3 MHz range. A run that prints no lock time counts as unlocked. The search starts from 5 MHz (locked) and 15 MHz (run in the first round) and takes three rounds of two points a side, which leaves a bracket of 0.56 MHz. Its points, with the spur of every run, are in `doc/data/lockrange.csv`, and `doc/spur_residual.png` plots them. The corners ran side by side on commit bed3dc0 (the circuit of the CI run of commit 7bb052f, extracted core, bank from its schematic). It has not been run again with the drawn bank; the agreement bench of the CI run brackets the tt edges on it (below).
 
 | Corner | Trim code, residual (MHz) | Above: locks at, not at (MHz) | Below: locks at, not at (MHz) | One-sided range (MHz) | Margin over the 5 MHz detuning (MHz) | Worst spur while locked (dBc) |
 |---|---|---|---|---|---|---|
@@ -114,7 +114,7 @@ The oscillator core and the trim bank are drawn by short Magic Tcl scripts in `l
 | ilo_core | 11,674 | pair, fixed capacitors, injector and dummy mirrored about the tank axis; the two tank nodes load within 0.1 fF of each other | core_startup (ns, at most 100) | 6.82 | 7.00 | 7.06 |
 | trim_bank | 37,344 | 10 × 18 unit MIMs (2.37 × 2.19 µm, bit 0's 2.48 µm wide) in two halves of five rows about a row of switch blocks, each b-unit mirrored above its a-unit, a ring of dummies, each bit's units symmetric about the centre column (bit 0 half a column off), switch nodes on the top plates | bank_monotonic (fF, at least 0, smallest of 30 samples) | 3.67 | 4.61 | 2.86 |
 
-The figures are from the extracted cells. core_startup and the tt samples of bank_monotonic come from the CI run of commit c60e240, in which both configurations ended in SIGNOFF PASS (`signoff run` of both on commit 66d6662 read the same). core_startup runs with the noise kick sized from the model bench's .noise (1.24 µA rms). `signoff run` takes the row's 30 mismatch samples at tt only. The ss_cold and ff_hot figures of bank_monotonic come from `signoff sim signoff/trim_bank.toml bank --corner C --samples 30` on the same commit. Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match in LVS. The planted layout fault (a bit-5 unit wired to bit 4's switch node) is caught by LVS. Pictures: `doc/ilo_core.png` and `doc/trim_bank.png`, rendered from the GDS by `make plots` (`doc/render_layout.py`).
+The figures are from the extracted cells. core_startup and the tt samples of bank_monotonic come from the CI run of commit c60e240, in which both configurations ended in SIGNOFF PASS (`signoff run` of both on commit 66d6662 read the same). core_startup runs with the noise kick sized from the model bench's .noise (1.24 µA rms). `signoff run` takes the row's 30 mismatch samples at tt only. The ss_cold and ff_hot figures of bank_monotonic come from `signoff sim signoff/trim_bank.toml bank --corner C --samples 30` on commit 66d6662, the same layout. Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match in LVS. The planted layout fault (a bit-5 unit wired to bit 4's switch node) is caught by LVS. Pictures: `doc/ilo_core.png` and `doc/trim_bank.png`, rendered from the GDS by `make plots` (`doc/render_layout.py`).
 
 The macro's benches run both cells as extracted. A switch node's wiring is a fixed load that takes weight off its bit, so the bank keeps each switch node short: the tank_p half of the array lies below a row of switch blocks and the tank_n half above it, each b-unit straight above its a-unit, and a low bit's node runs a few micrometres from its units to its switch, pull-downs and the head of its bias resistor. The four layouts before it left bits 0 to 3 with 9 to 17 fF of wiring below the array, and the bank stepped up to 2.9 times its mean. In the macro, bits 0 and 1 still came out 11% and 3% light, so their switches were narrowed to 1.5 and 2.5 µm a unit, which brought every bit within 5% of its binary share, and bit 0's unit is now 2.48 µm wide against the others' 2.37 µm, which evens the largest steps at the top of the band (`doc/notes/trim_bank_layout.md`). Bit 5 carries a metal3 plate over vss that gives it the wiring of the other bits a unit.
 

@@ -27,7 +27,7 @@ We first meant to interleave the halves within each row and drop each bit's trac
 - The ring is joined in metal4 along the gap after row 0 and over the tabs of columns 0 and 17, and its corners reach the vss bus.
 - Bit 5's node has the least wiring a unit, because each of its bars serves a whole row and lies mostly over its own tank's plates. Left alone it carried 1.94 fF a unit besides its own tank against 2.7 to 4.1 fF for the other bits, and the bank stepped 3.38 to 11.01 fF at tt, the largest step at code 32 (the script without the plate, not committed, through `signoff extract` and `signoff sim signoff/trim_bank.toml bank --corner tt --samples 0`). A 14 × 17 µm metal3 plate on a5 (b5 on the b side) over a vss metal2 plate, at the left end of the blocks, brings bit 5 to 2.74 fF a unit. It costs about 6 fF of range at tt.
 - The only substrate tie is the bit-5 a-side pull-down's guard ring, under the vss line.
-- The cell is 214 × 174 µm (37,313 µm² in the area figure of `signoff run signoff/trim_bank.toml`), against 20,088 µm² for the fourth layout in the README, because the chains now stand below and above the halves and the blocks and the bit-5 plate reach past the array's ends.
+- The cell is about 214 × 174 µm (37,344 µm² in the area figure of `signoff run signoff/trim_bank.toml`, 37,313 µm² before the units were widened), against 20,088 µm² for the fourth layout in the README, because the chains now stand below and above the halves and the blocks and the bit-5 plate reach past the array's ends.
 
 ## Failures met while drawing
 
@@ -59,7 +59,7 @@ We first meant to interleave the halves within each row and drop each bit's trac
 | switch nodes on the top plates, metal4 bars, metal5 tracks | 15.5 | 113 | 2.54 | 11.7 | 157 |
 | pull-downs at L = 2 µm, resistor blocks 28 µm from the centre | 16.4 | 118 | 2.47 | 11.2 | 159 |
 | fifth: halves either side of the switch blocks, without the bit-5 plate (not committed) | 4.81 | 96.0 | 3.38 | 11.0 | 153.5 |
-| fifth, with the bit-5 plate (the layout of commit 744b243) | 4.81 | 121.3 | 3.38 | 5.16 | 159.8 |
+| fifth, with the bit-5 plate, switches of bits 0 and 1 at 3 and 3.5 µm (commit not in this history) | 4.81 | 121.3 | 3.38 | 5.16 | 159.8 |
 | schematic | | | 4.08 | 4.96 | 76 |
 
 The fourth layout at the three corners, `--samples 0`:
@@ -72,7 +72,7 @@ The fourth layout at the three corners, `--samples 0`:
 
 The mean step is (code 63 − code 0) / 63. The target of a largest step within 1.5 times the mean is missed by about a factor of 2 at every corner, and the smallest step holds 0.6 times the mean only just.
 
-The fifth layout at the three corners, `--samples 0`:
+The fifth layout as first drawn (bits 0 and 1 at 3 and 3.5 µm a unit) at the three corners, `--samples 0`:
 
 | Corner | code 0 (fF) | code 63 (fF) | range (fF) | mean step (fF) | smallest step (fF) | largest step (fF) | smallest / mean | largest / mean |
 |---|---|---|---|---|---|---|---|---|
@@ -92,7 +92,7 @@ bank_monotonic on the extracted bank, 30 mismatch samples a corner:
 
 The row's mismatch samples run at tt alone in `signoff run`, so the two other corners come from `signoff sim`.
 
-The same for the fifth layout (the layout of commit 744b243). At ss_cold and ff_hot the largest step over the 30 samples stays within 1.33 times the mean step without mismatch. `signoff run` prints only the smallest.
+The same for the fifth layout as first drawn, with bits 0 and 1 at 3 and 3.5 µm a unit, before their switches were narrowed; the commit of those runs is not in this history. At ss_cold and ff_hot the largest step over the 30 samples stays within 1.33 times the mean step without mismatch. `signoff run` prints only the smallest.
 
 | Corner | smallest step (fF) | largest step (fF) | run |
 |---|---|---|---|
@@ -119,7 +119,7 @@ Code 0 rises by 1.6 to 1.9 fF, and a5, whose row and lanes grew most, carries 11
 
 ### Switch nodes and tank nodes
 
-From build/extracted/trim_bank.spice of the fifth layout (the layout of commit 744b243), in fF. The own partner is the other node of the same bit (the switch's own coupling), and the total also holds the trim gates, vbias and the resistor chains' inner nodes. C_p is the node's capacitance to everything but its own tank, and C_u the bit's MIM, 10.95 fF a unit at nominal cap. Bit 5's vss column includes its plate.
+From build/extracted/trim_bank.spice of the fifth layout as first drawn, with bits 0 and 1 at 3 and 3.5 µm a unit, before their switches were narrowed; the commit of those runs is not in this history, in fF. The own partner is the other node of the same bit (the switch's own coupling), and the total also holds the trim gates, vbias and the resistor chains' inner nodes. C_p is the node's capacitance to everything but its own tank, and C_u the bit's MIM, 10.95 fF a unit at nominal cap. Bit 5's vss column includes its plate.
 
 | Node | vss | own tank | other tank | own partner | other bits' nodes | total | C_u / (C_u + C_p) | same, fourth layout |
 |---|---|---|---|---|---|---|---|---|
@@ -138,7 +138,7 @@ From build/extracted/trim_bank.spice of the fifth layout (the layout of commit 7
 
 The tank nodes carry 140.05 fF each (tank_p and tank_n agree within 0.01 fF), against 129.7 and 133.8 fF in the fourth layout. Of this, 76.7 fF is to vss.
 
-C_p is now 2.7 to 3.4 fF a unit for bits 1 to 5 and 4.1 fF for bit 0, against 2.5 fF (bit 5) to 15.5 fF (bit 0) a unit in the fourth layout. C_u / (C_u + C_p) is 0.73 to 0.80 for every bit, against 0.44 to 0.81 before, so the low bits' off nodes are much lighter than in the fourth layout and bits 4 and 5 about as light. An off node's swing follows this ratio, with the junctions added, and the bank's largest gate voltage, 1.98 V at ff_hot, is at the limit for its 1.8 V devices. That figure came from the macro with the bank's schematic, whose off nodes swing more than any drawn bank's. In a scratch .ac deck at ff_hot, code 0 and no mismatch, with the bank alone driven as in the bank bench, the fifth layout's off nodes swing 0.575 (a0), 0.641 (a1), 0.650 (a2), 0.651 (a3), 0.652 (a4) and 0.646 (a5) times the tank's swing, against 0.703 to 0.767 for the schematic in the same deck. The same deck gave a5 0.615 and 0.661 and a4 0.632 and 0.643 for the third and fourth layouts, and the low bits were not taken then. Every node of the fifth layout stays below the schematic's, which set the 1.98 V. The macro's benches have not been run with this layout.
+C_p is now 2.7 to 3.4 fF a unit for bits 1 to 5 and 4.1 fF for bit 0, against 2.5 fF (bit 5) to 15.5 fF (bit 0) a unit in the fourth layout. C_u / (C_u + C_p) is 0.73 to 0.80 for every bit, against 0.44 to 0.81 before, so the low bits' off nodes are much lighter than in the fourth layout and bits 4 and 5 about as light. An off node's swing follows this ratio, with the junctions added, and the bank's largest gate voltage, 1.98 V at ff_hot, is at the limit for its 1.8 V devices. That figure came from the macro with the bank's schematic, whose off nodes swing more than any drawn bank's. In a scratch .ac deck at ff_hot, code 0 and no mismatch, with the bank alone driven as in the bank bench, the fifth layout's off nodes swing 0.575 (a0), 0.641 (a1), 0.650 (a2), 0.651 (a3), 0.652 (a4) and 0.646 (a5) times the tank's swing, against 0.703 to 0.767 for the schematic in the same deck. The same deck gave a5 0.615 and 0.661 and a4 0.632 and 0.643 for the third and fourth layouts, and the low bits were not taken then. Every node of the fifth layout stays below the schematic's, which set the 1.98 V. The macro's benches have not been run with this layout as first drawn. With the sixth layout in the macro, tune_tran prints bank_vgd_max_v of 1.98 V at ff_hot (the supply on an on switch's gate, its drain at vss) in the CI run of commit c60e240, and 1.9800 V at ff, 1.98 V, -40 C (below).
 
 ### What sets the steps
 
@@ -158,7 +158,7 @@ Removing the couplings between bits does not help, and removing the wiring to vs
 
 In the fifth layout the low bits' nodes are 4.8 to 30 fF in all, and what sets the steps is how evenly C_p is spread over the units. Bit 5's step at code 32 is its own weight against the sum of all lower bits, so a difference in C_p a unit between bit 5 and the rest counts 32 times, and 1 fF a unit less on bit 5 weighs like 32 fF, far more than any low bit's fixed load. With C_p within 2.7 to 3.4 fF a unit for bits 1 to 5 (bit 5's plate included), the remaining error is bit 0's 4.1 fF, most of it the 6.4 µm rise from its tongue to the a line and its share of the block. It shows as the largest steps at codes 4 and 20.
 
-The macro now takes the fifth layout, with narrower switches on bits 0 and 1 (The fifth layout in the macro, below).
+The macro then took the fifth layout, with narrower switches on bits 0 and 1 (The fifth layout in the macro, below), and now takes the sixth, with wider units.
 
 ### Switch widths against the wiring
 
@@ -233,3 +233,5 @@ bank_monotonic on the same layout, 30 mismatch samples a corner:
 In the macro (`signoff sim signoff/fennel_lock.toml tune --corner C --samples 0`, the same commit, with the fixed capacitor's fingers at 4.86 µm), code 0 reads 2.5418, 2.5394 and 2.5431 GHz and code 63 2.2364, 2.1780 and 2.2897 GHz at tt, ss_cold and ff_hot, with the largest step 6.29, 7.70 and 5.12 MHz, on the step from code 0 to 1 or 1 to 2. Bit 0's unit was drawn at 2.5 µm first, which made the step from code 0 to 1 the largest at ss_cold (7.77 MHz), and at 2.45 µm the step from 1 to 2 (7.72 MHz).
 
 The least-squares fit of the fifth layout, run on these tune runs, puts bit 0 at 1.086 to 1.102 and bit 1 at 1.054 to 1.072 of their binary shares and bits 2 to 5 within 1.4% of theirs. The fit weighs every code alike, and at the top of the band, where the largest steps are, the steps from code 0 to 1 and from 1 to 2 lie within 1.4% of each other at every corner and crossing, so it is the steps, not the fit, that set bit 0's width.
+
+The kit's MOS models are quasi-static, so the switches' loss was checked on its own: `cd bench/unit && ngspice -b bank_branch.sp` drives one on unit of each bit (MIM, switch, MIM, with the pull-downs on) differentially about vdd at 2.42 GHz, schematic sizes, on commit a0f5df7. The branch Q is 43.5, 46.2 and 61.8 for bits 3 to 5 (4 µm a unit) at ss_cold, tt and ff_hot, 41.2, 43.9 and 52.6 for bit 2 (3.8 µm), 26.6, 31.9 and 38.0 for bit 1 (2.5 µm) and 14.7, 17.7 and 21.2 for bit 0 (1.5 µm), with 7.09, 5.89 and 4.84 fF in series for a 2.37 µm unit. Bit 0 is one unit in 63, and the narrow switches of bits 0 and 1 are what weigh them right against their wiring. The tank's loaded Q at the model's code reads 9.38 at tt in the CI run of commit c60e240, against 9.42 with the fifth layout.
