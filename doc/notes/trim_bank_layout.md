@@ -234,4 +234,4 @@ In the macro (`signoff sim signoff/fennel_lock.toml tune --corner C --samples 0`
 
 The least-squares fit of the fifth layout, run on these tune runs, puts bit 0 at 1.086 to 1.102 and bit 1 at 1.054 to 1.072 of their binary shares and bits 2 to 5 within 1.4% of theirs. The fit weighs every code alike, and at the top of the band, where the largest steps are, the steps from code 0 to 1 and from 1 to 2 lie within 1.4% of each other at every corner and crossing, so it is the steps, not the fit, that set bit 0's width.
 
-The kit's MOS models are quasi-static, so the switches' loss was checked on its own: `cd bench/unit && ngspice -b bank_branch.sp` drives one on unit of each bit (MIM, switch, MIM, with the pull-downs on) differentially about vdd at 2.42 GHz, schematic sizes, on commit a0f5df7. The branch Q is 43.5, 46.2 and 61.8 for bits 3 to 5 (4 µm a unit) at ss_cold, tt and ff_hot, 41.2, 43.9 and 52.6 for bit 2 (3.8 µm), 26.6, 31.9 and 38.0 for bit 1 (2.5 µm) and 14.7, 17.7 and 21.2 for bit 0 (1.5 µm), with 7.09, 5.89 and 4.84 fF in series for a 2.37 µm unit. Bit 0 is one unit in 63, and the narrow switches of bits 0 and 1 are what weigh them right against their wiring. The tank's loaded Q at the model's code reads 9.38 at tt in the CI run of commit c60e240, against 9.42 with the fifth layout.
+The kit's MOS models are quasi-static, so the switches' loss was checked on its own: `cd bench/unit && ngspice -b bank_branch.sp` drives one on unit of each bit (MIM, switch, MIM, with the pull-downs on) differentially about vdd at 2.42 GHz, schematic sizes, on commit a0f5df7. The branch Q is 43.5, 46.2 and 61.8 for bits 3 to 5 (4 µm a unit) at ss_cold, tt and ff_hot, 41.2, 43.9 and 52.6 for bit 2 (3.8 µm), 26.6, 31.9 and 38.0 for bit 1 (2.5 µm) and 14.7, 17.7 and 21.2 for bit 0 (1.5 µm), with 7.09, 5.89 and 4.84 fF in series for a 2.37 µm unit. Bit 0 is one unit in 63, and the narrow switches of bits 0 and 1 are what weigh them right against their wiring. The tank's loaded Q at the model's code reads 9.38 at tt in the CI run of commit c60e240.
