@@ -18,7 +18,7 @@ The oscillator core and the trim bank are drawn, and every bench of the macro ru
 
 The figures below are from the local CI run of commit c60e240 (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running), unless a row says otherwise. Every bench of the macro ran the oscillator core and the trim bank as extracted from their layouts (with their parallel fingers and units merged), and the other cells as schematics, with junction areas and the estimated wire loads of the routes between cells in `spice/fennel_lock.spice`. The model rows take their parameters from block runs on the same netlists. quad_error is one run per sample of the same netlist.
 
-That run ended in SIGNOFF PASS for fennel_lock, ilo_core and trim_bank, and all three planted faults were caught. `.ci/run` took 2402 s of wall time (40.0 minutes) and `make test` 2401 s (see Benches). The CI run of commit 7d294b3, the same circuit and benches, printed the same values of every row.
+That run ended in SIGNOFF PASS for fennel_lock, ilo_core and trim_bank, and all three planted faults were caught. `.ci/run` took 2402 s of wall time (40.0 minutes) and `make test` 2401 s (see Benches). The CI run of commit 7d294b3, the same circuit and benches, printed the same values of every row, and so did the local CI run of commit f7057dc (clean clone, empty HOME, 8 cores, nothing else running), which ended in SIGNOFF PASS for all three configurations with all three faults caught, in 1914 s of `.ci/run` and 1911 s of `make test`; its spec check of fennel_lock took 1818 s. signoff's own table and values.csv label each macro row's netlist `schematic`, because five of the seven cells run from their schematics; the run's netlist folder (`build/signoff/fennel_lock/netlists/`) holds the reduced extractions of ilo_core and trim_bank, which those benches included.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
