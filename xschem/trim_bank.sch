@@ -10,21 +10,21 @@ T {BIT 5, 32 units} -60 -520 0 0 0.3 0.3 {}
 T {32 units of 2.37 x 2.19 um} 120 -320 0 0 0.15 0.15 {}
 T {a unit tunes 9.4 fF a node at tt} 120 -295 0 0 0.15 0.15 {}
 T {4 um a unit: on resistance against junction; the drawn bit weighs within 1% of its share of the bank} 110 -120 0 0 0.15 0.15 {}
-T {on resistance near 200 to 260 ohm a unit, branch Q 44 to 62 over the three corners (bench/unit/bank_branch.sp)} 110 -95 0 0 0.15 0.15 {}
+T {on resistance near 200 to 260 ohm a unit, branch Q 43.5 to 62 over the three corners (bench/unit/bank_branch.sp)} 110 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 170 90 0 0 0.15 0.15 {}
 T {9.38 kohm, 300 kohm a unit} 240 -45 0 0 0.15 0.15 {}
 T {BIT 4, 16 units} 740 -520 0 0 0.3 0.3 {}
 T {16 units of 2.37 x 2.19 um} 920 -320 0 0 0.15 0.15 {}
 T {a unit tunes 9.4 fF a node at tt} 920 -295 0 0 0.15 0.15 {}
 T {4 um a unit: on resistance against junction; the drawn bit weighs within 1% of its share of the bank} 910 -120 0 0 0.15 0.15 {}
-T {on resistance near 200 to 260 ohm a unit, branch Q 44 to 62 over the three corners (bench/unit/bank_branch.sp)} 910 -95 0 0 0.15 0.15 {}
+T {on resistance near 200 to 260 ohm a unit, branch Q 43.5 to 62 over the three corners (bench/unit/bank_branch.sp)} 910 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 970 90 0 0 0.15 0.15 {}
 T {18.75 kohm, 300 kohm a unit} 1040 -45 0 0 0.15 0.15 {}
 T {BIT 3, 8 units} 1540 -520 0 0 0.3 0.3 {}
 T {8 units of 2.37 x 2.19 um} 1720 -320 0 0 0.15 0.15 {}
 T {a unit tunes 9.4 fF a node at tt} 1720 -295 0 0 0.15 0.15 {}
 T {4 um a unit: on resistance against junction; the drawn bit weighs within 1% of its share of the bank} 1710 -120 0 0 0.15 0.15 {}
-T {on resistance near 200 to 260 ohm a unit, branch Q 44 to 62 over the three corners (bench/unit/bank_branch.sp)} 1710 -95 0 0 0.15 0.15 {}
+T {on resistance near 200 to 260 ohm a unit, branch Q 43.5 to 62 over the three corners (bench/unit/bank_branch.sp)} 1710 -95 0 0 0.15 0.15 {}
 T {long and weak, L = 2: the bias current lifts an on node above its swing, keeping it off the gate oxide. A shorter channel pulls the node too low at ff, 1.98 V, -40 C} 1770 90 0 0 0.15 0.15 {}
 T {37.5 kohm, 300 kohm a unit} 1840 -45 0 0 0.15 0.15 {}
 T {BIT 2, 4 units} 2340 -520 0 0 0.3 0.3 {}

@@ -210,7 +210,7 @@ The bank alone (`signoff sim signoff/trim_bank.toml bank --corner C --samples 0`
 
 ### The sixth layout: wider units
 
-The crossings of passives against transistors needed about 14 MHz more band than the fifth layout gave (doc/notes/crossing_tuning_band.md). Every unit is now 2.37 µm wide instead of 2.19 µm, bit 0's 2.48 µm, and the units keep their 2.19 µm height, so rows, gaps, bars and blocks stay where they were. Everything right of a unit's top plate (its bottom-plate tab, the dummies' ties, the tank tracks and the ring's column) moves right with the unit, and every tab is now as high as its via's pad, because bit 0's wider plate left a 0.27 µm metal3 notch beside the pad. The cell's area went from 37,313 to 37,344 µm².
+The crossings of passives against transistors needed about 14 MHz more band than the fifth layout gave (doc/notes/crossing_tuning_band.md). Every unit is now 2.37 µm wide instead of 2.19 µm, bit 0's 2.48 µm, and the units keep their 2.19 µm height, so rows, gaps, bars and blocks stay where they were. Everything right of a unit's top plate (its bottom-plate tab, the dummies' ties, the tank tracks and the ring's column) moves right with the unit, and the tab of every unit inside the ring is now as high as its via's pad (0.5 µm), because bit 0's wider plate left a 0.27 µm metal3 notch beside the pad. The two ring tabs that tie the corner dummies to vss keep the 0.4 µm height, as their plates are the common width (layout/trim_bank.tcl, RING). The cell's area went from 37,313 to 37,344 µm².
 
 The bank alone on commit 66d6662 (`signoff sim signoff/trim_bank.toml bank --corner C --samples 0`, extracted):
 
