@@ -13,7 +13,7 @@ T {120 uA, 12 units of the ndelay reference} 770 25 0 0 0.2 0.2 {}
 T {delay capacitor, about 17 fF, sets the width with the sink current} 1070 -95 0 0 0.2 0.2 {}
 T {RAMP CURRENT FILTER} 540 20 0 0 0.3 0.3 {}
 T {540 kohm, with Mfilter_cap a corner near 80 kHz that keeps the delay branch's 1 MHz noise off the sink} 560 230 0 0 0.2 0.2 {}
-T {3.7 pF. After power-up the sink gate settles within 1% in 0.2 to 0.35 us with inj_en low, and in 7.5 to 8.3 us with inj_en already high (bench/unit/slimmer_power_up.sp)} 560 270 0 0 0.2 0.2 {}
+T {3.7 pF. After power-up the sink gate settles within 1% in 0.2 to 0.34 us with inj_en low, and in 7.5 to 8.3 us with inj_en already high (bench/unit/slimmer_power_up.sp)} 560 270 0 0 0.2 0.2 {}
 T {TRIP AND SQUARING} 1280 -500 0 0 0.3 0.3 {}
 T {ratioed with Mtrip_n, sets the trip near the NMOS threshold} 1470 -335 0 0 0.2 0.2 {}
 T {3 um against 1 um balances the width between ss_cold and ff_hot} 1470 -155 0 0 0.2 0.2 {}

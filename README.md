@@ -10,7 +10,7 @@ ibias ─> bias ─ ntail, ninj, nbuf, ndelay (one branch each) ─> ilo_core, t
 en ────> tail switches in ilo_core and the buffers              tank_inductor (lumped, centre tap to vdd)
 ```
 
-The pulse slimmer makes one pulse of about T/14 per reference period, which peaks its seventh harmonic. The pulse drives a bias-defined NMOS current injector, through a cascode, on one tank node of an NMOS cross-coupled LC oscillator (nfet_01v8_lvt pair, long-channel tail, 4 nH centre-tapped inductor with a Q of 10, short-channel thick-oxide fixed capacitors). A resistively loaded buffer drives a single RC-CR polyphase stage, and two LO buffers, each a resistively loaded pre-amplifier ahead of a limiting output pair, drive the mixer switch gates. There is no feedback amplifier and no logic in the macro. Enable, injection enable and the trim code are static pins. Oscillator start-up is shown by the startup and core_startup rows.
+The pulse slimmer makes one pulse of about T/14 per reference period, which peaks its seventh harmonic. The pulse drives a bias-defined NMOS current injector, through a cascode, on one tank node of an NMOS cross-coupled LC oscillator (nfet_01v8_lvt pair, long-channel tail, 4 nH centre-tapped inductor with a Q of 10, short-channel thick-oxide fixed capacitors). A resistively loaded buffer drives a single RC-CR polyphase stage, and two LO buffers, each a resistively loaded pre-amplifier ahead of a limiting output pair, drive the mixer switch gates. There is no feedback amplifier and no logic in the macro. Enable, injection enable and the trim code are static pins once the power-up sequence of the datasheet (Operating conditions) is done. Oscillator start-up is shown by the startup and core_startup rows.
 
 The oscillator core and the trim bank are drawn, and every bench of the macro runs both as extracted (see Drawn cells).
 
@@ -64,7 +64,7 @@ Since the CI run of commit 7bb052f, five changes moved these figures:
 - The macro takes the drawn trim bank, and the core's fixed capacitor went from 43 fingers of 5 µm to 39 of 4.95 µm for it. Code 0 ran 4 to 8 MHz lower and code 63 7 to 10 MHz higher than with the bank's schematic, and the off bank's conductance fell from about 72 to 57 µS (the fifth bank layout, as in commit 744b243; doc/notes/trim_bank_layout.md).
 - The bank's units are 2.37 µm wide instead of 2.19 µm (bit 0's 2.48 µm), and the fixed capacitor's fingers 4.86 µm, so that the band holds at the crossings of passives against transistors (Crossed corners). Against the fifth layout, code 0 runs about 12 MHz higher and code 63 12 to 18 MHz lower, the largest step grew by 0.3 to 0.5 MHz to 7.70 MHz at ss_cold, and the off bank's conductance rose by about 3 µS. The trim still chooses codes 25, 20 and 30.
 - The tank buffer's coupling capacitors were cut from 24 to 15.5 fF, so the polyphase sees less third harmonic. The mean quadrature error fell from -1.61, -0.48 and -1.55 degrees to within 0.8 degrees at every corner, and the smallest LO swing at ff_hot from 1.28 to 1.22 V, because the two-stage LO buffers restore the swing (doc/notes/lo_chain_harmonics.md).
-- The slimmer's ramp sink takes its gate through an RC filter of about 80 kHz, which keeps the delay branch's flicker noise off the pulse centre, so phase_noise_1m is met. The pulse widens by 3 to 5%. An lvt switch shorts the filter while inj_en is low, so after a supply step the sink's gate settles within 1% in 0.2 to 0.35 µs, but in 7.5 to 8.3 µs if inj_en is already high (`bench/unit/slimmer_power_up.sh`, schematic, commit 272d63c, doc/notes/adler_model.md). The bias-settling figure of tune_tran still loads ndelay with the sink gates of before the filter, so it does not show this (signoff/pending).
+- The slimmer's ramp sink takes its gate through an RC filter of about 80 kHz, which keeps the delay branch's flicker noise off the pulse centre, so phase_noise_1m is met. The pulse widens by 3 to 5%. An lvt switch shorts the filter while inj_en is low, so after a supply step the sink's gate settles within 1% in 0.2 to 0.34 µs, but in 7.5 to 8.3 µs if inj_en is already high (`bench/unit/slimmer_power_up.sh`, schematic, commit 298d4d1, doc/notes/adler_model.md). The bias-settling figure of tune_tran still loads ndelay with the sink gates of before the filter, so it does not show this (signoff/pending).
 - The bank's pull-downs are 2 µm long, which keeps the switches' gate-to-drain voltage at the supply at ff, 1.98 V, -40 C (Crossed corners).
 
 At ff_hot the macro draws 7.59 mA, which the specification does not limit. The tank peaks at 2.70 V at ff_hot, where only the thick-oxide fixed capacitors, the pair's drains and the injector cascodes' drains see it, and bench/unit/injector.sp reads at most 1.96 V across any 1.8 V oxide of the core (doc/notes/injector_oxide.md).
@@ -257,7 +257,7 @@ make datasheet-plots                                     # the datasheet's plots
 | ref | input | CMOS reference, 337.14 to 354.86 MHz |
 | ibias | input | 50 µA into the pin |
 | en | input | high turns the oscillator and buffer tails on; the bias stays up with the supply |
-| inj_en | input | high lets the pulse reach the injector, low during trim |
+| inj_en | input | high lets the pulse reach the injector; low during trim, and at power-up until en is raised |
 | trim5..trim0 | input | bank code, trim5 the MSB, a higher code gives a lower frequency |
 | lo_ip, lo_in, lo_qp, lo_qn | output | I and Q, each output loaded by one mixer switch gate (nfet_01v8, W = 10 µm, L = 0.15 µm, nf = 5) |
 

@@ -10,7 +10,7 @@ Fennel-lock is a quadrature LO generator hard macro for the 2.36 to 2.484 GHz ba
 | ref | input | CMOS reference, 337.14 to 354.86 MHz, from 50 Ω |
 | ibias | input | 50 µA into the pin |
 | en | input | high turns the oscillator and buffer tails on |
-| inj_en | input | high lets the pulse reach the injector, low during trim |
+| inj_en | input | high lets the pulse reach the injector; low during trim, and at power-up until en is raised |
 | trim5..trim0 | input | bank code, trim5 the MSB; a higher code gives a lower frequency |
 | lo_ip, lo_in, lo_qp, lo_qn | output | I and Q, each output loaded by one mixer switch gate (nfet_01v8, W = 10 µm, L = 0.15 µm, nf = 5) |
 
@@ -22,6 +22,8 @@ Fennel-lock is a quadrature LO generator hard macro for the 2.36 to 2.484 GHz ba
 | Temperature | -40 to 105 C |
 | LO frequency | 2.36 to 2.484 GHz, seven times the reference |
 | Corners of the rows below | tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low) |
+
+At power-up, inj_en is held low for at least 1 µs after the supply and ibias are up, and en is raised with it or later. The slimmer's ramp filter settles within 0.2 to 0.34 µs with inj_en low, but in 7.5 to 8.3 µs with inj_en already high. An en raised before then fails to lock within 200 ns, and until then the pulse is wider than its settled width, at first wider than T/10. The settling figures are the sink gate's time to come within 1% of its final value after a supply step from 0 in 1 ns, with the reference held low, and with inj_en low the gate is 0.34 to 0.50% from its final value when inj_en rises at 1 µs (`bench/unit/slimmer_power_up.sh`, schematic, ss_cold, tt and ff_hot, commit 298d4d1).
 
 ## Figures
 
