@@ -138,7 +138,7 @@ The first cut (every leaf cell as a schematic, every row met at tt, ss_cold and 
      - core_startup holds the bank's netlist at codes 0 and 63, the bias cell from its 50 µA pin, the tank buffer as load and the seeded noise kick.
      - core_startup at every corner (``signoff/ilo_core.toml``)
    * - G6
-     - With inj_en high from power-up, the slimmer's ramp filter settles in 7.5 to 8.3 µs, and an en raised earlier does not lock within 200 ns.
+     - With inj_en high from power-up, the slimmer's ramp filter settles in 7.5 to 8.3 µs; an en raised earlier missed 200 ns.
      - lock_2g42 in use
-     - The datasheet's power-up sequence holds inj_en low until en.
-     - ``bench/unit/slimmer_power_up.sh``
+     - Datasheet: inj_en low until en.
+     - settling: ``bench/unit/slimmer_power_up.sh``; no bench powers up the macro

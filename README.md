@@ -12,13 +12,15 @@ en ────> tail switches in ilo_core and the buffers              tank_ind
 
 The pulse slimmer makes one pulse of about T/14 per reference period, which peaks its seventh harmonic. The pulse drives a bias-defined NMOS current injector, through a cascode, on one tank node of an NMOS cross-coupled LC oscillator (nfet_01v8_lvt pair, long-channel tail, 4 nH centre-tapped inductor with a Q of 10, short-channel thick-oxide fixed capacitors). A resistively loaded buffer drives a single RC-CR polyphase stage, and two LO buffers, each a resistively loaded pre-amplifier ahead of a limiting output pair, drive the mixer switch gates. There is no feedback amplifier and no logic in the macro. Enable, injection enable and the trim code are static pins once the power-up sequence of the datasheet (Operating conditions) is done. Oscillator start-up is shown by the startup and core_startup rows.
 
-The oscillator core and the trim bank are drawn, and every bench of the macro runs both as extracted (see Drawn cells).
+The oscillator core and the trim bank are drawn, and every bench of the macro runs both as extracted (see Drawn cells). Those extractions hold capacitance only. Extracted with their wiring's resistance, the drawn core and bank give the tank a positive net conductance at every code run, so the drawn oscillator would not start in silicon: the layout is not yet fit for silicon (Drawn cells, Open items).
 
 ## Results
 
 The figures below are from the local CI run of commit c60e240 (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running), unless a row says otherwise. Every bench of the macro ran the oscillator core and the trim bank as extracted from their layouts (with their parallel fingers and units merged), and the other cells as schematics, with junction areas and the estimated wire loads of the routes between cells in `spice/fennel_lock.spice`. The model rows take their parameters from block runs on the same netlists. quad_error is one run per sample of the same netlist.
 
-That run ended in SIGNOFF PASS for fennel_lock, ilo_core and trim_bank, and all three planted faults were caught. `.ci/run` took 2402 s of wall time (40.0 minutes) and `make test` 2401 s (see Benches). The CI run of commit 7d294b3, the same circuit and benches, printed the same values of every row, and so did the local CI run of commit f7057dc (clean clone, empty HOME, 8 cores, nothing else running), which ended in SIGNOFF PASS for all three configurations with all three faults caught, in 1914 s of `.ci/run` and 1911 s of `make test`; its spec check of fennel_lock took 1818 s. signoff's own table and values.csv label each macro row's netlist `schematic`, because five of the seven cells run from their schematics; the run's netlist folder (`build/signoff/fennel_lock/netlists/`) holds the reduced extractions of ilo_core and trim_bank, which those benches included.
+How the figures moved over earlier runs is in doc/notes/figure_history.md.
+
+That run ended in SIGNOFF PASS for fennel_lock, ilo_core and trim_bank, and all three planted faults were caught. `.ci/run` took 2402 s of wall time (40.0 minutes) and `make test` 2401 s (see Benches). signoff's own table and values.csv label each macro row's netlist `schematic`, because five of the seven cells run from their schematics; the run's netlist folder (`build/signoff/fennel_lock/netlists/`) holds the reduced extractions of ilo_core and trim_bank, which those benches included.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -59,14 +61,6 @@ The lock times count the amplitude too, averaged over each reference period, and
 | bias settling after a 1 ns supply step (ns) | at most 10 at ss_cold | 94 | 55 | 105 |
 | quadrature error, mean of 30 samples (deg) | at most 1 | -0.65 | +0.47 | -0.78 |
 
-Since the CI run of commit 7bb052f, five changes moved these figures:
-
-- The macro takes the drawn trim bank, and the core's fixed capacitor went from 43 fingers of 5 µm to 39 of 4.95 µm for it. Code 0 ran 4 to 8 MHz lower and code 63 7 to 10 MHz higher than with the bank's schematic, and the off bank's conductance fell from about 72 to 57 µS (the fifth bank layout, as in commit 744b243; doc/notes/trim_bank_layout.md).
-- The bank's units are 2.37 µm wide instead of 2.19 µm (bit 0's 2.48 µm), and the fixed capacitor's fingers 4.86 µm, so that the band holds at the crossings of passives against transistors (Crossed corners). Against the fifth layout, code 0 runs about 12 MHz higher and code 63 12 to 18 MHz lower, the largest step grew by 0.3 to 0.5 MHz to 7.70 MHz at ss_cold, and the off bank's conductance rose by about 3 µS. The trim still chooses codes 25, 20 and 30.
-- The tank buffer's coupling capacitors were cut from 24 to 15.5 fF, so the polyphase sees less third harmonic. The mean quadrature error fell from -1.61, -0.48 and -1.55 degrees to within 0.8 degrees at every corner, and the smallest LO swing at ff_hot from 1.28 to 1.22 V, because the two-stage LO buffers restore the swing (doc/notes/lo_chain_harmonics.md).
-- The slimmer's ramp sink takes its gate through an RC filter of about 80 kHz, which keeps the delay branch's flicker noise off the pulse centre, so phase_noise_1m is met. The pulse widens by 3 to 5%. An lvt switch shorts the filter while inj_en is low, so after a supply step the sink's gate settles within 1% in 0.2 to 0.34 µs, but in 7.5 to 8.3 µs if inj_en is already high (`bench/unit/slimmer_power_up.sh`, schematic, commit 298d4d1, doc/notes/adler_model.md). The bias-settling figure of tune_tran still loads ndelay with the sink gates of before the filter, so it does not show this (signoff/pending).
-- The bank's pull-downs are 2 µm long, which keeps the switches' gate-to-drain voltage at the supply at ff, 1.98 V, -40 C (Crossed corners).
-
 At ff_hot the macro draws 7.59 mA, which the specification does not limit. The tank peaks at 2.70 V at ff_hot, where only the thick-oxide fixed capacitors, the pair's drains and the injector cascodes' drains see it, and bench/unit/injector.sp reads at most 1.96 V across any 1.8 V oxide of the core (doc/notes/injector_oxide.md).
 
 ## Adler model
@@ -89,7 +83,7 @@ Figures from the CI run of commit c60e240 (model, parameters from the extracted 
 | pn_excess (dB), stretch row at most 3 | 2.17 | 2.49 | 2.44 |
 | trim yield (%) | 100 | 100 | 100 |
 
-The injector peaks at 3.3 mA at tt, not the 1.26 mA of its mirror ratio, because each pulse kicks ninj through the source's overlap and wiring. The transistor bisection at tt brackets the range between 11.07 and 11.83 MHz at code 22, so the model's 11.45 MHz lies within -3.2 to +3.5% of it (model_agreement prints the bracket's middle, which falls on the model's value whenever the edge lies within 3.3% of it). The model reads 13 to 18% above the estimate from detune's locked phases, which reads low against the bisection too. About half of that is first-order Adler against a single injected tone, and the rest is the sixth and eighth harmonics that the pulse also injects. No factor is fitted. In the CI run of commit 7bb052f the locked phase noise missed the stretch row by 3.4 to 4.4 dB, because the slimmer's ramp current carried flicker noise at 1 MHz from the delay branch of the bias cell, which moved the pulse centre. The RC filter on the sink's gate took the slimmer's part from -122.8 to -130.4 dBc/Hz at tt. Two other changes were tried and are recorded in doc/notes/adler_model.md. The planted fault (the injector source at a quarter of its multiplier, in the layout and the schematic together) drops the model's range to 2.1 to 2.8 MHz and is caught by model_lock_range.
+The injector peaks at 3.3 mA at tt, not the 1.26 mA of its mirror ratio, because each pulse kicks ninj through the source's overlap and wiring. The transistor bisection at tt brackets the range between 11.07 and 11.83 MHz at code 22, so the model's 11.45 MHz lies within -3.2 to +3.5% of it (model_agreement prints the bracket's middle, which falls on the model's value whenever the edge lies within 3.3% of it). The model reads 13 to 18% above the estimate from detune's locked phases, which reads low against the bisection too. About half of that is first-order Adler against a single injected tone, and the rest is the sixth and eighth harmonics that the pulse also injects. No factor is fitted. The slimmer's part is small because an RC filter of about 80 kHz on its ramp sink's gate keeps the delay branch's flicker noise off the pulse centre (doc/notes/adler_model.md). The planted fault (the injector source at a quarter of its multiplier, in the layout and the schematic together) drops the model's range to 2.1 to 2.8 MHz and is caught by model_lock_range.
 
 ## Lock range
 
@@ -101,9 +95,8 @@ The injector peaks at 3.3 mA at tt, not the 1.26 mA of its mirror ratio, because
 | ss_cold | 20, +2.81 | 7.78, 8.33 | 7.78, 8.33 | 8.06 | 3.06 | -32.0 (7.78 MHz below) |
 | ff_hot | 29, -0.25 | 12.78, 13.33 | 12.78, 13.33 | 13.06 | 8.06 | -28.1 (12.78 MHz below) |
 
-The agreement bench of the CI run of commit 7bb052f bisected tt the same way at the model's code (22, 2.43245 GHz free-running): above between 11.67 and 12.22 MHz, below between 10.56 and 11.11 MHz, so 10.83 MHz one-sided, with spurs of -29.2 to -32.0 dBc at its locked points. In the local CI run of commit beab26a, with the filtered slimmer and the smaller buffer coupling, it read above between 11.67 and 12.22 MHz and below between 11.11 and 11.67 MHz at code 22 (2.43441 GHz), so 11.39 MHz one-sided. In the CI run of commit c60e240, with the drawn bank and the bracket about the model's range (doc/notes/bench_run_time.md), it read above between 11.83 and 12.59 MHz and below between 11.07 and 11.83 MHz at code 22 (2.43303 GHz). The model's ranges of the earlier run (11.37, 8.12 and 12.55 MHz, at the .ac code) lie within 4% of the bisected ranges in the table at every corner. At tt and ff_hot the range is above the plan's 7 to 10 MHz, because the injector peaks near 3.3 mA rather than the 1.26 mA of its mirror (Adler model). The spur rises toward the edge of the range, and every locked point stays below the specification's -26 dBc, the worst at -28.1 dBc 12.8 MHz below at ff_hot.
+The agreement bench of the CI run of commit c60e240, with the drawn bank and the bracket about the model's range (doc/notes/bench_run_time.md), bisected tt at the model's code and read above between 11.83 and 12.59 MHz and below between 11.07 and 11.83 MHz at code 22 (2.43303 GHz). The model's ranges in the CI run of commit 7bb052f, the circuit that the table ran (11.37, 8.12 and 12.55 MHz, at the .ac code), lie within 4% of the bisected ranges in the table at every corner. At tt and ff_hot the range is above the plan's 7 to 10 MHz, because the injector peaks near 3.3 mA rather than the 1.26 mA of its mirror (Adler model). The spur rises toward the edge of the range, and every locked point stays below the specification's -26 dBc, the worst at -28.1 dBc 12.8 MHz below at ff_hot.
 
-An earlier run at tt (commit 3dded86, before the fix of doc/notes/breakpoint_stall.md) stopped when one of its runs stalled, after locking 10 MHz above and below.
 
 ## Drawn cells
 
@@ -116,9 +109,18 @@ The oscillator core and the trim bank are drawn by short Magic Tcl scripts in `l
 
 The figures are from the extracted cells. core_startup and the tt samples of bank_monotonic come from the CI run of commit c60e240, in which both configurations ended in SIGNOFF PASS (`signoff run` of both on commit 66d6662 read the same). core_startup runs with the noise kick sized from the model bench's .noise (1.24 µA rms). `signoff run` takes the row's 30 mismatch samples at tt only. The ss_cold and ff_hot figures of bank_monotonic come from `signoff sim signoff/trim_bank.toml bank --corner C --samples 30` on commit 66d6662, the same layout. Both cells pass DRC in the kit's KLayout deck and in Magic's full rules and match in LVS. The planted layout fault (a bit-5 unit wired to bit 4's switch node) is caught by LVS. Pictures: `doc/ilo_core.png` and `doc/trim_bank.png`, rendered from the GDS by `make plots` (`doc/render_layout.py`).
 
-The macro's benches run both cells as extracted. A switch node's wiring is a fixed load that takes weight off its bit, so the bank keeps each switch node short: the tank_p half of the array lies below a row of switch blocks and the tank_n half above it, each b-unit straight above its a-unit, and a low bit's node runs a few micrometres from its units to its switch, pull-downs and the head of its bias resistor. The four layouts before it left bits 0 to 3 with 9 to 17 fF of wiring below the array, and the bank stepped up to 2.9 times its mean. In the macro, bits 0 and 1 still came out 11% and 3% light, so their switches were narrowed to 1.5 and 2.5 µm a unit, which brought every bit within 5% of its binary share, and bit 0's unit is now 2.48 µm wide against the others' 2.37 µm, which evens the largest steps at the top of the band (`doc/notes/trim_bank_layout.md`). Bit 5 carries a metal3 plate over vss that gives it the wiring of the other bits a unit.
+The macro's benches run both cells as extracted. A switch node's wiring is a fixed load that takes weight off its bit, so the bank keeps each switch node short: the tank_p half of the array lies below a row of switch blocks and the tank_n half above it, each b-unit straight above its a-unit, and a low bit's node runs a few micrometres from its units to its switch, pull-downs and the head of its bias resistor. In the macro, bits 0 and 1 still came out 11% and 3% light, so their switches were narrowed to 1.5 and 2.5 µm a unit, which brought every bit within 5% of its binary share, and bit 0's unit is now 2.48 µm wide against the others' 2.37 µm, which evens the largest steps at the top of the band (`doc/notes/trim_bank_layout.md`). Bit 5 carries a metal3 plate over vss that gives it the wiring of the other bits a unit.
 
-The drawn cells add their wiring to the tank, and the drawn bank holds about 160 fF at code 0 against the schematic's 76 fF, so the core's fixed capacitor went from 48 fingers a row to 43 once the core was drawn (`doc/notes/extracted_core_tank.md`), to 39 fingers of 4.95 µm with the drawn bank, and to 39 fingers of 4.86 µm with the wider bank units that the crossed corners need (Crossed corners).
+The drawn cells add their wiring to the tank, and the drawn bank holds about 160 fF at code 0 against the schematic's 76 fF, so the core's fixed capacitor has 39 fingers of 4.86 µm a row (`doc/notes/extracted_core_tank.md`, `doc/notes/crossing_tuning_band.md`).
+
+Those extractions, and every row above, hold no wiring resistance. `sh bench/unit/tank_wiring.sh` extracts the same two layouts again with it (parasitics = "rc", in a scratch configuration under its run folder) and compares the tank's differential admittance at tt, the tank pins driven about vdd, each cell's wiring at Magic's nominal sheet resistance (layout of commit ba52876, outside CI):
+
+| Netlist | Core alone, pair off, at 2.42 GHz: G (µS), C (fF), Q | Whole tank, en on, code 0: resonance (GHz), net G (mS) | code 25 | code 63 |
+|---|---|---|---|---|
+| capacitance-only extraction (as the benches run) | 7.3, 770, 1600 | 2.547, -2.54 | 2.409, -2.35 | 2.241, -2.07 |
+| resistance extraction | 3354, 483, 2.2 | 3.041, +3.74 | 2.793, +3.86 | 2.523, +4.19 |
+
+The whole tank is the extracted core and bank with the lumped inductor, the bias cell and the tank buffer as load, by .ac at the operating point with en on; a negative net conductance at resonance is what lets the oscillator start. With the wiring's resistance the core alone loses twice the inductor's 1.64 mS, the net conductance turns positive at every code run, and resonance leaves the band, so the drawn oscillator would not start. The fixed capacitor's channel loss, which the kit's quasi-static model leaves out, would add to this. The fix is not made: the core and bank are to be redrawn for the tank's current and loss and every row judged on a reduction of the resistance extraction (doc/notes/tank_wiring_resistance.md, signoff/pending).
 
 ## Re-lock and off-code locks
 
@@ -147,7 +149,7 @@ The sixteen runs below are of commit cf2ddc9 (`python3 -m fennel.relock --extrac
 | 5 MHz below | 6 | -19.3 | 17.0 |
 | 5 MHz below | 7 | -64.4 | 43.1 |
 
-Every run locks, within 68.7 ns of inj_en, from starting phases spread over the whole circle in steps of 45 degrees, including those next to the unstable point of G4. On commit a9a4664, with the bank's schematic and code 25 at 2.41827 GHz, all sixteen had locked too, within 67.2 ns, after the fix of `doc/notes/breakpoint_stall.md`. Earlier attempts on older commits were stopped by a wall-clock limit of the simulation wrapper or by the stall (doc/notes/wrapper_time_out.md).
+Every run locks, within 68.7 ns of inj_en, from starting phases spread over the whole circle in steps of 45 degrees, including those next to the unstable point of G4.
 
 `make offcode` trims at 2.42 GHz at ff_hot and ss_cold and locks at the codes two and one below and above the trim's choice. The run below is of commit cf2ddc9 (400 ns records, 33 CPU-minutes a corner):
 
@@ -164,11 +166,11 @@ Every run locks, within 68.7 ns of inj_en, from starting phases spread over the 
 | ss_cold | 21 | -5.54 | yes | 2.5 | -37.9 | 2.206 |
 | ss_cold | 22 | -12.11 | no | | -29.3 (not locked) | 2.202 |
 
-The residual is the free-running frequency less 2.42 GHz. At ff_hot every code within two of the trim's choice locks, with the spur below -30 dBc, because the one-sided lock range there is about 11 to 12 MHz. At ss_cold the tank locks 7.25 MHz above and 5.54 MHz below the harmonic but not 12 to 14 MHz away, which agrees with the one-sided range of 7.5 MHz from detune's locked phases and 8.5 MHz by the model there. Code 21 at ss_cold reads 2.5 ns because the tank, started with the injection on, already rises near its locked phase: read from the run's waveform, the I output's phase averaged over a reference period is 62.5 degrees at 8.7 ns against 63.3 degrees locked, and its amplitude per reference period lies within 5.5% of its final 1.24 V from the first whole reference period, inside the rule's 10%, so both rules hold from the first crossings after enable. With the bank's schematic (commit 52716c9) the same run had locked at ss_cold only at code 21, 3.0 MHz from the harmonic, while codes 19 and 22 lay 9.2 and 9.1 MHz away, beyond the 8.06 MHz one-sided range that `make lockrange` found there.
+The residual is the free-running frequency less 2.42 GHz. At ff_hot every code within two of the trim's choice locks, with the spur below -30 dBc, because the one-sided lock range there is about 11 to 12 MHz. At ss_cold the tank locks 7.25 MHz above and 5.54 MHz below the harmonic but not 12 to 14 MHz away, which agrees with the one-sided range of 7.5 MHz from detune's locked phases and 8.5 MHz by the model there. Code 21 at ss_cold reads 2.5 ns because the tank, started with the injection on, already rises near its locked phase: read from the run's waveform, the I output's phase averaged over a reference period is 62.5 degrees at 8.7 ns against 63.3 degrees locked, and its amplitude per reference period lies within 5.5% of its final 1.24 V from the first whole reference period, inside the rule's 10%, so both rules hold from the first crossings after enable.
 
 ## Crossed corners
 
-Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow, with no mismatch. The corners of the locked configuration stay as they are. The res and cap crossings come from a scratch configuration under `build/` that includes the locked limits and adds the two corners. The first block of figures is from the schematic with the core repair of commit 579cdda and the bank repair of commit 38613c2, before the core was drawn.
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow, with no mismatch. The corners of the locked configuration stay as they are. The res and cap crossings come from a scratch configuration under `build/` that includes the locked limits and adds the two corners. The first block of figures is from the schematic with the core repair of commit 579cdda and the bank repair of commit 38613c2, before the core was drawn; it is the last run of these rows at the crossings, and its tuning columns are superseded by the drawn cells' table under With the drawn bank.
 
 | Crossing | pulse_width (T) | quad_error (deg) | tune top / bottom (GHz) | largest step (MHz) | tune_tran bottom (GHz) | startup (ns) | bias settling (ns) | LO swing (V pp) |
 |---|---|---|---|---|---|---|---|---|
@@ -180,29 +182,11 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 
 What failed: with slow transistors and low capacitors, code 63 stayed above 2.33 GHz (tune_bottom 2.3337 GHz by .ac and tune_tran_bottom 2.3432 GHz by transient). On the first cut, tune_tran_bottom had also read 2.3307 GHz at ff, 1.62 V, 105 C, which the repaired core already met. Every other row held at every crossing. Bias settling misses the plan's budget there as it does at the locked corners (signoff/pending). The LO swing column is from the single-stage LO buffer of that time. With the two-stage buffer, bench/unit/lo_chain.sp reads 1.14, 1.35, 1.05, 1.26 and 1.32 V at these five crossings in the order of the table (schematic, doc/notes/lo_chain_swing.md). The bank's largest gate voltage read 2.20 V at ff, 1.98 V, -40 C, while the fixture still threw the tank at the first step (doc/notes/enable_operating_point.md); that crossing was not run again.
 
-The fix is the fixed capacitor's retune for the drawn core, which put the band about 1% lower. On the extracted core (`signoff sim` of tune, schematic bank, `--samples 0`):
-
-| Crossing | tune top / bottom (GHz) | largest / smallest step (MHz) | tune_tran bottom (GHz) |
-|---|---|---|---|
-| ss, 1.62 V, -40 C, res and cap low | 2.5453 / 2.3112 | 4.56 / 3.08 | 2.3261 |
-| ff, 1.98 V, 105 C, res and cap high | 2.5234 / 2.1688 | 7.25 / 4.32 | |
-| ff, 1.98 V, -40 C, res and cap low | 2.5276 / 2.2857 | 4.74 / 3.15 | |
-
 At ff, 1.98 V, -40 C the switch nodes of the bank's on bits rang a few mV below vss with the tank, so tune_tran printed a largest gate-to-drain voltage of 1.9894 V on the bank's 1.8 V switches, over the 1.98 V they may see. The pull-downs' bias current lifts an on node above its swing, and longer pull-downs lift it further: 1.9809 V at L = 1.5 µm and 1.9800 V at L = 2 µm, which the bank now has (`signoff sim signoff/fennel_lock.toml tune_tran --corner ff_hot --at temp=-40 --samples 0`, extracted core, schematic bank, the pull-down length edited in the netlist, commit 1163fbf). At 1.9800 V the drain no longer goes below vss, and the gate sees the supply. With the drawn bank in the macro the same run printed 1.9800 V again (commit 66d6662, extracted core and bank, see below).
 
 ### With the drawn bank
 
-With the drawn bank in the macro the tuning band was narrower, because the bank's wiring raises every code's capacitance by about the same amount, and the fixed capacitor is set for the locked corners. `signoff sim` of tune at the five crossings, and of tune_tran at the two res and cap crossings, through a scratch configuration under `build/` with both cells drawn (the fifth bank layout and 39 fingers of 4.95 µm, as in commit 744b243, extracted core and bank, `--samples 0`):
-
-| Crossing | tune top / bottom (GHz) | largest / smallest step (MHz) | tune_tran top / bottom (GHz) |
-|---|---|---|---|
-| ss, 1.62 V, 105 C, res and cap high | 2.5327 / 2.1994 | 7.34 / 3.94 | |
-| ff, 1.98 V, -40 C, res and cap low | 2.5261 / 2.2979 | 4.78 / 2.83 | |
-| ff, 1.62 V, 105 C, res and cap low | 2.5317 / 2.3036 | 4.82 / 2.80 | |
-| ss, 1.62 V, -40 C, res and cap low | 2.5486 / 2.3210 | 4.81 / 2.79 | 2.5712 / **2.3359** |
-| ff, 1.98 V, 105 C, res and cap high | **2.5119** / 2.1789 | 7.24 / 3.94 | 2.5211 / 2.1849 |
-
-Two crossings missed: with slow transistors and low capacitors code 63 ran 5.9 MHz above the 2.33 GHz of tune_tran_bottom, and with fast transistors and high capacitors code 0 ran 8.1 MHz below the 2.52 GHz of tune_top by .ac. Together the band was about 14 MHz, 0.6%, short of what these two crossings need, so a retune of the fixed capacitor could not mend both.
+With the drawn bank in the macro two crossings had missed a tuning row, because the bank's wiring raises every code's capacitance by about the same amount (doc/notes/crossing_tuning_band.md).
 
 The fix is more bank range: every unit 2.37 µm wide instead of 2.19 µm, bit 0's 2.48 µm, and the fixed capacitor's fingers cut to 4.86 µm (doc/notes/crossing_tuning_band.md). The same runs on commit 66d6662 (extracted core and bank, `--samples 0`), with the locked corners for comparison:
 
@@ -229,7 +213,6 @@ Every tuning row now holds at every crossing, the thinnest margins being 4.6 MHz
 | ss_cold | 0.0760 | 0.0073 | 0.0592 | 0.0897 |
 | ff_hot | 0.0786 | 0.0039 | 0.0682 | 0.0850 |
 
-The same runs on the schematic with the repairs of commits 579cdda and 38613c2, before the slimmer's driver was widened for the drawn core and before the ramp filter, read sigmas of 0.0026, 0.0039 and 0.0026 T. With the filter taken out of the netlist (resistor shorted, capacitor and switch removed), ss_cold read a sigma of 0.0064 T over 30 samples (least 0.0653, greatest 0.0858 T), so most of the wider spread came with the driver. The two netlists do not draw the same mismatch samples, and 30 samples leave a sigma uncertain by about 13%.
 
 ## Set-up
 
@@ -294,8 +277,8 @@ The times are from the CI run of commit c60e240, with locked runs of 400 ns. For
 | core | deck, drawn core alone (signoff/ilo_core.toml) | core_startup | two transients (codes 0 and 63) | under 2 min wall a corner |
 | bank | deck, drawn bank alone (signoff/trim_bank.toml) | bank_monotonic | .ac at 2.42 GHz over 64 codes, 30 samples | under 1 min wall a sample |
 
-The fennel_lock configuration's spec check took 37.8 minutes of wall time (2270 s), `make test` 2401 s (40.0 minutes) and the whole of `.ci/run` 2402 s, against the 60 minutes we allow. The three configurations run side by side. Signoff starts the benches in the order of the locked rows: pulse, tune, tune_tran and the 90 quad samples first, then the eight lock and detune runs at 8 minutes, and agreement, model and temp_hold as the lock runs end, 21 minutes in. Agreement then ends last, at 37 minutes. The macro's benches took about 242 CPU-minutes of `cpu_s`, against 445 in the CI run of commit beab26a, because the trim starts from the .ac sweep and takes three transients instead of seven, and agreement brackets the edge about the model's range in two rounds instead of three (`doc/notes/bench_run_time.md`). Every transient that is measured for frequency or phase runs with a 2 ps largest step (`doc/notes/timestep_phase_error.md`).
+The fennel_lock configuration's spec check took 37.8 minutes of wall time (2270 s), `make test` 2401 s (40.0 minutes) and the whole of `.ci/run` 2402 s, against the 60 minutes we allow. The three configurations run side by side. Signoff starts the benches in the order of the locked rows: pulse, tune, tune_tran and the 90 quad samples first, then the eight lock and detune runs at 8 minutes, and agreement, model and temp_hold as the lock runs end, 21 minutes in. Agreement then ends last, at 37 minutes. The macro's benches took about 242 CPU-minutes of `cpu_s` (`doc/notes/bench_run_time.md` has how it came down). Every transient that is measured for frequency or phase runs with a 2 ps largest step (`doc/notes/timestep_phase_error.md`).
 
 ## Open items
 
-Everything not yet met or built is listed in `signoff/pending`, which CI prints: the plan's budget for bias settling.
+Everything not yet met or built is listed in `signoff/pending`, which CI prints: the plan's budget for bias settling, and the tank's wiring resistance, with which the drawn core and bank would not start (Drawn cells).

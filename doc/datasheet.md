@@ -1,6 +1,6 @@
 # Fennel-lock datasheet
 
-Fennel-lock is a quadrature LO generator hard macro for the 2.36 to 2.484 GHz band on SKY130. A CMOS reference at one seventh of the carrier drives a pulse slimmer, which makes one pulse of about T/14 per reference period to peak its seventh harmonic. The pulse switches a bias-defined current injector on one node of an NMOS cross-coupled LC oscillator, which locks to the seventh harmonic. A production trim sets a 6-bit MIM bank so that the free-running frequency lies inside the lock range. A resistively loaded buffer drives a single RC-CR polyphase stage, and two LO buffers drive the mixer switch gates with I and Q. The oscillator core and the trim bank are drawn, and every transistor row below is taken with the core as extracted from its layout.
+Fennel-lock is a quadrature LO generator hard macro for the 2.36 to 2.484 GHz band on SKY130. A CMOS reference at one seventh of the carrier drives a pulse slimmer, which makes one pulse of about T/14 per reference period to peak its seventh harmonic. The pulse switches a bias-defined current injector on one node of an NMOS cross-coupled LC oscillator, which locks to the seventh harmonic. A production trim sets a 6-bit MIM bank so that the free-running frequency lies inside the lock range. A resistively loaded buffer drives a single RC-CR polyphase stage, and two LO buffers drive the mixer switch gates with I and Q. The oscillator core and the trim bank are drawn, and every transistor row below is taken with the core and bank as extracted from their layouts, capacitance only. Extracted with their wiring's resistance, the drawn core and bank give the tank a positive net conductance at codes 0, 25 and 63 at tt (+3.74 to +4.19 mS, against -2.07 to -2.54 mS capacitance-only; `bench/unit/tank_wiring.sh`, layout of commit ba52876), so the drawn oscillator would not start in silicon. That is open, and no row below holds the wiring's resistance.
 
 ## Pins
 
@@ -23,7 +23,7 @@ Fennel-lock is a quadrature LO generator hard macro for the 2.36 to 2.484 GHz ba
 | LO frequency | 2.36 to 2.484 GHz, seven times the reference |
 | Corners of the rows below | tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low) |
 
-At power-up, inj_en is held low for at least 1 µs after the supply and ibias are up, and en is raised with it or later. The slimmer's ramp filter settles within 0.2 to 0.34 µs with inj_en low, but in 7.5 to 8.3 µs with inj_en already high. An en raised before then fails to lock within 200 ns, and until then the pulse is wider than its settled width, at first wider than T/10. The settling figures are the sink gate's time to come within 1% of its final value after a supply step from 0 in 1 ns, with the reference held low, and with inj_en low the gate is 0.34 to 0.50% from its final value when inj_en rises at 1 µs (`bench/unit/slimmer_power_up.sh`, schematic, ss_cold, tt and ff_hot, commit 298d4d1).
+At power-up, inj_en is held low for at least 1 µs after the supply and ibias are up, and en is raised with it or later. The slimmer's ramp filter settles within 0.2 to 0.34 µs with inj_en low, but in 7.5 to 8.3 µs with inj_en already high, and the pulse width follows it; every bench of the rows below starts with the filter settled. These are the sink gate's times to come within 1% of its final value after a supply step from 0 in 1 ns, with the reference held low; with inj_en low the gate is 0.34 to 0.50% from its final value when inj_en rises at 1 µs (`bench/unit/slimmer_power_up.sh`, schematic, ss_cold, tt and ff_hot, commit 298d4d1). No bench of this project powers up the whole macro, so a lock after power-up has no figure here, in this sequence or with inj_en high from power-up.
 
 ## Figures
 
